@@ -1,0 +1,42 @@
+# Ipvane library build and checks
+
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+TEMPLATE ?= templates/ipvane_tall.toml
+SIGNOFF_CONFIG ?= signoff/ipvane.toml
+BUILD ?= build
+
+# Run a step and print its wall time.
+timed = @start=$$(date +%s); $(1); status=$$?; \
+	echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all cells lef views signoff pytest pending test clean
+
+all: cells lef signoff pending
+
+cells:
+	$(call timed,$(PYTHON) -m cells.build --template $(TEMPLATE) --out $(BUILD),cells)
+
+lef: cells
+	$(call timed,$(PYTHON) -m cells.lef --template $(TEMPLATE) --gds $(BUILD)/gds --out $(BUILD)/lef,lef)
+
+# Copy rebuilt views over the committed ones, after you have read the difference.
+views: lef
+	cp $(BUILD)/lef/*.lef lef/
+
+signoff: cells lef
+	$(call timed,signoff run $(SIGNOFF_CONFIG),signoff)
+
+pytest:
+	$(call timed,$(PYTHON) -m pytest -v tests,pytest)
+
+pending:
+	@echo "signoff/pending:"
+	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
+
+test:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory cells lef pytest signoff pending; status=$$?; \
+	echo "time: test $$(( $$(date +%s) - start )) s"; exit $$status
+
+clean:
+	rm -rf $(BUILD)

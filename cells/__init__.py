@@ -1,0 +1,1 @@
+"""Ipvane cell generators."""

@@ -1,0 +1,225 @@
+Cell library
+============
+
+The Ipvane library is a tall-row cell library for IHP SG13G2. It exists to
+prove the Ipvane decks: its clean cells must give no findings, and seeded
+copies of them must be caught. Besides inverters and buffers it holds
+differential Cascode Voltage Switch Logic (CVSL) cells, which follow the
+circuits of "Cascode Voltage Switch Logic: A Differential CMOS Logic Family"
+(Heller, Griffin, Davis and Thoma, ISSCC 1984, paper WAM 1.3), Figures 1, 5
+and 6.
+
+Step 1 builds the row template and ``ipv_tap``. Every other cell, the Liberty
+files, the Verilog models of the logic cells, the constraint bench of
+``ipv_dxor4_1`` and the functional corner rows are not built yet. Each part
+below names the step of the plan that builds it.
+
+The row
+-------
+
+Every number of the row lives in ``templates/ipvane_tall.toml``. This page
+repeats none of its values, so read them in that file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Template entry
+     - What it sets
+   * - ``height_um``, ``manufacturing_grid_um``
+     - The row height, and the grid that every vertex lies on
+   * - ``[site]``
+     - The library's own site ``IpvaneSite``, its width and symmetry. No kit
+       cell can be placed in these rows.
+   * - ``[rails]``
+     - The layer, width and centre lines of VSS (bottom) and VDD (top)
+   * - ``[y_tracks]``, ``[x_tracks]``
+     - The Metal1 tracks that hold pins, and the Metal2 tracks at the site
+       centres
+   * - ``[nwell]``, ``[psd]``
+     - The NWell and pSD bands at the side edges, and their overhang beyond
+       the edges
+   * - ``[ties]``
+     - The substrate tie under VSS and the NWell tie under VDD
+   * - ``[tap]``
+     - The tap cell and the tap distance (LU.a, SG13G2 Open Source Layout
+       Rules, section 7.2.2)
+   * - ``[guard_ring]``
+     - The driver-group width from which a guard ring is drawn
+   * - ``[tolerance]``
+     - The tolerances of the CVSL mirror and latch rules
+
+Every cell ties the substrate along its VSS rail. Only ``ipv_tap`` ties the
+NWell, so NWell runs unbroken along the row, and every gap in a placed row must
+be filled. Place taps as the tap placement allows: the first tap within
+(distance - d) of each row end, and taps at most 2 (distance - d) apart, where
+d is the distance from the tap cell's edge to its tie. The well and implant
+bands have the same heights at every side edge of every cell, which is what
+lets cells abut in both flips.
+
+A cell whose NMOS driver group (the fingers that share one gate net and one
+drain net) reaches the template's ring width lies in a closed P+ substrate-tie
+ring. No poly crosses the ring, so each input reaches its NMOS and PMOS gates
+through separate poly, joined on Metal1 over the ring. ``ipv_inv_8`` is the
+first cell drawn this way.
+
+Cells
+-----
+
+Every cell has the supply ports VDD and VSS. A complement signal ends in
+``B``, so a differential pair reads A/AB or Q/QB. Each pair is declared in the
+CDL, the LEF and the Liberty view, as the rule reference describes under
+``cvsl.pairs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 30 18 14
+
+   * - Cell
+     - Signal ports
+     - Function
+     - Nearest kit cell
+     - State
+   * - ``ipv_tap``
+     - none
+     - NWell and substrate ties, one site wide. It also fills gaps until the
+       fill cells exist.
+     - none
+     - Built in step 1
+   * - ``ipv_inv_8``
+     - A, Y
+     - Y = !A, with a guard ring
+     - ``sg13g2_inv_8``
+     - Not built yet (step 2)
+   * - ``ipv_buf_16``
+     - A, X
+     - X = A
+     - ``sg13g2_buf_16``
+     - Not built yet (step 3)
+   * - ``ipv_dbuf_2``
+     - A, AB, Q, QB
+     - CVSL differential buffer: one-high tree, cross-coupled PMOS load,
+       output inverters
+     - ``sg13g2_buf_2``
+     - Not built yet (step 3)
+   * - ``ipv_dxor4_1``
+     - A, AB, B, BB, C, CB, D, DB, PC, Q, QB
+     - Clocked CVSL 4-way XOR with precharge on PC and feedback devices T1
+       and T2
+     - three ``sg13g2_xor2_1``
+     - Not built yet (step 5)
+   * - ``ipv_inv_2``, ``ipv_inv_16``
+     - A, Y
+     - Y = !A
+     - ``sg13g2_inv_2``, ``sg13g2_inv_16``
+     - Not built yet (step 12)
+   * - ``ipv_buf_4``
+     - A, X
+     - X = A
+     - ``sg13g2_buf_4``
+     - Not built yet (step 12)
+   * - ``ipv_clkbuf_8``
+     - A, X
+     - X = A, with balanced rise and fall
+     - ``sg13g2_buf_8``
+     - Not built yet (step 12)
+   * - ``ipv_dxor2_1``
+     - A, AB, B, BB, Q, QB
+     - Static CVSL XOR2 and XNOR2
+     - ``sg13g2_xor2_1``
+     - Not built yet (step 12)
+   * - ``ipv_tie``
+     - HI, LO
+     - Constant high and low
+     - ``sg13g2_tiehi``, ``sg13g2_tielo``
+     - Not built yet (step 12)
+   * - ``ipv_fill_1``, ``ipv_fill_2``
+     - none
+     - Fill
+     - ``sg13g2_fill_1``, ``sg13g2_fill_2``
+     - Not built yet (step 12)
+
+Drive both rails of every input pair of a CVSL cell, switching together with
+complementary levels. An input state with both rails high or both low is not
+legal.
+
+Timing views of ipv_dxor4_1
+---------------------------
+
+The views described here are not built yet. Step 5 builds them, with the
+cell's own constraint bench.
+
+While PC is low, the cell precharges and both outputs are low. When PC rises,
+the cell evaluates and one output rises. The Liberty function is
+``Q = PC & (A ^ B ^ C ^ D)`` and ``QB = PC & !(A ^ B ^ C ^ D)``, and every
+delay arc starts at PC.
+
+Data must be valid and complementary before PC rises and must stay unchanged
+until PC falls. A data change while PC is high discharges the second node as
+well, nothing recharges it before PC falls, and Q and QB are then both high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - View
+     - Rule
+   * - Liberty, data pins
+     - Each data pin is timed as a clock-gating check on PC: a setup before
+       the rising edge of PC, and a hold after the falling edge that ends the
+       same high phase. An ordinary hold arc against the falling edge would be
+       timed by STA against the falling edge of the cycle before, so data
+       launched by the rising edge of PC would pass. A test with data launched
+       by the rising edge of PC must report a violation.
+   * - Liberty, PC
+     - ``min_pulse_width`` for the high and the low phase of PC, measured at
+       both corners with worst-case data and load. A low phase that is too
+       short leaves the nodes without precharge, and a high phase shorter than
+       the discharge of the tall stack leaves the evaluation unfinished. Either
+       gives Q = QB = 1 with setup and hold met.
+   * - Verilog model
+     - Both outputs go to X when data moves while PC is high.
+
+The constraint bench measures setup, hold and both pulse widths at both
+corners, tests a pulse just below each width, and shows the disturbance from a
+data swap during evaluation. ``signoff`` does not simulate setup and hold for
+a cell without storage. Its arcs check, by its description, works a cell at
+each pulse width and disturbs it 30% short of it.
+
+In a design, launch the data so that it changes only while PC is low.
+
+Corners
+-------
+
+The Liberty files are characterised at two corners. They are not built yet
+(step 4 for the static central cells, step 5 for ``ipv_dxor4_1``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+   * - ``typ_1p20V_25C``
+     - tt
+     - 1.20 V
+     - 25 C
+   * - ``slow_1p08V_125C``
+     - ss
+     - 1.08 V
+     - 125 C
+
+The CVSL cells are ratioed. In ``ipv_dbuf_2`` and ``ipv_dxor2_1`` the NMOS
+tree must overpower a PMOS load that is still on, and in ``ipv_dxor4_1`` the
+tree fights T1 or T2. At tt and ss both device types move together, so these
+corners do not show the worst ratio. Slow NMOS with fast PMOS weakens the tree
+against its load, and fast NMOS with slow PMOS is the worst case for T1 and T2
+holding a precharged node.
+
+Every CVSL cell therefore has functional specification rows at the sf, fs and
+ff corners of the kit's ngspice models, at the supply and temperature
+extremes. These rows judge function only, and the Liberty tables stay at the
+two corners above. The rows are not built yet. They come in steps 3 to 5, with
+each CVSL cell.

@@ -1,0 +1,1 @@
+"""Ipvane QA decks for SG13G2 cell libraries."""

@@ -1,0 +1,79 @@
+"""Magic device generator tests."""
+
+import klayout.db as db
+import pytest
+
+from cells import magic
+from ipvane import layers
+
+NMOS = magic.Device("nmos", 1.0, 0.13)
+PMOS = magic.Device("pmos", 1.5, 0.15)
+
+
+def region(layout, spec):
+    index = layout.find_layer(*spec)
+    if index is None:
+        return db.Region()
+    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    run_dir = tmp_path_factory.mktemp("magic")
+    print(f"Magic draws {NMOS.name} and {PMOS.name} in {run_dir}")
+    return magic.generate([NMOS, PMOS, NMOS], run_dir)
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS], ids=["nmos", "pmos"])
+def test_gate_has_drawn_w_and_l(drawn, device):
+    layout = read(drawn[device])
+    gate = region(layout, layers.ACTIV) & region(layout, layers.GATPOLY)
+    assert gate.count() == 1
+    box = gate.bbox()
+    length, width = sorted((box.width(), box.height()))
+    assert (width, length) == (round(device.w_um * 1000), round(device.l_um * 1000))
+
+
+def test_nmos_layers(drawn):
+    layout = read(drawn[NMOS])
+    for spec in (layers.ACTIV, layers.GATPOLY, layers.CONT, layers.METAL1):
+        assert not region(layout, spec).is_empty(), spec
+    for spec in (layers.PSD, layers.NWELL, layers.VIA1, layers.METAL2, layers.THICKGATEOX):
+        assert region(layout, spec).is_empty(), spec
+
+
+def test_pmos_layers(drawn):
+    layout = read(drawn[PMOS])
+    gate = region(layout, layers.ACTIV) & region(layout, layers.GATPOLY)
+    assert (gate - region(layout, layers.PSD)).is_empty()
+    assert (gate - region(layout, layers.NWELL)).is_empty()
+    for spec in (layers.VIA1, layers.METAL2, layers.THICKGATEOX):
+        assert region(layout, spec).is_empty(), spec
+
+
+def test_each_distinct_device_once(drawn):
+    assert sorted(drawn) == [NMOS, PMOS]
+
+
+def test_unknown_kind_is_refused(tmp_path):
+    with pytest.raises(magic.MagicError, match="unknown device kind"):
+        magic.generate([magic.Device("npn", 1.0, 0.13)], tmp_path)
+
+
+def test_missing_kit_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(magic.MagicError, match="no Magic start-up file"):
+        magic.generate([NMOS], tmp_path / "run")
+
+
+def test_failed_generator_is_reported(tmp_path, monkeypatch):
+    monkeypatch.setitem(magic.KINDS, "nmos", "sg13_nokit_nmos")
+    with pytest.raises(magic.MagicError, match="Magic exited 1"):
+        magic.generate([NMOS], tmp_path)
+    assert "ipvane: nmos_w1_l0p13_nf1" in (tmp_path / "magic.log").read_text()

@@ -1,0 +1,49 @@
+# Ipvane
+
+Ipvane is a set of KLayout QA decks for IHP SG13G2 cell libraries. The decks check what the kit's own DRC and LVS decks leave out: the row template, pin access, tap distance, guard rings, and the circuit rules of differential Cascode Voltage Switch Logic (CVSL). You prove the decks on a tall-row library of our own, with 5.04 um rows, which is built from source and signed off in every CI run.
+
+This release holds the foundation of both products. The library has one cell, the tap `ipv_tap`. The decks are not built yet. What is not built stands as a row in `signoff/pending`, which every run prints.
+
+## Set-up
+
+You need a machine of the project's `chip` kind, which carries Magic, KLayout, ngspice, netgen, the IHP SG13G2 kit under `$PDK_ROOT`, a Python 3.11 with the `klayout` module in `$PYTHON_EXE`, and `signoff`. Then two commands do all the work.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the library from source and signs it off |
+| `make test` | Builds the library, runs the tests, signs off, prints the pending list and each step's wall time |
+
+`make test` needs pytest. CI installs it with `bash .ci/run`, which then calls `make test`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what the build made: the kit's DRC, abutment in every flip, LVS, extraction, LEF, Liberty and the specification's benches. `make` and `make test` run `signoff run signoff/ipvane.toml` whole and fail when it fails. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed has a row in `signoff/pending`, and nothing is released while that list holds a row.
+
+## The row
+
+The row template `templates/ipvane_tall.toml` is the specification of the row. Every generator and deck reads its numbers from there, and `ipvane/template.py` converts each length to integer nanometres once. A value off the manufacturing grid, a missing key or a garbled file stops the reader with the file and key named.
+
+## The library
+
+`cells/cells.toml` lists every cell of the specification with its class, its nearest kit cell and its state. Each built cell has a generator in `cells/`, a CDL netlist in `cells/cdl/` written from the circuit, a Verilog model in `cells/verilog/`, and a committed LEF in `lef/`.
+
+| Cell | Function | Ports | State |
+|---|---|---|---|
+| `ipv_tap` | NWell and substrate ties, one site wide, also the filler of the first block | VDD, VSS | built |
+
+The generators ask Magic for each distinct transistor once and place it with `klayout.db`. The build writes flat GDS to `build/gds/` and LEF to `build/lef/`. After you have read a LEF difference, `make views` copies the rebuilt LEF over the committed files, which sign-off holds equal to the rebuilt ones.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `ipvane/` | Template reader and kit layer numbers |
+| `templates/` | Row templates |
+| `cells/` | Generators, Magic wrapper, LEF writer, manifest, CDL and Verilog |
+| `lef/` | Committed LEF, written by `python -m cells.lef` |
+| `benches/` | ngspice decks that `signoff` runs at every corner |
+| `signoff/` | Sign-off configuration, specification and the pending list |
+| `tests/` | pytest suites |
+| `doc/` | Cell description, rule reference and design review |
+
+Everything generated goes to `build/`, which git ignores.
