@@ -4,7 +4,10 @@ import klayout.db as db
 import pytest
 
 from cells import magic
+from cells.draw import RowCell
 from ipvane import layers
+from ipvane import template as row_template
+from tests.paths import ROOT
 
 NMOS = magic.Device("nmos", 1.0, 0.13)
 PMOS = magic.Device("pmos", 1.5, 0.15)
@@ -77,3 +80,18 @@ def test_failed_generator_is_reported(tmp_path, monkeypatch):
     with pytest.raises(magic.MagicError, match="Magic exited 1"):
         magic.generate([NMOS], tmp_path)
     assert "ipvane: nmos_w1_l0p13_nf1" in (tmp_path / "magic.log").read_text()
+
+
+def test_placed_device_keeps_its_gate(drawn):
+    row = row_template.load(ROOT / "templates" / "ipvane_tall.toml")
+    device = read(drawn[NMOS])
+    cell = RowCell("ipv_place_test", row, 4)
+    cell.place(drawn[NMOS], 960, 1500)
+    cell.place(drawn[NMOS], 960, 3000, rotation=1)
+
+    gate = region(device, layers.ACTIV) & region(device, layers.GATPOLY)
+    placed = (db.Region(cell.cell.begin_shapes_rec(cell.layer(layers.ACTIV)))
+              & db.Region(cell.cell.begin_shapes_rec(cell.layer(layers.GATPOLY))))
+    expected = [gate.bbox().moved(db.Vector(960, 1500)),
+                gate.transformed(db.Trans(1, False, db.Vector(960, 3000))).bbox()]
+    assert sorted(p.bbox().to_s() for p in placed.each()) == sorted(b.to_s() for b in expected)

@@ -13,7 +13,7 @@ You need a machine of the project's `chip` kind, which carries Magic, KLayout, n
 | `make` | Builds the library from source and signs it off |
 | `make test` | Builds the library, runs the tests, signs off, prints the pending list and each step's wall time |
 
-`make test` needs pytest. CI installs it with `bash .ci/run`, which then calls `make test`.
+`make test` needs pytest. CI installs it with `bash .ci/run`, which then calls `make test`. Every tool and package that the plan names is served on this kind of machine or by its registries, so none is replaced.
 
 ## Sign-off
 
