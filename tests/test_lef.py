@@ -6,9 +6,9 @@ import pytest
 from cells import lef, manifest
 from ipvane import layers
 from ipvane import template as row_template
-from tests.paths import ROOT
+from tests.paths import TALL
 
-TEMPLATE = row_template.load(ROOT / "templates" / "ipvane_tall.toml")
+TEMPLATE = row_template.load(TALL)
 CDL = """* test cell
 .SUBCKT ipv_test A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B

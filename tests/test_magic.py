@@ -7,7 +7,7 @@ from cells import magic
 from cells.draw import RowCell
 from ipvane import layers
 from ipvane import template as row_template
-from tests.paths import ROOT
+from tests.paths import TALL
 
 NMOS = magic.Device("nmos", 1.0, 0.13)
 PMOS = magic.Device("pmos", 1.5, 0.15)
@@ -83,7 +83,7 @@ def test_failed_generator_is_reported(tmp_path, monkeypatch):
 
 
 def test_placed_device_keeps_its_gate(drawn):
-    row = row_template.load(ROOT / "templates" / "ipvane_tall.toml")
+    row = row_template.load(TALL)
     device = read(drawn[NMOS])
     cell = RowCell("ipv_place_test", row, 4)
     cell.place(drawn[NMOS], 960, 1500)

@@ -6,9 +6,9 @@ import pytest
 from cells import tap
 from ipvane import layers
 from ipvane import template as row_template
-from tests.paths import ROOT
+from tests.paths import TALL
 
-TEMPLATE = row_template.load(ROOT / "templates" / "ipvane_tall.toml")
+TEMPLATE = row_template.load(TALL)
 
 
 @pytest.fixture(scope="module")

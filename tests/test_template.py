@@ -3,9 +3,7 @@
 import pytest
 
 from ipvane import template
-from tests.paths import ROOT
-
-TALL = ROOT / "templates" / "ipvane_tall.toml"
+from tests.paths import TALL
 
 
 def edited(tmp_path, old, new):
