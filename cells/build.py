@@ -32,7 +32,7 @@ def main(argv=None):
     generators = {entry.name: importlib.import_module(entry.generator) for entry in entries}
     wanted = set()
     for name, generator in generators.items():
-        wanted.update(generator.devices(template))
+        wanted.update(generator.devices(template, name))
 
     # Draw devices in one Magic run
     paths = {}
@@ -42,7 +42,7 @@ def main(argv=None):
 
     # Draw and write each cell
     for name, generator in generators.items():
-        cell = generator.draw(template, paths)
+        cell = generator.draw(template, paths, name)
         path = cell.write(out / "gds")
         print(f"build: {name} -> {path}", flush=True)
     return 0

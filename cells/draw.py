@@ -34,6 +34,9 @@ class RowCell:
     def box(self, spec, left, bottom, right, top):
         self.cell.shapes(self.layer(spec)).insert(db.Box(left, bottom, right, top))
 
+    def insert(self, spec, region):
+        self.cell.shapes(self.layer(spec)).insert(region)
+
     def label(self, spec, text, x, y):
         self.cell.shapes(self.layer(spec)).insert(db.Text(text, db.Trans(db.Vector(x, y))))
 
@@ -42,6 +45,15 @@ class RowCell:
         self.box(layers.METAL1, left, bottom, right, top)
         self.box(layers.METAL1_PIN, left, bottom, right, top)
         self.label(layers.METAL1_TEXT, net, (left + right) // 2, (bottom + top) // 2)
+
+    def net_pin(self, net, region, x, y):
+        """A net's Metal1, all of it pin shape, labelled at (x, y)."""
+        region = region.merged()
+        if region.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).is_empty():
+            raise ValueError(f"{self.name}: label {net} at ({x}, {y}) lies off its metal")
+        self.insert(layers.METAL1, region)
+        self.insert(layers.METAL1_PIN, region)
+        self.label(layers.METAL1_TEXT, net, x, y)
 
     def boundary(self):
         self.box(layers.PR_BOUNDARY, 0, 0, self.width, self.template.height)

@@ -28,10 +28,14 @@ class Device:
         return f"{self.kind}_w{text(self.w_um)}_l{text(self.l_um)}_nf{self.nf}"
 
     def parameters(self):
+        # No gate contact heads: the cell joins its gates with its own poly bar.
         if self.kind not in KINDS:
             raise MagicError(f"unknown device kind '{self.kind}'")
+        # Magic rounds a finger width to 10 nm, which would break LVS silently.
+        if abs(self.w_um * 100 - round(self.w_um * 100)) > 1e-6:
+            raise MagicError(f"{self.name}: finger width {self.w_um} um is not a multiple of 10 nm")
         return (f"w {self.w_um:g} l {self.l_um:g} nf {self.nf} m 1 "
-                "viasrc 0 viadrn 0 viagate 0")
+                "viasrc 0 viadrn 0 viagate 0 topc 0 botc 0")
 
 
 def rcfile():

@@ -6,13 +6,13 @@ NAME = "ipv_tap"
 SITES = 1
 
 
-def devices(template):
+def devices(template, name=NAME):
     return []
 
 
-def draw(template, device_paths):
+def draw(template, device_paths, name=NAME):
     """Substrate tie under VSS and NWell tie under VDD, one site wide."""
-    cell = RowCell(NAME, template, SITES)
+    cell = RowCell(name, template, SITES)
     cell.boundary()
     cell.wells()
     cell.tie(template.substrate_tie)

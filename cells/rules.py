@@ -1,0 +1,24 @@
+"""SG13G2 rules for the generators."""
+
+# Values in nm from the SG13G2 Open Source Layout Rules, section 5. The kit's
+# DRC deck judges the drawn cells; these values only place shapes.
+
+ACTIV_SPACE = 210            # Act.b
+GATPOLY_SPACE_ACTIV = 70     # Gat.d
+CONT_SIZE = 160              # Cnt.a
+CONT_SPACE = 180             # Cnt.b
+CONT_ACTIV_ENCLOSURE = 70    # Cnt.c
+CONT_POLY_ENCLOSURE = 70     # Cnt.d
+POLY_CONT_SPACE_ACTIV = 140  # Cnt.e
+METAL1_SPACE = 180           # M1.b
+METAL1_ENDCAP = 50           # M1.c1
+NWELL_SPACE_SUBSTRATE_TIE = 240  # NW.f
+PSD_SPACE = 310              # pSD.b
+PSD_ENCLOSURE_PWELL = 30     # pSD.c1
+PSD_SPACE_NACTIV = 180       # pSD.d
+PSD_GATE = 300               # pSD.i and pSD.j
+
+# Via1 landing on Metal1
+VIA1_SIZE = 190              # V1.a
+VIA1_ENCLOSURE = 10          # V1.c
+VIA1_ENDCAP = 50             # V1.c1
