@@ -9,8 +9,8 @@ circuits of "Cascode Voltage Switch Logic: A Differential CMOS Logic Family"
 (Heller, Griffin, Davis and Thoma, ISSCC 1984, paper WAM 1.3), Figures 1, 5
 and 6.
 
-Step 1 builds the row template and ``ipv_tap``. Every other cell, the Liberty
-files, the Verilog models of the logic cells, the constraint bench of
+Step 1 built the row template and ``ipv_tap``, and step 2 built
+``ipv_inv_8``. Every other cell, the Liberty files, the constraint bench of
 ``ipv_dxor4_1`` and the functional corner rows are not built yet. Each part
 below names the step of the plan that builds it.
 
@@ -63,6 +63,51 @@ ring. No poly crosses the ring, so each input reaches its NMOS and PMOS gates
 through separate poly, joined on Metal1 over the ring. ``ipv_inv_8`` is the
 first cell drawn this way.
 
+Drawing a ringed stage
+----------------------
+
+``cells/stage.py`` draws one ringed inverter stage. It places the NMOS and
+PMOS fingers that Magic's generators draw, and adds the ring, the poly bars,
+the contacts and the Metal1 of the stage. Every coordinate follows from the
+template and the kit's rules, which ``cells/rules.py`` names.
+
+From the bottom of the row upwards, a stage holds these parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Placement
+   * - Substrate tie
+     - Under VSS across the cell. It is the lower side of the ring.
+   * - NMOS fingers
+     - One pSD.j space above the tie's pSD. The sources run down to VSS.
+   * - NMOS poly bar and output bus
+     - One Gat.d space above the fingers. The bar joins every gate, and the
+       output bus joins the drains over it.
+   * - Ring, upper side
+     - P+ Activ ending one NW.f space below the NWell. It has no contacts,
+       because the input and output cross it on Metal1.
+   * - Input jog
+     - Metal1 on a pin track between the two output buses. It joins the
+       contacts at the left ends of both poly bars and holds the input pin.
+   * - PMOS poly bar and output bus
+     - One Gat.d space below the PMOS fingers.
+   * - PMOS fingers
+     - One pSD.i enclosure inside the template's upper pSD band. The sources
+       run up to VDD.
+
+The ring's side columns carry contacts and a Metal1 strap down to VSS. The
+output column joins both buses on the pin track nearest their middle.
+
+The row fixes the tallest finger. An NMOS finger may be up to 1.27 um, so that
+its poly bar fits under the ring. A PMOS finger may be up to 1.22 um, because
+its pSD may not reach above the template's band. Above the band, pSD would
+meet the NWell tie of a tap in the row above, whose rows share the VDD rail.
+The stage refuses a taller finger. Magic's generators round a finger to
+10 nm, so the generator also refuses a finger width off that grid.
+
 Cells
 -----
 
@@ -90,7 +135,7 @@ CDL, the LEF and the Liberty view, as the rule reference describes under
      - A, Y
      - Y = !A, with a guard ring
      - ``sg13g2_inv_8``
-     - Not built yet (step 2)
+     - Built in step 2
    * - ``ipv_buf_16``
      - A, X
      - X = A

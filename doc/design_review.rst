@@ -9,7 +9,7 @@ Each row names the fix that is now in the plan and the test or run that covers
 the finding. Where a later step of the plan's order of work carries that test,
 the row names the step. A row says what will cover the finding, not that it
 passed. Step 1 built the template, the generator framework and ``ipv_tap``.
-Nothing of the later steps is built yet.
+Step 2 built ``ipv_inv_8``. Nothing of the later steps is built yet.
 
 First review
 ------------
@@ -99,9 +99,13 @@ First review
        would ring every CVSL cell.
      - Rings start with ``ipv_inv_8``. The threshold applies to a driver
        group, the NMOS fingers that share one gate net and one drain net.
-     - Step 2: ``ipv_inv_8`` with its ring, through ``signoff run``. Step 9:
-       ``ring.closed`` on every central cell.
-     - Not built yet.
+     - Step 2: ``ipv_inv_8`` with its ring. The covering run is ``make test``
+       of step 2. Its ``tests/test_inv.py`` finds every NMOS finger inside
+       the hole of one P+ ring, no poly over the ring, and every ring contact
+       on VSS metal. Its ``signoff run`` passes drc, abutment (with
+       ``ipv_tap``, every pair and flip), lvs, pex, lef and original for the
+       cell. Step 9: ``ring.closed`` on every central cell.
+     - Step 2 built. Step 9 is not built yet.
    * - 7
      - The tap rule could not fire, missed row ends, and its seeded case could
        not be built.
