@@ -188,6 +188,80 @@ Drive both rails of every input pair of a CVSL cell, switching together with
 complementary levels. An input state with both rails high or both low is not
 legal.
 
+ipv_inv_8 beside sg13g2_inv_8
+-----------------------------
+
+``ipv_inv_8`` has the kit cell's PMOS width and, within the 10 nm finger grid,
+its NMOS width. The row's PMOS finger limit keeps the PMOS in eight fingers,
+as in the kit cell, so the cell is as wide as the kit's and the taller row adds
+its height to the area.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Figure
+     - ``ipv_inv_8``
+     - ``sg13g2_inv_8``
+   * - NMOS
+     - 5 fingers of 1.18 um
+     - 8 fingers of 0.74 um
+   * - PMOS
+     - 8 fingers of 1.12 um
+     - 8 fingers of 1.12 um
+   * - Width
+     - 4.80 um (10 sites)
+     - 4.80 um
+   * - Area
+     - 24.19 um2
+     - 18.14 um2
+
+The FO4 bench ``benches/fo4_inv_8.sp`` runs both cells on their extracted
+netlists. A copy of the cell drives the input together with three more copies,
+and the cell drives four copies. ``benches/energy.py`` prints the load, the
+delays at 50% and the energy per input event. It removes leakage and, for the
+internal figure, the load's C V^2 once per rise and fall pair. These figures
+come from the ``signoff run`` in ``make test`` of step 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ``ipv_inv_8`` typical
+     - kit typical
+     - ``ipv_inv_8`` slow
+     - kit slow
+   * - Load (fF)
+     - 95.07
+     - 95.24
+     - 91.31
+     - 91.45
+   * - Rise delay (ps)
+     - 56.17
+     - 56.99
+     - 88.26
+     - 89.98
+   * - Fall delay (ps)
+     - 62.77
+     - 64.14
+     - 97.47
+     - 100.03
+   * - Energy per input event (fJ)
+     - 80.77
+     - 80.56
+     - 63.33
+     - 63.13
+   * - Internal energy per input event (fJ)
+     - 12.32
+     - 11.98
+     - 10.07
+     - 9.79
+
+The typical corner is ``typ_1p20V_25C`` and the slow corner
+``slow_1p08V_125C``. ``tests/test_energy.py`` compares ``benches/energy.py``
+once with a hand calculation, on ideal switches that charge plain capacitors.
+
 Timing views of ipv_dxor4_1
 ---------------------------
 

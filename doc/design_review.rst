@@ -161,9 +161,15 @@ First review
        rise and fall pair (single-ended), for the rail that rises
        (differential), and per cycle with precharge (clocked). The bench prints
        its load in fF.
-     - Step 4: the bench compared with a hand calculation of C V^2 on a plain
-       capacitor load. Step 12: the energy study.
-     - Not built yet.
+     - Step 2: ``tests/test_energy.py`` runs ``benches/energy.py`` on ideal
+       switches that charge plain capacitors and compares every figure with
+       its hand calculation within 1%. Two planted bugs, the load term taken
+       on the falling edge and the energy summed instead of averaged per
+       event, must each miss it. The FO4 bench of ``ipv_inv_8`` prints its
+       load in fF. Step 3: the differential definition on a simulated
+       two-rail case. Step 12: the energy study.
+     - Single-ended definition built in step 2. The differential and clocked
+       ones are not built yet.
    * - 11
      - Steps of the plan were far over three hours.
      - medium

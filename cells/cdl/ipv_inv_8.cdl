@@ -1,6 +1,6 @@
 * ipv_inv_8: inverter, drive of sg13g2_inv_8
 *
-* Written from the circuit. Seven PMOS fingers of 1.28 um give the kit's
+* Written from the circuit. Eight PMOS fingers of 1.12 um give the kit's
 * 8.96 um. Five NMOS fingers of 1.18 um give 5.90 um, the kit's 5.92 um
 * rounded down to the 10 nm finger grid of Magic's generator.
 

@@ -1,0 +1,339 @@
+"""Energy measurement tests."""
+
+import importlib.util
+import math
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from tests.paths import ROOT
+
+MEASURE = ROOT / "benches" / "energy.py"
+CASES = ROOT / "tests" / "cases"
+SWITCH_DECK = CASES / "energy_switch.sp"
+
+# Planted bugs and the figures each must spoil
+PLANTED = {
+    "energy_load_on_falling_edge.patch": ["energy_internal_fj_switch"],
+    "energy_sum_not_mean.patch": ["energy_total_fj_switch", "energy_internal_fj_switch"],
+}
+
+
+def load(path):
+    spec = importlib.util.spec_from_file_location("energy", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+energy = load(MEASURE)
+
+# Values of the switch deck
+VDD = 1.2
+C_OWN, C_LOAD = 10e-15, 30e-15
+R_UP, R_DOWN, R_LEAK = 3e3, 2e3, 200e3
+
+
+def parallel(first, second):
+    return first * second / (first + second)
+
+
+def hand_figures():
+    """The switch deck's figures, calculated by hand."""
+    low = VDD * R_DOWN / (R_DOWN + R_LEAK)
+    swing = VDD - low
+    rise_tau = parallel(R_UP, R_LEAK) * (C_OWN + C_LOAD)
+    fall_tau = parallel(R_DOWN, R_LEAK) * (C_OWN + C_LOAD)
+
+    # The rise draws C V^2 into both capacitors. In the fall, the leak resistor's current reaches its
+    # low-state value only as OUT falls, so the leakage that the measurement removes from the input
+    # crossing on exceeds the resistor's charge by swing x tau / R_LEAK.
+    rise = VDD * (C_OWN + C_LOAD) * swing
+    fall = -VDD * swing * fall_tau / R_LEAK
+    load_energy = VDD * C_LOAD * swing
+    return {
+        "load_ff_switch": C_LOAD * swing / VDD * 1e15,
+        "delay_rise_ps_switch": rise_tau * math.log(swing / (VDD / 2)) * 1e12,
+        "delay_fall_ps_switch": fall_tau * math.log(swing / (VDD / 2 - low)) * 1e12,
+        "energy_total_fj_switch": (rise + fall) / 2 * 1e15,
+        "energy_internal_fj_switch": (rise + fall - load_energy) / 2 * 1e15,
+    }
+
+
+TOLERANCE = 0.01
+
+
+def mismatches(module, path):
+    """Figures of a measurement module on the switch run that miss the hand calculation."""
+    measured = module.figures("switch", module.read(path), VDD)
+    expected = hand_figures()
+    assert sorted(measured) == sorted(expected)
+    result = {}
+    for name, value in expected.items():
+        print(f"  {name}: measured {measured[name]:.4f}, by hand {value:.4f}")
+        if abs(measured[name] - value) > TOLERANCE * abs(value):
+            result[name] = (measured[name], value)
+    return result
+
+
+@pytest.fixture(scope="module")
+def switch_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("switch")
+    print(f"ngspice runs {SWITCH_DECK.name} in {folder}")
+    done = subprocess.run(["ngspice", "-b", str(SWITCH_DECK)], cwd=folder, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "energy_switch.data"
+
+
+def test_switch_run_matches_hand_calculation(switch_run):
+    print("benches/energy.py against the hand calculation")
+    assert mismatches(energy, switch_run) == {}
+
+
+@pytest.mark.parametrize("planted", sorted(PLANTED))
+def test_planted_bug_misses_hand_calculation(switch_run, tmp_path, planted):
+    copy = tmp_path / "benches" / "energy.py"
+    copy.parent.mkdir()
+    shutil.copy(MEASURE, copy)
+    print(f"patch {planted} into a copy in {tmp_path}")
+    subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(CASES / planted)], check=True, timeout=60)
+    missed = mismatches(load(copy), switch_run)
+    for name in PLANTED[planted]:
+        assert name in missed
+
+
+# Synthetic waveforms on a 1 ps grid, with every corner on the grid so that the trapezoids are exact
+PS = 1e-12
+STEP = 10
+INPUT_EDGES = (500, 1500)
+TIMES = list(range(0, 2001))
+
+
+def pwl(points):
+    """A piecewise-linear waveform through (ps, value) points, sampled on the grid."""
+    values = []
+    for moment in TIMES:
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= moment <= t1:
+                values.append(v0 + (v1 - v0) * (moment - t0) / (t1 - t0))
+                break
+        else:
+            values.append(points[-1][1] if moment > points[-1][0] else points[0][1])
+    return values
+
+
+def steps(levels, changes):
+    """Points of a wave that moves through levels, over STEP ps from each change."""
+    points = [(0, levels[0])]
+    for change, level in zip(changes, levels[1:]):
+        points += [(change, points[-1][1]), (change + STEP, level)]
+    return points
+
+
+def pulse(start, charge):
+    """A current that moves a charge in a triangle of 2 STEP ps from start."""
+    peak = charge / (STEP * PS)
+    return pwl([(0, 0.0), (start, 0.0), (start + STEP, peak), (start + 2 * STEP, 0.0), (TIMES[-1], 0.0)])
+
+
+def add(*waves):
+    return [sum(values) for values in zip(*waves)]
+
+
+def synthetic(*, input_rises_first=True, rise_delay=30, fall_delay=20, low=0.0, outputs=("y",),
+              leak_high=2e-6, leak_low=5e-6, load=50e-15, own=10e-15, fall_charge=4e-15):
+    """A cell's run made by hand, with its expected energy and load.
+
+    The first output inverts and a second one follows. An output's rise draws its own and its load's
+    charge from the supply, and its fall draws fall_charge. Leakage changes at each input crossing.
+    """
+    rails = [0.0, VDD, 0.0] if input_rises_first else [VDD, 0.0, VDD]
+    input_points = steps(rails, INPUT_EDGES)
+    crossings = [edge + STEP // 2 for edge in INPUT_EDGES]
+    swing = VDD - low
+
+    output_waves, load_waves, supply_waves = {}, {}, []
+    drawn_energy, load_energy = [0.0, 0.0], [0.0, 0.0]
+    for number, port in enumerate(outputs):
+        levels = [VDD - level for level in rails] if number == 0 else rails
+        rises = [levels[1] > levels[0], levels[2] > levels[1]]
+        changes = [crossing + (rise_delay if up else fall_delay) - STEP // 2
+                   for crossing, up in zip(crossings, rises)]
+        output_waves[port] = pwl(steps([max(level, low) for level in levels], changes))
+        load_waves[port] = add(*(pulse(change, load * swing if up else -load * swing)
+                                  for change, up in zip(changes, rises)))
+        for index, (change, up) in enumerate(zip(changes, rises)):
+            charge = (load + own) * swing if up else fall_charge
+            supply_waves.append(pulse(change, charge))
+            drawn_energy[index] += VDD * charge
+            load_energy[index] += VDD * load * swing if up else 0.0
+
+    # Leakage of each state, changing over 2 ps centred on the input crossing
+    leaks = [leak_high, leak_low] if input_rises_first else [leak_low, leak_high]
+    leakage = pwl([(0, leaks[0]), (crossings[0] - 1, leaks[0]), (crossings[0] + 1, leaks[1]),
+                   (crossings[1] - 1, leaks[1]), (crossings[1] + 1, leaks[0]), (TIMES[-1], leaks[0])])
+    supply = [-current for current in add(leakage, *supply_waves)]
+
+    trace = energy.Trace(time=[moment * PS for moment in TIMES], input=pwl(input_points), supply=supply,
+                         outputs=output_waves, loads=load_waves)
+    return trace, {
+        "total": sum(drawn_energy) / 2 * 1e15,
+        "internal": (sum(drawn_energy) - sum(load_energy)) / 2 * 1e15,
+        "load": load * swing / VDD * 1e15,
+    }
+
+
+def write(trace, path, names=None, garble=None):
+    """Write a trace as the bench's wrdata does, with optional other column names or one garbled row."""
+    columns = {"time": trace.time, "input": trace.input}
+    for port, values in trace.outputs.items():
+        columns[f"out_{port}"] = values
+    columns["supply"] = trace.supply
+    for port, values in trace.loads.items():
+        columns[f"load_{port}"] = values
+    header = names or list(columns)
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns.values())]
+    if garble is not None:
+        rows[garble[0]] = garble[1]
+    path.write_text(" " + " ".join(header) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("input_rises_first", [True, False], ids=["input_rises_first", "input_falls_first"])
+def test_delays_and_energy_in_both_orders(input_rises_first):
+    print(f"synthetic run, input rises first: {input_rises_first}")
+    trace, expected = synthetic(input_rises_first=input_rises_first, rise_delay=30, fall_delay=20)
+    figures = energy.figures("cell", trace, VDD)
+    print(f"  {figures}")
+    assert figures["delay_rise_ps_cell"] == pytest.approx(30, abs=1e-6)
+    assert figures["delay_fall_ps_cell"] == pytest.approx(20, abs=1e-6)
+    assert figures["load_ff_cell"] == pytest.approx(expected["load"], rel=1e-6)
+    assert figures["energy_total_fj_cell"] == pytest.approx(expected["total"], rel=1e-6)
+    assert figures["energy_internal_fj_cell"] == pytest.approx(expected["internal"], rel=1e-6)
+
+
+def test_fall_slower_than_rise():
+    print("synthetic run with the fall slower than the rise")
+    trace, _ = synthetic(rise_delay=15, fall_delay=40)
+    figures = energy.figures("cell", trace, VDD)
+    assert (figures["delay_rise_ps_cell"], figures["delay_fall_ps_cell"]) == pytest.approx((15, 40), abs=1e-6)
+
+
+@pytest.mark.parametrize("input_rises_first", [True, False], ids=["input_rises_first", "input_falls_first"])
+def test_complementary_outputs_remove_the_rising_rail(input_rises_first):
+    print("synthetic run with a complementary output pair")
+    trace, expected = synthetic(input_rises_first=input_rises_first, outputs=("q", "qb"))
+    figures = energy.figures("cell", trace, VDD)
+    print(f"  {figures}")
+    assert sorted(figures) == sorted([f"{kind}_{port}_cell" for port in ("q", "qb")
+                                      for kind in ("load_ff", "delay_rise_ps", "delay_fall_ps")]
+                                     + ["energy_total_fj_cell", "energy_internal_fj_cell"])
+    assert figures["energy_total_fj_cell"] == pytest.approx(expected["total"], rel=1e-6)
+    assert figures["energy_internal_fj_cell"] == pytest.approx(expected["internal"], rel=1e-6)
+
+
+@pytest.mark.parametrize("share, settled", [(0.019, True), (0.021, False)], ids=["inside", "just_past"])
+def test_output_settled_limit(share, settled):
+    print(f"output low level at {share:.1%} of the supply")
+    trace, _ = synthetic(low=share * VDD)
+    if settled:
+        energy.figures("cell", trace, VDD)
+    else:
+        with pytest.raises(energy.MeasureError, match="from a rail"):
+            energy.figures("cell", trace, VDD)
+
+
+def test_input_not_settled_fails():
+    print("input still moving at the end of the run")
+    trace, _ = synthetic()
+    trace.input[-1] = 0.021 * VDD
+    with pytest.raises(energy.MeasureError, match="input is"):
+        energy.figures("cell", trace, VDD)
+
+
+@pytest.mark.parametrize("high_from, count", [(1400, 1), (1900, 3)], ids=["one_crossing", "three_crossings"])
+def test_input_must_rise_and_fall_once(high_from, count):
+    print(f"input high from {high_from} ps, {count} crossings")
+    trace, _ = synthetic()
+    trace.input[high_from:] = [VDD] * (len(trace.input) - high_from)
+    with pytest.raises(energy.MeasureError, match=f"crosses {VDD / 2} V {count} times"):
+        energy.figures("cell", trace, VDD)
+
+
+def test_output_glitch_fails():
+    print("output glitch through half the supply")
+    trace, _ = synthetic()
+    trace.outputs["y"][800:803] = [VDD, VDD, VDD]
+    with pytest.raises(energy.MeasureError, match="output y crosses"):
+        energy.figures("cell", trace, VDD)
+
+
+def test_file_round_trip(tmp_path):
+    print("synthetic run through a wrdata file")
+    trace, expected = synthetic()
+    figures = energy.figures("cell", energy.read(write(trace, tmp_path / "energy_cell.data")), VDD)
+    assert figures["energy_internal_fj_cell"] == pytest.approx(expected["internal"], rel=1e-6)
+
+
+NAMES = ["time", "input", "out_y", "supply", "load_y"]
+BAD_FILES = {
+    "missing": (None, None, "no such file"),
+    "header_only": ([], None, "fewer than two rows"),
+    "not_a_number": (NAMES, (7, "7e-12 1.2 O.5 -1e-6 0.0"), "not a number"),
+    "short_row": (NAMES, (7, "7e-12 1.2 0.5 -1e-6"), "4 fields, expected 5"),
+    "infinite": (NAMES, (7, "7e-12 1.2 nan -1e-6 0.0"), "not a finite number"),
+    "unknown_column": (["time", "input", "out_y", "supply", "load_z"], None, "columns"),
+    "no_load": (["time", "input", "out_y", "supply", "current"], None, "columns"),
+    "repeated_column": (["time", "input", "out_y", "supply", "supply"], None, "repeated column"),
+    "time_backwards": (NAMES, (7, "1e-12 1.2 0.0 -1e-6 0.0"), "time does not increase"),
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_FILES))
+def test_bad_file_fails(tmp_path, case):
+    print(f"bad file: {case}")
+    names, garble, message = BAD_FILES[case]
+    path = tmp_path / "energy_cell.data"
+    if names == []:
+        path.write_text(" " + " ".join(NAMES) + "\n")
+    elif names is not None:
+        write(synthetic()[0], path, names=names, garble=garble)
+    with pytest.raises(energy.MeasureError, match=message):
+        energy.read(path)
+
+
+def run_script(arguments, folder, vdd):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(folder)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    return subprocess.run(["python3", str(MEASURE), *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_script_prints_figures(tmp_path):
+    print("benches/energy.py as the bench's post script")
+    trace, expected = synthetic()
+    write(trace, tmp_path / "energy_cell.data")
+    done = run_script(["cell"], tmp_path, "1.2")
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert sorted(printed) == ["delay_fall_ps_cell", "delay_rise_ps_cell", "energy_internal_fj_cell",
+                               "energy_total_fj_cell", "load_ff_cell"]
+    assert float(printed["energy_internal_fj_cell"]) == pytest.approx(expected["internal"], abs=1e-4)
+
+
+@pytest.mark.parametrize("arguments, vdd", [(["cell"], None), (["cell"], "1,2"), (["absent"], "1.2"), ([], "1.2")],
+                         ids=["no_vdd", "garbled_vdd", "missing_file", "no_cell"])
+def test_script_fails_without_input(tmp_path, arguments, vdd):
+    print(f"benches/energy.py {arguments} with SIGNOFF_VDD={vdd}")
+    trace, _ = synthetic()
+    write(trace, tmp_path / "energy_cell.data")
+    done = run_script(arguments, tmp_path, vdd)
+    print(done.stderr)
+    assert done.returncode != 0
+    assert done.stdout == ""

@@ -42,7 +42,7 @@ The generators ask Magic for each distinct transistor once and place it with `kl
 | `templates/` | Row templates |
 | `cells/` | Generators, the ringed stage, Magic wrapper, LEF writer, manifest, CDL and Verilog |
 | `lef/` | Committed LEF, written by `python -m cells.lef` |
-| `benches/` | ngspice decks that `signoff` runs at every corner |
+| `benches/` | ngspice decks that `signoff` runs at every corner, and the energy measurement that reads their waveforms |
 | `signoff/` | Sign-off configuration, specification and the pending list |
 | `tests/` | pytest suites |
 | `doc/` | Cell description, rule reference and design review |
