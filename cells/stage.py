@@ -10,7 +10,7 @@ from ipvane import layers
 
 RING_WIDTH = 300
 BAR_HEIGHT = rules.CONT_SIZE + 2 * rules.CONT_POLY_ENCLOSURE
-STRAP_HALF = rules.CONT_SIZE // 2 + rules.METAL1_ENDCAP
+JOG_HALF = rules.VIA1_SIZE // 2 + rules.VIA1_ENCLOSURE
 
 
 class StageError(Exception):
@@ -44,6 +44,7 @@ class Stage:
     output_metal: db.Region
     input_pin: tuple
     output_pin: tuple
+    column_half: int
     right: int
 
 
@@ -167,7 +168,7 @@ def draw(cell, paths, size, left, sites):
         output += _box(strip.left, p_bus.bbox().bottom, strip.right, strip.top)
 
     # Input: up from the NMOS bar, a jog on a pin track, up to the PMOS bar
-    jog_half = rules.VIA1_SIZE // 2 + rules.VIA1_ENCLOSURE
+    jog_half = JOG_HALF
     landing_half = rules.VIA1_SIZE // 2 + rules.VIA1_ENDCAP
     jog_ys = [y for y in t.pin_track_ys()
               if y - jog_half >= n_bus.bbox().top + rules.METAL1_SPACE
@@ -214,4 +215,4 @@ def draw(cell, paths, size, left, sites):
     cell.insert(layers.METAL1, rails)
     return Stage(input_metal=input_metal, output_metal=output.merged(),
                  input_pin=(input_x[0], jog_y), output_pin=(output_x, jog_y),
-                 right=x0 + sites * t.site_width)
+                 column_half=column_half, right=x0 + sites * t.site_width)

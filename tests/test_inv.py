@@ -3,19 +3,13 @@
 import klayout.db as db
 import pytest
 
-from cells import inv, magic, rules, stage
+from cells import inv, magic, stage
 from ipvane import layers
 from ipvane import template as row_template
+from tests.drawn import labels, nmos_groups, point, read, region, ring_holes, rings, track_crossings
 from tests.paths import TALL
 
 TEMPLATE = row_template.load(TALL)
-
-
-def region(layout, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Region()
-    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
 
 
 def draw(tmp_path, size, name="ipv_inv_8"):
@@ -30,9 +24,7 @@ def draw(tmp_path, size, name="ipv_inv_8"):
             del inv.SIZES[name]
         else:
             inv.SIZES[name] = saved
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
+    return read(path)
 
 
 @pytest.fixture(scope="module")
@@ -40,11 +32,6 @@ def layout(tmp_path_factory):
     folder = tmp_path_factory.mktemp("inv")
     print(f"ipv_inv_8 drawn in {folder}")
     return draw(folder, inv.SIZES["ipv_inv_8"])
-
-
-def labels(layout):
-    texts = layout.top_cell().begin_shapes_rec(layout.find_layer(*layers.METAL1_TEXT))
-    return {shape.shape().text_string: shape.shape().text.transformed(shape.trans()) for shape in texts.each()}
 
 
 def test_width_in_sites(layout):
@@ -67,47 +54,27 @@ def test_drive_of_the_kit_cell(layout):
 
 
 def test_nmos_lies_in_a_closed_ring(layout):
-    activ, psd, nwell = (region(layout, spec) for spec in (layers.ACTIV, layers.PSD, layers.NWELL))
-    ring = ((activ & psd) - nwell).merged()
-    nmos = (activ - psd) - nwell
-    assert not nmos.is_empty()
-    holders = [polygon for polygon in ring.each() if polygon.holes() > 0]
-    assert len(holders) == 1, "one P+ ring with a hole"
-    hole = db.Region(db.Polygon(list(holders[0].each_point_hole(0))))
-    assert (nmos - hole).is_empty(), "every NMOS finger lies inside the ring"
+    holes = ring_holes(layout)
+    assert len(holes) == 1, "one P+ ring with a hole"
+    for group in nmos_groups(layout):
+        assert (group - holes[0]).is_empty(), "every NMOS finger lies inside the ring"
 
 
 def test_no_poly_crosses_the_ring(layout):
-    activ, psd = region(layout, layers.ACTIV), region(layout, layers.PSD)
-    ring = (activ & psd) - region(layout, layers.NWELL)
-    assert (region(layout, layers.GATPOLY) & ring).is_empty()
+    assert (region(layout, layers.GATPOLY) & rings(layout)).is_empty()
 
 
 def test_ring_is_tied_to_the_vss_rail(layout):
-    activ, psd = region(layout, layers.ACTIV), region(layout, layers.PSD)
-    ring = (activ & psd) - region(layout, layers.NWELL)
-    ring_contacts = region(layout, layers.CONT) & ring
-    vss = labels(layout)["VSS"]
-    rail = region(layout, layers.METAL1).interacting(db.Region(db.Box(vss.x - 1, vss.y - 1, vss.x + 1, vss.y + 1)))
+    ring_contacts = region(layout, layers.CONT) & rings(layout)
+    rail = region(layout, layers.METAL1).interacting(point(labels(layout)["VSS"]))
     assert ring_contacts.count() > TEMPLATE.height // 1000
     assert (ring_contacts - rail).is_empty(), "every ring contact sits on VSS metal"
 
 
 @pytest.mark.parametrize("net", ["A", "Y"])
 def test_pin_holds_a_track_crossing_with_via_landing(layout, net):
-    label = labels(layout)[net]
-    pin = region(layout, layers.METAL1_PIN).interacting(
-        db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)))
-    short = rules.VIA1_SIZE // 2 + rules.VIA1_ENCLOSURE
-    long = rules.VIA1_SIZE // 2 + rules.VIA1_ENDCAP
-    found = []
-    for y in TEMPLATE.pin_track_ys():
-        for j in range(region(layout, layers.PR_BOUNDARY).bbox().width() // TEMPLATE.x_track_pitch):
-            x = TEMPLATE.x_track_offset + j * TEMPLATE.x_track_pitch
-            for half_x, half_y in ((short, long), (long, short)):
-                if (db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y)) - pin).is_empty():
-                    found.append((x, y))
-    print(f"{net} track crossings: {sorted(set(found))}")
+    found = track_crossings(TEMPLATE, layout, net)
+    print(f"{net} track crossings: {found}")
     assert found
 
 
