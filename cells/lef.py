@@ -26,8 +26,8 @@ def um(value):
 
 
 def read_pininfo(cdl_path, cell):
-    """Port order and directions from a CDL subcircuit's *.PININFO card."""
-    ports, directions, inside = None, {}, False
+    """Port order, directions and differential pairs from a CDL subcircuit's cards."""
+    ports, directions, pairs, inside = None, {}, [], False
     for number, line in enumerate(Path(cdl_path).read_text().splitlines(), 1):
         words = line.split()
         if not words:
@@ -42,12 +42,24 @@ def read_pininfo(cdl_path, cell):
                 if direction not in DIRECTIONS or not net:
                     raise LefError(f"{cdl_path}:{number}: unparsed PININFO item '{item}'")
                 directions[net] = DIRECTIONS[direction]
+        elif inside and words[0].upper() == "*.DIFFPAIR":
+            if len(words) != 3 or words[1] == words[2]:
+                raise LefError(f"{cdl_path}:{number}: a DIFFPAIR card names two ports")
+            pairs.append((words[1], words[2]))
     if ports is None:
         raise LefError(f"{cdl_path}: no subcircuit {cell}")
     missing = [port for port in ports if port not in directions]
     if missing:
         raise LefError(f"{cdl_path}: PININFO gives no direction for {', '.join(missing)}")
-    return ports, directions
+    partners = {}
+    for first, second in pairs:
+        for name, other in ((first, second), (second, first)):
+            if name not in ports:
+                raise LefError(f"{cdl_path}: DIFFPAIR names {name}, which is no port of {cell}")
+            if name in partners:
+                raise LefError(f"{cdl_path}: {name} is in two DIFFPAIR cards")
+            partners[name] = other
+    return ports, directions, partners
 
 
 def read_cell(gds_path):
@@ -100,12 +112,14 @@ def macro(entry, template, gds_path, cdl_path, header):
     box, pins, obstruction = read_cell(gds_path)
     if (box.left, box.bottom) != (0, 0):
         raise LefError(f"{gds_path}: boundary origin is not (0, 0)")
-    ports, directions = read_pininfo(cdl_path, entry.name)
+    ports, directions, partners = read_pininfo(cdl_path, entry.name)
     if set(ports) != set(pins):
         raise LefError(f"{entry.name}: CDL ports {sorted(ports)} differ from layout pins {sorted(pins)}")
 
-    lines = [header, "", "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-             f"MACRO {entry.name}",
+    lines = [header, "", "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    if partners:
+        lines += ["PROPERTYDEFINITIONS", "  PIN DIFFPAIR STRING ;", "END PROPERTYDEFINITIONS", ""]
+    lines += [f"MACRO {entry.name}",
              f"  CLASS {CLASSES.get(entry.cell_class, 'CORE')} ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {entry.name} 0 0 ;",
@@ -122,6 +136,8 @@ def macro(entry, template, gds_path, cdl_path, header):
         lines.append(f"      LAYER {template.rail_layer} ;")
         lines.extend(shapes_lines(pins[port], "        "))
         lines.append("    END")
+        if port in partners:
+            lines.append(f'    PROPERTY DIFFPAIR "{partners[port]}" ;')
         lines.append(f"  END {port}")
     if not obstruction.is_empty():
         lines.append("  OBS")

@@ -109,3 +109,48 @@ def test_missing_subcircuit_is_refused(tmp_path):
 def test_site_definition():
     text = lef.site(TEMPLATE, "# test")
     assert "SITE IpvaneSite\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.48 BY 5.04 ;" in text
+
+
+PAIR_CDL = """* test pair cell
+.SUBCKT ipv_test A AB Q QB VDD VSS
+*.PININFO A:I AB:I Q:O QB:O VDD:B VSS:B
+*.DIFFPAIR A AB
+*.DIFFPAIR Q QB
+.ENDS
+"""
+PAIR_PINS = GOOD_PINS[:2] + [("A", (100, 1000, 200, 2000), (150, 1500)), ("AB", (300, 1000, 400, 2000), (350, 1500)),
+                             ("Q", (500, 1000, 600, 2000), (550, 1500)), ("QB", (700, 1000, 800, 2000), (750, 1500))]
+
+
+def test_pairs_become_pin_properties(tmp_path):
+    gds = write_cell(tmp_path / "ipv_test.gds", PAIR_PINS)
+    (tmp_path / "ipv_test.cdl").write_text(PAIR_CDL)
+    text = lef.macro(entry(), TEMPLATE, gds, tmp_path / "ipv_test.cdl", "# test")
+    print(text)
+    assert "PROPERTYDEFINITIONS\n  PIN DIFFPAIR STRING ;\nEND PROPERTYDEFINITIONS" in text
+    assert text.index("END PROPERTYDEFINITIONS") < text.index("MACRO ipv_test")
+    for pin, partner in (("A", "AB"), ("AB", "A"), ("Q", "QB"), ("QB", "Q")):
+        block = text[text.index(f"  PIN {pin}\n"):text.index(f"  END {pin}\n")]
+        assert f'PROPERTY DIFFPAIR "{partner}" ;' in block
+    for pin in ("VDD", "VSS"):
+        block = text[text.index(f"  PIN {pin}\n"):text.index(f"  END {pin}\n")]
+        assert "PROPERTY" not in block
+
+
+def test_cell_without_pairs_has_no_property_definition(tmp_path):
+    gds = write_cell(tmp_path / "ipv_test.gds", GOOD_PINS)
+    (tmp_path / "ipv_test.cdl").write_text(CDL)
+    assert "PROPERTY" not in lef.macro(entry(), TEMPLATE, gds, tmp_path / "ipv_test.cdl", "# test")
+
+
+@pytest.mark.parametrize("card, message", [
+    ("*.DIFFPAIR Q", "names two ports"),
+    ("*.DIFFPAIR Q Q", "names two ports"),
+    ("*.DIFFPAIR Q QX", "QX, which is no port"),
+    ("*.DIFFPAIR Q QB\n*.DIFFPAIR QB AB", "is in two DIFFPAIR cards"),
+])
+def test_bad_pair_card_is_refused(tmp_path, card, message):
+    path = tmp_path / "ipv_test.cdl"
+    path.write_text(PAIR_CDL.replace("*.DIFFPAIR Q QB", card))
+    with pytest.raises(lef.LefError, match=message):
+        lef.read_pininfo(path, "ipv_test")
