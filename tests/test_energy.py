@@ -65,6 +65,16 @@ def hand_figures():
 TOLERANCE = 0.01
 
 
+def patched(folder, planted):
+    """The measurement module with one planted bug, from a copy in folder."""
+    copy = folder / "benches" / "energy.py"
+    copy.parent.mkdir()
+    shutil.copy(MEASURE, copy)
+    print(f"patch {planted} into a copy in {folder}")
+    subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(CASES / planted)], check=True, timeout=60)
+    return load(copy)
+
+
 def mismatches(module, path):
     """Figures of a measurement module on the switch run that miss the hand calculation."""
     measured = module.figures("switch", module.read(path), VDD)
@@ -95,14 +105,91 @@ def test_switch_run_matches_hand_calculation(switch_run):
 
 @pytest.mark.parametrize("planted", sorted(PLANTED))
 def test_planted_bug_misses_hand_calculation(switch_run, tmp_path, planted):
-    copy = tmp_path / "benches" / "energy.py"
-    copy.parent.mkdir()
-    shutil.copy(MEASURE, copy)
-    print(f"patch {planted} into a copy in {tmp_path}")
-    subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(CASES / planted)], check=True, timeout=60)
-    missed = mismatches(load(copy), switch_run)
+    missed = mismatches(patched(tmp_path, planted), switch_run)
     for name in PLANTED[planted]:
         assert name in missed
+
+
+# Values of the complementary switch deck, by rail
+PAIR_DECK = CASES / "energy_switch_pair.sp"
+PAIR_OWN = {"q": 10e-15, "qb": 15e-15}
+PAIR_LOAD = {"q": 30e-15, "qb": 20e-15}
+PAIR_RISE_R = {"q": 1e3, "qb": 700}
+PAIR_FALL_R = {"q": 700, "qb": 1e3}
+
+# Planted bugs on the complementary run, and whether each must spoil the per-event or the mean figures
+PAIR_PLANTED = {
+    "energy_falling_rail.patch": "events",
+    "energy_sum_not_mean.patch": "mean",
+}
+
+
+def pair_hand_events():
+    """Energy and internal energy of each input event, rising input first, calculated by hand.
+
+    In each event the rail that rises draws C V^2 for its own and its load capacitor, the other rail
+    discharges to ground, and the internal figure keeps the rising rail's own capacitor only.
+    """
+    events = []
+    for rising in ("q", "qb"):
+        energy = VDD ** 2 * (PAIR_OWN[rising] + PAIR_LOAD[rising])
+        events.append((energy * 1e15, VDD ** 2 * PAIR_OWN[rising] * 1e15))
+    return events
+
+
+def pair_hand_figures():
+    events = pair_hand_events()
+    result = {"energy_total_fj_pair": sum(event[0] for event in events) / 2,
+              "energy_internal_fj_pair": sum(event[1] for event in events) / 2}
+    for rail in ("q", "qb"):
+        total = PAIR_OWN[rail] + PAIR_LOAD[rail]
+        result[f"load_ff_{rail}_pair"] = PAIR_LOAD[rail] * 1e15
+        result[f"delay_rise_ps_{rail}_pair"] = PAIR_RISE_R[rail] * total * math.log(2) * 1e12
+        result[f"delay_fall_ps_{rail}_pair"] = PAIR_FALL_R[rail] * total * math.log(2) * 1e12
+    return result
+
+
+def pair_mismatches(module, path):
+    """Per-event and mean figures of a measurement module on the pair run that miss the hand calculation."""
+    trace = module.read(path)
+    missed = {}
+    measured = [(edge.energy * 1e15, edge.internal * 1e15) for edge in module.edges(trace, VDD)]
+    for index, (got, want) in enumerate(zip(measured, pair_hand_events())):
+        print(f"  event {index}: measured {got[0]:.3f} and {got[1]:.3f} fJ, by hand {want[0]:.3f} and {want[1]:.3f} fJ")
+        if any(abs(g - w) > TOLERANCE * abs(w) for g, w in zip(got, want)):
+            missed[f"event {index}"] = (got, want)
+    figures = module.figures("pair", trace, VDD)
+    expected = pair_hand_figures()
+    assert sorted(figures) == sorted(expected)
+    for name, value in expected.items():
+        print(f"  {name}: measured {figures[name]:.4f}, by hand {value:.4f}")
+        if abs(figures[name] - value) > TOLERANCE * abs(value):
+            missed[name] = (figures[name], value)
+    return missed
+
+
+@pytest.fixture(scope="module")
+def pair_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pair")
+    print(f"ngspice runs {PAIR_DECK.name} in {folder}")
+    done = subprocess.run(["ngspice", "-b", str(PAIR_DECK)], cwd=folder, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "energy_switch_pair.data"
+
+
+def test_pair_run_matches_hand_calculation(pair_run):
+    print("benches/energy.py against the hand calculation, complementary rails")
+    assert pair_mismatches(energy, pair_run) == {}
+
+
+@pytest.mark.parametrize("planted", sorted(PAIR_PLANTED))
+def test_planted_bug_misses_pair_hand_calculation(pair_run, tmp_path, planted):
+    missed = pair_mismatches(patched(tmp_path, planted), pair_run)
+    if PAIR_PLANTED[planted] == "events":
+        assert "event 0" in missed and "event 1" in missed
+    else:
+        assert "energy_total_fj_pair" in missed and "energy_internal_fj_pair" in missed
 
 
 # Synthetic waveforms on a 1 ps grid, with every corner on the grid so that the trapezoids are exact
