@@ -262,6 +262,83 @@ The typical corner is ``typ_1p20V_25C`` and the slow corner
 ``slow_1p08V_125C``. ``tests/test_energy.py`` compares ``benches/energy.py``
 once with a hand calculation, on ideal switches that charge plain capacitors.
 
+ipv_buf_16 beside sg13g2_buf_16
+-------------------------------
+
+``ipv_buf_16`` is two ringed stages side by side. The first stage's output
+column joins the second stage's input jog on Metal1, and only A and X are
+pins. Both NMOS driver groups reach the ring width, so each lies in a ring of
+its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Figure
+     - ``ipv_buf_16``
+     - ``sg13g2_buf_16``
+   * - First stage NMOS
+     - 4 fingers of 1.11 um
+     - 6 fingers of 0.74 um
+   * - First stage PMOS
+     - 6 fingers of 1.12 um
+     - 6 fingers of 1.12 um
+   * - Output stage NMOS
+     - 10 fingers of 1.18 um
+     - 16 fingers of 0.74 um
+   * - Output stage PMOS
+     - 15 fingers of 1.19 um
+     - 16 fingers of 1.12 um
+   * - Width
+     - 12.00 um (25 sites)
+     - 12.00 um
+   * - Area
+     - 60.48 um2
+     - 45.36 um2
+
+The output stage trades one PMOS finger for taller ones, so the cell fits the
+kit cell's width with 0.4% less PMOS width. It cannot fit the kit cell's area,
+because the row's PMOS finger limit leaves its 24.57 um of PMOS at least 11 um
+of Activ. The area goal stands open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ``ipv_buf_16`` typical
+     - kit typical
+     - ``ipv_buf_16`` slow
+     - kit slow
+   * - Load (fF)
+     - 71.99
+     - 70.91
+     - 69.17
+     - 68.07
+   * - Rise delay (ps)
+     - 65.01
+     - 65.48
+     - 103.07
+     - 104.30
+   * - Fall delay (ps)
+     - 68.18
+     - 68.73
+     - 107.14
+     - 108.44
+   * - Energy per input event (fJ)
+     - 116.87
+     - 115.39
+     - 92.19
+     - 90.98
+   * - Internal energy per input event (fJ)
+     - 65.03
+     - 64.34
+     - 51.85
+     - 51.28
+
+These figures come from ``benches/fo4_buf_16.sp`` in the ``signoff run`` of
+step 3.
+
 Timing views of ipv_dxor4_1
 ---------------------------
 
