@@ -23,6 +23,7 @@ class Trace:
 
     supply is ngspice's branch current of the cell's own VDD source, negative while the source delivers.
     outputs holds each output's voltage by port name, loads the current into that output's load inputs.
+    complement is the complement input rail of a differential cell, or None.
     """
 
     time: list
@@ -30,6 +31,7 @@ class Trace:
     supply: list
     outputs: dict
     loads: dict
+    complement: list = None
 
 
 @dataclass
@@ -47,7 +49,10 @@ class Edge:
 
 
 def read(path):
-    """Read a wrdata file with vector names: time, input, supply, and out_PORT with load_PORT per output."""
+    """Read a wrdata file with vector names: time, input, supply, and out_PORT with load_PORT per output.
+
+    A differential cell's file adds input_b, its complement input rail.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -61,8 +66,9 @@ def read(path):
         raise MeasureError(f"{path}: repeated column in {names}")
     ports = [name[4:] for name in names if name.startswith("out_")]
     expected = {"time", "input", "supply"} | {f"out_{port}" for port in ports} | {f"load_{port}" for port in ports}
-    if not ports or set(names) != expected:
-        raise MeasureError(f"{path}: columns {names} are not time, input, supply and out_PORT with load_PORT")
+    if not ports or set(names) - {"input_b"} != expected:
+        raise MeasureError(f"{path}: columns {names} are not time, input, optional input_b, supply "
+                           "and out_PORT with load_PORT")
 
     # Parse the rows
     columns = {name: [] for name in names}
@@ -83,7 +89,8 @@ def read(path):
 
     return Trace(time=time, input=columns["input"], supply=columns["supply"],
                  outputs={port: columns[f"out_{port}"] for port in ports},
-                 loads={port: columns[f"load_{port}"] for port in ports})
+                 loads={port: columns[f"load_{port}"] for port in ports},
+                 complement=columns.get("input_b"))
 
 
 def value_at(time, values, moment):
@@ -130,11 +137,27 @@ def check_settled(name, trace, values, moment, vdd):
                            f"more than {SETTLED_SHARE:.0%} of {vdd} V from a rail")
 
 
+def input_events(trace, vdd):
+    """Time and sense of each input event.
+
+    A single input switches where it crosses half the supply. A differential pair switches where its two
+    rails cross, because either rail may lead.
+    """
+    if trace.complement is None:
+        inputs = crossings(trace.time, trace.input, vdd / 2)
+        what = f"the input crosses {vdd / 2} V"
+    else:
+        difference = [high - low for high, low in zip(trace.input, trace.complement)]
+        inputs = crossings(trace.time, difference, 0.0)
+        what = "the input rails cross"
+    if len(inputs) != 2:
+        raise MeasureError(f"{what} {len(inputs)} times, expected one rise and one fall")
+    return inputs
+
+
 def edges(trace, vdd):
     """Split the run into one window per input event and measure each."""
-    inputs = crossings(trace.time, trace.input, vdd / 2)
-    if len(inputs) != 2:
-        raise MeasureError(f"the input crosses {vdd / 2} V {len(inputs)} times, expected one rise and one fall")
+    inputs = input_events(trace, vdd)
     middle = (inputs[0][0] + inputs[1][0]) / 2
     bounds = [trace.time[0], middle, trace.time[-1]]
 
@@ -142,6 +165,8 @@ def edges(trace, vdd):
     for (input_time, _), start, end in zip(inputs, bounds, bounds[1:]):
         for moment in (start, end):
             check_settled("input", trace, trace.input, moment, vdd)
+            if trace.complement is not None:
+                check_settled("input_b", trace, trace.complement, moment, vdd)
             for port, values in trace.outputs.items():
                 check_settled(f"output {port}", trace, values, moment, vdd)
 

@@ -4,12 +4,15 @@
 # DRC deck judges the drawn cells; these values only place shapes.
 
 ACTIV_SPACE = 210            # Act.b
+GATPOLY_WIDTH = 130          # Gat.a
+GATPOLY_SPACE = 180          # Gat.b
 GATPOLY_SPACE_ACTIV = 70     # Gat.d
 CONT_SIZE = 160              # Cnt.a
 CONT_SPACE = 180             # Cnt.b
 CONT_ACTIV_ENCLOSURE = 70    # Cnt.c
 CONT_POLY_ENCLOSURE = 70     # Cnt.d
 POLY_CONT_SPACE_ACTIV = 140  # Cnt.e
+METAL1_WIDTH = 160           # M1.a
 METAL1_SPACE = 180           # M1.b
 METAL1_ENDCAP = 50           # M1.c1
 NWELL_SPACE_SUBSTRATE_TIE = 240  # NW.f

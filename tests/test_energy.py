@@ -114,8 +114,12 @@ def test_planted_bug_misses_hand_calculation(switch_run, tmp_path, planted):
 PAIR_DECK = CASES / "energy_switch_pair.sp"
 PAIR_OWN = {"q": 10e-15, "qb": 15e-15}
 PAIR_LOAD = {"q": 30e-15, "qb": 20e-15}
-PAIR_RISE_R = {"q": 1e3, "qb": 700}
-PAIR_FALL_R = {"q": 700, "qb": 1e3}
+PAIR_RISE_R = {"q": 1e3, "qb": 1e3}
+PAIR_FALL_R = {"q": 1.5e3, "qb": 1.5e3}
+
+# Each rail's switches act where its input crosses half the supply. The input rails cross midway between
+# those moments, so Q switches 20 ps before the crossing and QB 20 ps after it.
+PAIR_SWITCH_PS = {"q": -20.0, "qb": 20.0}
 
 # Planted bugs on the complementary run, and whether each must spoil the per-event or the mean figures
 PAIR_PLANTED = {
@@ -144,8 +148,8 @@ def pair_hand_figures():
     for rail in ("q", "qb"):
         total = PAIR_OWN[rail] + PAIR_LOAD[rail]
         result[f"load_ff_{rail}_pair"] = PAIR_LOAD[rail] * 1e15
-        result[f"delay_rise_ps_{rail}_pair"] = PAIR_RISE_R[rail] * total * math.log(2) * 1e12
-        result[f"delay_fall_ps_{rail}_pair"] = PAIR_FALL_R[rail] * total * math.log(2) * 1e12
+        result[f"delay_rise_ps_{rail}_pair"] = PAIR_RISE_R[rail] * total * math.log(2) * 1e12 + PAIR_SWITCH_PS[rail]
+        result[f"delay_fall_ps_{rail}_pair"] = PAIR_FALL_R[rail] * total * math.log(2) * 1e12 + PAIR_SWITCH_PS[rail]
     return result
 
 
@@ -276,6 +280,8 @@ def synthetic(*, input_rises_first=True, rise_delay=30, fall_delay=20, low=0.0, 
 def write(trace, path, names=None, garble=None):
     """Write a trace as the bench's wrdata does, with optional other column names or one garbled row."""
     columns = {"time": trace.time, "input": trace.input}
+    if trace.complement is not None:
+        columns["input_b"] = trace.complement
     for port, values in trace.outputs.items():
         columns[f"out_{port}"] = values
     columns["supply"] = trace.supply
@@ -320,6 +326,52 @@ def test_complementary_outputs_remove_the_rising_rail(input_rises_first):
                                      + ["energy_total_fj_cell", "energy_internal_fj_cell"])
     assert figures["energy_total_fj_cell"] == pytest.approx(expected["total"], rel=1e-6)
     assert figures["energy_internal_fj_cell"] == pytest.approx(expected["internal"], rel=1e-6)
+
+
+def lagging_complement(trace, lag):
+    """The complement of a synthetic run's input, later by lag ps."""
+    shifted = [trace.input[0]] * lag + trace.input[:len(trace.input) - lag]
+    return [VDD - value for value in shifted]
+
+
+@pytest.mark.parametrize("input_rises_first", [True, False], ids=["input_rises_first", "input_falls_first"])
+def test_differential_input_switches_where_its_rails_cross(input_rises_first):
+    print("synthetic differential run with the complement rail 5 ps late")
+    trace, expected = synthetic(input_rises_first=input_rises_first, outputs=("q", "qb"))
+    trace.complement = lagging_complement(trace, 5)
+    figures = energy.figures("cell", trace, VDD)
+    print(f"  {figures}")
+
+    # The rails cross 2.5 ps after the input alone crosses half the supply.
+    assert figures["delay_rise_ps_q_cell"] == pytest.approx(30 - 2.5, abs=1e-6)
+    assert figures["delay_fall_ps_q_cell"] == pytest.approx(20 - 2.5, abs=1e-6)
+    assert figures["energy_internal_fj_cell"] == pytest.approx(expected["internal"], rel=1e-6)
+
+
+def test_complement_that_never_crosses_fails():
+    print("complement rail held high")
+    trace, _ = synthetic(outputs=("q", "qb"))
+    trace.complement = [VDD * 1.01] * len(trace.input)
+    with pytest.raises(energy.MeasureError, match="the input rails cross 0 times"):
+        energy.figures("cell", trace, VDD)
+
+
+def test_complement_not_settled_fails():
+    print("complement rail still moving at the end of the run")
+    trace, _ = synthetic(outputs=("q", "qb"))
+    trace.complement = lagging_complement(trace, 5)
+    trace.complement[-1] = 0.021 * VDD
+    with pytest.raises(energy.MeasureError, match="input_b is"):
+        energy.figures("cell", trace, VDD)
+
+
+def test_complement_file_round_trip(tmp_path):
+    print("synthetic differential run through a wrdata file")
+    trace, _ = synthetic(outputs=("q", "qb"))
+    trace.complement = lagging_complement(trace, 5)
+    read = energy.read(write(trace, tmp_path / "energy_cell.data"))
+    assert read.complement == pytest.approx(trace.complement, abs=1e-9)
+    assert energy.figures("cell", read, VDD) == pytest.approx(energy.figures("cell", trace, VDD), rel=1e-6)
 
 
 @pytest.mark.parametrize("share, settled", [(0.019, True), (0.021, False)], ids=["inside", "just_past"])

@@ -1,0 +1,140 @@
+"""ipv_dbuf_2 drawing tests."""
+
+import klayout.db as db
+import pytest
+
+from cells import dbuf, magic, rules
+from ipvane import layers
+from ipvane import template as row_template
+from tests.drawn import labels, region, track_crossings
+from tests.paths import TALL
+
+TEMPLATE = row_template.load(TALL)
+NAME = "ipv_dbuf_2"
+FAR = 10 * TEMPLATE.height
+
+
+def draw(tmp_path, size):
+    """Draw the buffer with the given devices and read it back."""
+    paths = magic.generate(size.devices(), tmp_path / "magic")
+    saved = dbuf.SIZES[NAME]
+    dbuf.SIZES[NAME] = size
+    try:
+        path = dbuf.draw(TEMPLATE, paths, NAME).write(tmp_path / "gds")
+    finally:
+        dbuf.SIZES[NAME] = saved
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("dbuf")
+    print(f"{NAME} drawn in {folder}")
+    return draw(folder, dbuf.SIZES[NAME])
+
+
+def width(layout):
+    return region(layout, layers.PR_BOUNDARY).bbox().width()
+
+
+def halves(layout, spec):
+    """The left half and the right half mirrored onto it."""
+    centre = width(layout) // 2
+    shapes = region(layout, spec)
+    left = shapes & db.Region(db.Box(-FAR, -FAR, centre, FAR))
+    right = shapes & db.Region(db.Box(centre, -FAR, FAR, FAR))
+    return left, right.transformed(db.Trans(db.Trans.M90, 2 * centre, 0))
+
+
+def test_width_in_sites(layout):
+    box = region(layout, layers.PR_BOUNDARY).bbox()
+    assert (box.left, box.bottom, box.top) == (0, 0, TEMPLATE.height)
+    assert box.width() % TEMPLATE.site_width == 0
+    print(f"{NAME} is {box.width() // TEMPLATE.site_width} sites, {box.width() / 1000:.2f} um wide")
+
+
+@pytest.mark.parametrize("spec", [layers.ACTIV, layers.GATPOLY, layers.METAL1], ids=["Activ", "GatPoly", "Metal1"])
+def test_halves_mirror_each_other(layout, spec):
+    left, mirrored = halves(layout, spec)
+    assert not left.is_empty()
+    assert (left ^ mirrored).is_empty()
+
+
+def test_only_cross_coupling_contacts_break_the_mirror(layout):
+    left, mirrored = halves(layout, layers.CONT)
+    print(f"contacts on the left only: {[str(p.bbox()) for p in (left - mirrored).each()]}")
+    print(f"contacts on the right only, mirrored: {[str(p.bbox()) for p in (mirrored - left).each()]}")
+    assert (left - mirrored).count() == 2
+    assert (mirrored - left).count() == 2
+
+
+def test_cross_coupling_crosses_the_centre_once_on_poly_and_once_on_metal1(layout):
+    centre = width(layout) // 2
+    line = db.Region(db.Box(centre - 1, 0, centre + 1, TEMPLATE.height))
+    rails = db.Region(db.Box(-FAR, TEMPLATE.vss_y - 1, FAR, TEMPLATE.vss_y + 1))
+    rails += db.Region(db.Box(-FAR, TEMPLATE.vdd_y - 1, FAR, TEMPLATE.vdd_y + 1))
+    poly = region(layout, layers.GATPOLY).interacting(line)
+    metal = region(layout, layers.METAL1).interacting(line).not_interacting(rails)
+    assert (poly.count(), metal.count()) == (1, 1)
+
+
+@pytest.mark.parametrize("net", ["A", "AB", "Q", "QB"])
+def test_pin_holds_a_track_crossing_with_via_landing(layout, net):
+    found = track_crossings(TEMPLATE, layout, net)
+    print(f"{net} track crossings: {found}")
+    assert found
+
+
+def test_device_widths(layout):
+    gates = region(layout, layers.ACTIV) & region(layout, layers.GATPOLY)
+    nwell = region(layout, layers.NWELL)
+    fingers = {"nmos": [], "pmos": []}
+    for gate in gates.each():
+        box = gate.bbox()
+        kind = "pmos" if (db.Region(box) - nwell).is_empty() else "nmos"
+        assert box.width() == 130
+        fingers[kind].append(box.height())
+    # MN1, MN2, MNQ, MNQB: two fingers each; MP1, MP2: one; MPQ, MPQB: two
+    assert sorted(fingers["nmos"]) == [740] * 8
+    assert sorted(fingers["pmos"]) == [740] * 2 + [1120] * 4
+
+
+def test_keeps_to_the_template(layout):
+    right = width(layout)
+    activ = region(layout, layers.ACTIV)
+    psd, nwell = region(layout, layers.PSD), region(layout, layers.NWELL)
+    substrate, pmos_band = TEMPLATE.psd_bands
+    nmos = (activ - psd - nwell).bbox()
+    pmos = (activ & psd & nwell).bbox()
+    assert nmos.bottom >= substrate[1] + rules.PSD_GATE
+    assert pmos.bottom >= pmos_band[0] + rules.PSD_GATE and pmos.top <= pmos_band[1] - rules.PSD_GATE
+    devices = activ - db.Region(db.Box(-FAR, TEMPLATE.substrate_tie[0], FAR, TEMPLATE.substrate_tie[1]))
+    assert devices.bbox().left >= rules.ACTIV_SPACE // 2 and devices.bbox().right <= right - rules.ACTIV_SPACE // 2
+    half = TEMPLATE.rail_width // 2
+    wiring = region(layout, layers.METAL1) - db.Region(db.Box(-FAR, TEMPLATE.vss_y - half, FAR, TEMPLATE.vss_y + half))
+    wiring -= db.Region(db.Box(-FAR, TEMPLATE.vdd_y - half, FAR, TEMPLATE.vdd_y + half))
+    inset = rules.METAL1_SPACE // 2
+    assert wiring.bbox().left >= inset and wiring.bbox().right <= right - inset
+    for x in (0, right):
+        edge = psd & db.Region(db.Box(x - 1, -FAR, x + 1, FAR))
+        assert sorted((p.bbox().bottom, p.bbox().top) for p in edge.each()) == list(TEMPLATE.psd_bands)
+    for spec in (layers.VIA1, layers.METAL2):
+        assert region(layout, spec).is_empty(), spec
+
+
+def test_every_port_is_labelled(layout):
+    assert sorted(labels(layout)) == ["A", "AB", "Q", "QB", "VDD", "VSS"]
+
+
+def test_output_pmos_finger_at_its_limit_is_drawn(tmp_path):
+    size = dbuf.SIZES[NAME]
+    layout = draw(tmp_path, dbuf.DbufSize(size.tree, size.load, size.out_n, magic.Device("pmos", 1.22, 0.13, 2)))
+    assert not region(layout, layers.ACTIV).is_empty()
+
+
+def test_output_pmos_finger_past_its_limit_is_refused(tmp_path):
+    size = dbuf.SIZES[NAME]
+    with pytest.raises(dbuf.DbufError, match="output PMOS finger 1.23 um"):
+        draw(tmp_path, dbuf.DbufSize(size.tree, size.load, size.out_n, magic.Device("pmos", 1.23, 0.13, 2)))
