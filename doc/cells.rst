@@ -9,10 +9,10 @@ circuits of "Cascode Voltage Switch Logic: A Differential CMOS Logic Family"
 (Heller, Griffin, Davis and Thoma, ISSCC 1984, paper WAM 1.3), Figures 1, 5
 and 6.
 
-Step 1 built the row template and ``ipv_tap``, and step 2 built
-``ipv_inv_8``. Every other cell, the Liberty files, the constraint bench of
-``ipv_dxor4_1`` and the functional corner rows are not built yet. Each part
-below names the step of the plan that builds it.
+Step 1 built the row template and ``ipv_tap``, step 2 built ``ipv_inv_8``,
+and step 3 built ``ipv_buf_16`` and the CVSL buffer ``ipv_dbuf_2``. Every
+other cell, the Liberty files and the constraint bench of ``ipv_dxor4_1`` are
+not built yet. Each part below names the step of the plan that builds it.
 
 The row
 -------
@@ -108,6 +108,53 @@ meet the NWell tie of a tap in the row above, whose rows share the VDD rail.
 The stage refuses a taller finger. Magic's generators round a finger to
 10 nm, so the generator also refuses a finger width off that grid.
 
+Drawing ipv_dbuf_2
+------------------
+
+``cells/dbuf.py`` draws the circuit of the paper's Figure 1 with a one-high
+tree. The left half holds MN1, the load MP1 and the inverter that drives Q.
+The right half holds MN2, MP2 and the inverter that drives QB. No NMOS group
+reaches the ring width, so the cell has no guard ring, and the output gates
+run on straight poly from the NMOS to the PMOS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - Placement, from the side edge to the centre
+   * - NMOS
+     - Output NMOS, then the tree NMOS. They share one source, and the two
+       tree devices share VSS on the centre line.
+   * - PMOS
+     - Output PMOS as far out as its pSD may reach, then the load PMOS. The
+       two loads share VDD on the centre line.
+
+The generator draws Activ, GatPoly and Metal1 of the left half and mirrors
+them, so Q and QB see the same wiring. A shape that crosses the centre line
+is its own mirror image. A poly path from one load gate across the centre
+would therefore reach the other load gate too and join N1 to N2. The
+cross-coupling is drawn instead as a symmetric poly bar and a symmetric
+Metal1 block, and only the contacts differ between the halves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Node
+     - Path across the centre
+   * - N2 to the gate of MP1
+     - A contact joins the N2 column to the poly bar. On the left the bar
+       reaches a Metal1 island beside the output gates, and the island
+       contacts a branch of the MP1 gate.
+   * - N1 to the gate of MP2
+     - A branch of the Q inverter's gate poly, which is N1, runs under the
+       Metal1 block and contacts it. The block contacts the MP2 gate.
+
+The mirrored pieces that have no contact to the other node are short stubs of
+their own node. Each signal pin holds one Via1 landing on a track crossing,
+all on the track at y = 1.68 um.
+
 Cells
 -----
 
@@ -140,13 +187,13 @@ CDL, the LEF and the Liberty view, as the rule reference describes under
      - A, X
      - X = A
      - ``sg13g2_buf_16``
-     - Not built yet (step 3)
+     - Built in step 3
    * - ``ipv_dbuf_2``
      - A, AB, Q, QB
      - CVSL differential buffer: one-high tree, cross-coupled PMOS load,
        output inverters
      - ``sg13g2_buf_2``
-     - Not built yet (step 3)
+     - Built in step 3
    * - ``ipv_dxor4_1``
      - A, AB, B, BB, C, CB, D, DB, PC, Q, QB
      - Clocked CVSL 4-way XOR with precharge on PC and feedback devices T1
@@ -339,6 +386,88 @@ of Activ. The area goal stands open in ``signoff/pending``.
 These figures come from ``benches/fo4_buf_16.sp`` in the ``signoff run`` of
 step 3.
 
+ipv_dbuf_2 beside sg13g2_buf_2
+------------------------------
+
+``ipv_dbuf_2`` has two tree NMOS of 1.48 um in two fingers, two load PMOS of
+0.74 um, and on each node an output inverter with the widths of the kit
+buffer's output stage (NMOS 1.48 um, PMOS 2.24 um). It is 10 sites wide,
+4.80 um, for an area of 24.19 um2. The kit's ``sg13g2_buf_2`` is 2.40 um wide
+at 3.78 um height, 9.07 um2. The NMOS row holds eight fingers side by side, and
+the PMOS row six, with Activ space between each load and its output PMOS.
+
+``benches/fo4_dbuf_2.sp`` drives the pair A, AB from a copy of the same cell
+and loads Q and QB with the pairs of four copies. A CVSL output rises fast,
+when its tree pulls the node low, and falls slowly, when the load PMOS pulls
+the node up. The driving copy therefore moves one input rail well before the
+other, and the delays of ``ipv_dbuf_2`` start where its input rails cross.
+Energy is counted per input edge, less the C V^2 of the one rail that rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ``ipv_dbuf_2`` typical
+     - kit typical
+     - ``ipv_dbuf_2`` slow
+     - kit slow
+   * - Load on Q, or the kit's X (fF)
+     - 12.36
+     - 12.14
+     - 11.90
+     - 11.73
+   * - Load on QB (fF)
+     - 12.54
+     -
+     - 12.07
+     -
+   * - Q, or X, rise delay (ps)
+     - 13.34
+     - 77.72
+     - 24.10
+     - 124.80
+   * - Q, or X, fall delay (ps)
+     - 117.30
+     - 78.10
+     - 184.09
+     - 124.37
+   * - QB rise delay (ps)
+     - 14.34
+     -
+     - 25.78
+     -
+   * - QB fall delay (ps)
+     - 118.36
+     -
+     - 185.78
+     -
+   * - Energy per input edge or event (fJ)
+     - 57.37
+     - 18.42
+     - 45.02
+     - 14.60
+   * - Internal energy (fJ)
+     - 39.44
+     - 9.68
+     - 31.04
+     - 7.76
+
+The internal energy lies in the cell itself, not in the slow input rail. A
+``signoff sim`` run of a variant of the deck with ideal, simultaneous ramps on
+A and AB, made in step 3 and not kept, gave 37.35 fJ at the typical corner. In
+the circuit, each tree pulls its node low against a load that stays on until
+the other node has risen, and that node rises only through the small load
+PMOS.
+
+``benches/ratio_dbuf_2.sp`` shows the margin of the ratioed latch at all eight
+corners. Its current ratio is the tree current over the load current with N1
+held at half the supply, on devices of the schematic's sizes. Its fight level
+is the node level, on the extracted cell, where a conducting tree holds a
+fully-on load (both inputs high). The least ratio is 2.84, at
+``sf_1p08V_125C``, and the highest fight level is 7.92% of the supply, at
+``ff_1p08V_125C``. All these figures come from the ``signoff run`` of step 3.
+
 Timing views of ipv_dxor4_1
 ---------------------------
 
@@ -414,8 +543,29 @@ corners do not show the worst ratio. Slow NMOS with fast PMOS weakens the tree
 against its load, and fast NMOS with slow PMOS is the worst case for T1 and T2
 holding a precharged node.
 
-Every CVSL cell therefore has functional specification rows at the sf, fs and
-ff corners of the kit's ngspice models, at the supply and temperature
-extremes. These rows judge function only, and the Liberty tables stay at the
-two corners above. The rows are not built yet. They come in steps 3 to 5, with
-each CVSL cell.
+The sign-off configuration therefore lists six more corners, the sf, fs and ff
+models of the kit at both supply and temperature extremes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+   * - ``sf_1p08V_125C``, ``fs_1p08V_125C``, ``ff_1p08V_125C``
+     - sf, fs, ff
+     - 1.08 V
+     - 125 C
+   * - ``sf_1p32V_m40C``, ``fs_1p32V_m40C``, ``ff_1p32V_m40C``
+     - sf, fs, ff
+     - 1.32 V
+     - -40 C
+
+``signoff`` runs its logic check at every corner, on the extracted netlists,
+and drives each input pair of a CVSL cell with complementary levels only. Each
+cell must switch through every legal input vector at each corner. These
+corners have no Liberty, and the FO4 figures stay at the two Liberty corners.
+``ipv_dbuf_2`` passes at all eight corners in the ``signoff run`` of step 3.
+``ipv_dxor4_1`` (step 5) and ``ipv_dxor2_1`` (step 12) are not built yet.

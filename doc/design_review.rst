@@ -9,7 +9,8 @@ Each row names the fix that is now in the plan and the test or run that covers
 the finding. Where a later step of the plan's order of work carries that test,
 the row names the step. A row says what will cover the finding, not that it
 passed. Step 1 built the template, the generator framework and ``ipv_tap``.
-Step 2 built ``ipv_inv_8``. Nothing of the later steps is built yet.
+Step 2 built ``ipv_inv_8``, and step 3 built ``ipv_buf_16`` and
+``ipv_dbuf_2``. Nothing of the later steps is built yet.
 
 First review
 ------------
@@ -104,8 +105,12 @@ First review
        the hole of one P+ ring, no poly over the ring, and every ring contact
        on VSS metal. Its ``signoff run`` passes drc, abutment (with
        ``ipv_tap``, every pair and flip), lvs, pex, lef and original for the
-       cell. Step 9: ``ring.closed`` on every central cell.
-     - Step 2 built. Step 9 is not built yet.
+       cell. Step 3: ``tests/test_buf.py`` finds each of the two driver
+       groups of ``ipv_buf_16`` in a ring of its own, and the ``signoff run``
+       of step 3 passes the same checks for it. ``ipv_dbuf_2`` has no group
+       that reaches the threshold and no ring. Step 9: ``ring.closed`` on
+       every central cell.
+     - Steps 2 and 3 built. Step 9 is not built yet.
    * - 7
      - The tap rule could not fire, missed row ends, and its seeded case could
        not be built.
@@ -166,10 +171,15 @@ First review
        its hand calculation within 1%. Two planted bugs, the load term taken
        on the falling edge and the energy summed instead of averaged per
        event, must each miss it. The FO4 bench of ``ipv_inv_8`` prints its
-       load in fF. Step 3: the differential definition on a simulated
-       two-rail case. Step 12: the energy study.
-     - Single-ended definition built in step 2. The differential and clocked
-       ones are not built yet.
+       load in fF. Step 3: the same test runs ``benches/energy.py`` on two
+       complementary rails with unequal capacitors, driven by an input pair
+       whose complement lags by 40 ps, and compares each input edge and the
+       mean with the hand calculation. A planted bug that
+       takes the load of the falling rail must miss it per edge. The FO4
+       benches of ``ipv_buf_16`` and ``ipv_dbuf_2`` print their loads in fF.
+       Step 5: the clocked definition. Step 12: the energy study.
+     - Single-ended definition built in step 2, differential in step 3. The
+       clocked one is not built yet.
    * - 11
      - Steps of the plan were far over three hours.
      - medium
@@ -221,7 +231,12 @@ column, "pending row" means that the case stands as a row in
        corners, at the supply and temperature extremes. The Liberty tables
        stay at the two corners.
      - Steps 3 to 5, with each CVSL cell
-     - Not built yet; rule added to the description; pending row.
+     - ``ipv_dbuf_2`` built in step 3. The sign-off configuration lists the
+       sf, fs and ff corners at both extremes, and the ``signoff run`` in
+       ``make test`` of step 3 passes its logic check on the extracted cell
+       at all eight corners. ``benches/ratio_dbuf_2.sp`` prints the least
+       tree-to-load current ratio (2.84, at sf, 1.08 V, 125 C). The XOR cells
+       are not built yet; pending row.
    * - 3
      - PC of ``ipv_dxor4_1`` has no minimum pulse width. A low phase too short
        to precharge, or a high phase shorter than the discharge of the tall

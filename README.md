@@ -2,7 +2,7 @@
 
 Ipvane is a set of KLayout QA decks for IHP SG13G2 cell libraries. The decks check what the kit's own DRC and LVS decks leave out: the row template, pin access, tap distance, guard rings, and the circuit rules of differential Cascode Voltage Switch Logic (CVSL). You prove the decks on a tall-row library of our own, with 5.04 um rows, which is built from source and signed off in every CI run.
 
-This release holds the foundation of both products. The library has the tap `ipv_tap`, the inverter `ipv_inv_8` and the buffer `ipv_buf_16`, whose NMOS lie in guard rings. The decks are not built yet. What is not built stands as a row in `signoff/pending`, which every run prints.
+This release holds the foundation of both products. The library has the tap `ipv_tap`, the inverter `ipv_inv_8` and the buffer `ipv_buf_16`, whose NMOS lie in guard rings, and the first CVSL cell, the differential buffer `ipv_dbuf_2`. The decks are not built yet. What is not built stands as a row in `signoff/pending`, which every run prints.
 
 ## Set-up
 
@@ -32,6 +32,7 @@ The row template `templates/ipvane_tall.toml` is the specification of the row. E
 | `ipv_tap` | NWell and substrate ties, one site wide, also the filler of the first block | VDD, VSS | built |
 | `ipv_inv_8` | Y = !A, NMOS in a guard ring, drive of `sg13g2_inv_8` | A, Y, VDD, VSS | built |
 | `ipv_buf_16` | X = A, two ringed stages, drive of `sg13g2_buf_16` | A, X, VDD, VSS | built |
+| `ipv_dbuf_2` | CVSL differential buffer, Q = A and QB = AB on legal inputs | A, AB, Q, QB, VDD, VSS | built |
 
 The generators ask Magic for each distinct transistor once and place it with `klayout.db`. The build writes flat GDS to `build/gds/` and LEF to `build/lef/`. After you have read a LEF difference, `make views` copies the rebuilt LEF over the committed files, which sign-off holds equal to the rebuilt ones.
 
