@@ -77,25 +77,32 @@ def patched(folder, planted):
 
 def mismatches(module, path):
     """Figures of a measurement module on the switch run that miss the hand calculation."""
-    measured = module.figures("switch", module.read(path), VDD)
-    expected = hand_figures()
+    return compared(module.figures("switch", module.read(path), VDD), hand_figures(), {})
+
+
+def compared(measured, expected, missed):
+    """Add each measured figure that misses its hand calculation to missed."""
     assert sorted(measured) == sorted(expected)
-    result = {}
     for name, value in expected.items():
         print(f"  {name}: measured {measured[name]:.4f}, by hand {value:.4f}")
         if abs(measured[name] - value) > TOLERANCE * abs(value):
-            result[name] = (measured[name], value)
-    return result
+            missed[name] = (measured[name], value)
+    return missed
+
+
+def run_deck(factory, deck, data):
+    """Run a hand-calculation deck in a folder of its own; returns its waveform file."""
+    folder = factory.mktemp(deck.stem)
+    print(f"ngspice runs {deck.name} in {folder}")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / data
 
 
 @pytest.fixture(scope="module")
 def switch_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("switch")
-    print(f"ngspice runs {SWITCH_DECK.name} in {folder}")
-    done = subprocess.run(["ngspice", "-b", str(SWITCH_DECK)], cwd=folder, capture_output=True, text=True,
-                          timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder / "energy_switch.data"
+    return run_deck(tmp_path_factory, SWITCH_DECK, "energy_switch.data")
 
 
 def test_switch_run_matches_hand_calculation(switch_run):
@@ -162,24 +169,12 @@ def pair_mismatches(module, path):
         print(f"  event {index}: measured {got[0]:.3f} and {got[1]:.3f} fJ, by hand {want[0]:.3f} and {want[1]:.3f} fJ")
         if any(abs(g - w) > TOLERANCE * abs(w) for g, w in zip(got, want)):
             missed[f"event {index}"] = (got, want)
-    figures = module.figures("pair", trace, VDD)
-    expected = pair_hand_figures()
-    assert sorted(figures) == sorted(expected)
-    for name, value in expected.items():
-        print(f"  {name}: measured {figures[name]:.4f}, by hand {value:.4f}")
-        if abs(figures[name] - value) > TOLERANCE * abs(value):
-            missed[name] = (figures[name], value)
-    return missed
+    return compared(module.figures("pair", trace, VDD), pair_hand_figures(), missed)
 
 
 @pytest.fixture(scope="module")
 def pair_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("pair")
-    print(f"ngspice runs {PAIR_DECK.name} in {folder}")
-    done = subprocess.run(["ngspice", "-b", str(PAIR_DECK)], cwd=folder, capture_output=True, text=True,
-                          timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder / "energy_switch_pair.data"
+    return run_deck(tmp_path_factory, PAIR_DECK, "energy_switch_pair.data")
 
 
 def test_pair_run_matches_hand_calculation(pair_run):

@@ -78,24 +78,25 @@ def test_pin_holds_a_track_crossing_with_via_landing(layout, net):
     assert found
 
 
-def test_nmos_finger_at_its_limit_is_drawn(tmp_path):
-    layout = draw(tmp_path, stage.StageSize(n_fingers=5, n_width_um=1.27, p_fingers=8, p_width_um=1.12))
-    assert not region(layout, layers.ACTIV).is_empty()
+# Finger widths at each limit and one 10 nm step past it
+FINGER_LIMITS = {
+    "nmos_at_limit": (1.27, 1.12, None),
+    "nmos_past_limit": (1.28, 1.12, "NMOS finger 1.28 um"),
+    "pmos_at_limit": (1.18, 1.22, None),
+    "pmos_past_limit": (1.18, 1.23, "PMOS finger 1.23 um"),
+}
 
 
-def test_nmos_finger_past_its_limit_is_refused(tmp_path):
-    with pytest.raises(stage.StageError, match="NMOS finger 1.28 um"):
-        draw(tmp_path, stage.StageSize(n_fingers=5, n_width_um=1.28, p_fingers=8, p_width_um=1.12))
-
-
-def test_pmos_finger_at_its_limit_is_drawn(tmp_path):
-    layout = draw(tmp_path, stage.StageSize(n_fingers=5, n_width_um=1.18, p_fingers=8, p_width_um=1.22))
-    assert not region(layout, layers.ACTIV).is_empty()
-
-
-def test_pmos_finger_past_its_limit_is_refused(tmp_path):
-    with pytest.raises(stage.StageError, match="PMOS finger 1.23 um"):
-        draw(tmp_path, stage.StageSize(n_fingers=5, n_width_um=1.18, p_fingers=8, p_width_um=1.23))
+@pytest.mark.parametrize("case", list(FINGER_LIMITS))
+def test_finger_limits(tmp_path, case):
+    n_width, p_width, refusal = FINGER_LIMITS[case]
+    print(f"{case}: NMOS fingers of {n_width} um, PMOS fingers of {p_width} um")
+    size = stage.StageSize(n_fingers=5, n_width_um=n_width, p_fingers=8, p_width_um=p_width)
+    if refusal is None:
+        assert not region(draw(tmp_path, size), layers.ACTIV).is_empty()
+    else:
+        with pytest.raises(stage.StageError, match=refusal):
+            draw(tmp_path, size)
 
 
 def test_off_grid_finger_is_refused(tmp_path):
