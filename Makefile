@@ -9,9 +9,9 @@ BUILD ?= build
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef views signoff pytest pending test clean
+.PHONY: all cells lef char lib views signoff pytest pending test clean
 
-all: cells lef signoff pending
+all: cells lef lib signoff pending
 
 cells:
 	$(call timed,$(PYTHON) -m cells.build --template $(TEMPLATE) --out $(BUILD),cells)
@@ -19,11 +19,19 @@ cells:
 lef: cells
 	$(call timed,$(PYTHON) -m cells.lef --template $(TEMPLATE) --gds $(BUILD)/gds --out $(BUILD)/lef,lef)
 
-# Copy rebuilt views over the committed ones, after you have read the difference.
-views: lef
-	cp $(BUILD)/lef/*.lef lef/
+char: cells lef
+	$(call timed,$(PYTHON) -m char --config $(SIGNOFF_CONFIG) --out $(BUILD)/char $(if $(JOBS),--jobs $(JOBS)),char)
 
-signoff: cells lef
+lib: char
+	$(call timed,$(PYTHON) -m char.liberty --char $(BUILD)/char --out $(BUILD)/lib,lib)
+
+# Copy rebuilt views over the committed ones, after you have read the difference.
+views: lef lib
+	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	$(PYTHON) -m char.specify --liberty lib/ipvane_typ_1p20V_25C.lib --verilog cells/verilog
+
+signoff: cells lef lib
 	$(call timed,signoff run $(SIGNOFF_CONFIG),signoff)
 
 pytest:
@@ -35,7 +43,7 @@ pending:
 
 test:
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory cells lef pytest signoff pending; status=$$?; \
+	$(MAKE) --no-print-directory cells lef lib pytest signoff pending; status=$$?; \
 	echo "time: test $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:

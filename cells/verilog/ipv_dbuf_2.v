@@ -10,5 +10,14 @@ module ipv_dbuf_2 (A, AB, Q, QB);
 
     buf (Q, A);
     buf (QB, AB);
+
+    // Begin of the specify block written by python -m char.specify from lib/ipvane_typ_1p20V_25C.lib; do not edit.
+    // Delays (rise, fall) in ns are cell_rise and cell_fall at the middle index point
+    // of each arc's tables, at the input slew and load stated beside it.
+    specify
+        (A => Q) = (0.093076, 0.17515);  // slew 0.0562 ns, load 0.0178 pF
+        (AB => QB) = (0.093351, 0.175627);  // slew 0.0562 ns, load 0.0178 pF
+    endspecify
+    // End of the specify block written by python -m char.specify; do not edit.
 endmodule
 `endcelldefine

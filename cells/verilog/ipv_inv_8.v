@@ -7,5 +7,13 @@ module ipv_inv_8 (A, Y);
     output Y;
 
     not (Y, A);
+
+    // Begin of the specify block written by python -m char.specify from lib/ipvane_typ_1p20V_25C.lib; do not edit.
+    // Delays (rise, fall) in ns are cell_rise and cell_fall at the middle index point
+    // of each arc's tables, at the input slew and load stated beside it.
+    specify
+        (A => Y) = (0.080655, 0.069612);  // slew 0.061 ns, load 0.134 pF
+    endspecify
+    // End of the specify block written by python -m char.specify; do not edit.
 endmodule
 `endcelldefine

@@ -1,0 +1,258 @@
+"""Characterisation runs."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import CancelledError, ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from char import deck, measure, views
+
+# Pre-runs: a fast 5 ps edge. The settling time holds the slowest edge of the present cells (0.57 ns, ipv_inv_8
+# at FO32 at the slow corner) five times over.
+PRE_SLEW = 5e-12
+PRE_STEP = 2e-12
+PRE_SETTLE = 3e-9
+
+# Table runs: settle for six of the slowest output transitions; eight steps in the fastest one. Halving the
+# step moved no delay, transition or energy of ipv_inv_8 at typ by more than 1% at the table points tried.
+SETTLE_TRANSITIONS = 6
+STEPS_PER_EDGE = 8
+
+NGSPICE = "ngspice"
+
+
+class CharError(Exception):
+    """A cell that could not be characterised."""
+
+
+@dataclass
+class Task:
+    """One cell at one corner."""
+
+    cell: views.Cell
+    corner: views.Corner
+    netlist: Path
+    folder: Path
+    output: Path
+    pdk_root: Path
+    spice: dict
+
+
+def log(message):
+    print(f"char: {message}", flush=True)
+
+
+def function_of(cell):
+    return lambda output, levels: views.evaluate(cell.functions[output], levels)
+
+
+# Extraction
+
+def extract(config, cells, root="."):
+    """Netlists that `signoff extract` writes, flat and with the schematic's port order."""
+    root = Path(root)
+    if not cells:
+        return {}
+    if shutil.which("signoff") is None:
+        raise CharError("signoff is not on PATH")
+    command = ["signoff", "extract", str(config)] + [cell.name for cell in cells]
+    log(" ".join(command))
+    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CharError(f"{' '.join(command)} exited with {done.returncode}: "
+                        f"{(done.stdout + done.stderr).strip()[-2000:]}")
+    netlists = {}
+    for cell in cells:
+        path = root / "build" / "extracted" / f"{cell.name}.spice"
+        if f"wrote build/extracted/{cell.name}.spice" not in done.stdout or not path.is_file():
+            raise CharError(f"signoff extract wrote no {path}")
+        header = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+(.*)$", path.read_text(),
+                           flags=re.M | re.I)
+        if header is None or header.group(1).split() != cell.ports:
+            raise CharError(f"{path}: subcircuit {cell.name} does not have the ports {cell.ports}")
+        netlists[cell.name] = path
+    return netlists
+
+
+# One run
+
+def run_ngspice(folder, name, text):
+    """Run a deck in its folder; returns ngspice's output, errors included."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run([NGSPICE, "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              env=environment)
+    except FileNotFoundError:
+        raise CharError(f"{NGSPICE} is not on PATH") from None
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CharError(f"{path}: ngspice exited with {done.returncode}; see {folder / (name + '.log')}")
+
+    # ngspice writes its errors to stderr
+    return done.stdout + done.stderr
+
+
+def run_group(task, group, plan, stage):
+    """Run one group's table and measure it."""
+    cell, corner = task.cell, task.corner
+    name = f"{stage}_{'_'.join(group.pins).lower()}"
+    text = deck.deck(cell, group, corner, task.netlist, plan, task.pdk_root, function_of(cell), task.spice)
+    start = time.monotonic()
+    output = run_ngspice(task.folder, name, text)
+    try:
+        points = measure.parse(output, deck.names(cell, group), len(plan.slews), len(plan.loads))
+        found = measure.figures(cell, group, corner.vdd, plan, points, function_of(cell))
+    except measure.MeasureError as error:
+        raise CharError(f"{task.folder / (name + '.log')}: {error}") from None
+    log(f"{cell.name} at {corner.name}: {name} run, {len(plan.slews)} x {len(plan.loads)} points, "
+        f"{time.monotonic() - start:.1f} s")
+    return found
+
+
+# One cell at one corner
+
+def choose_plan(task, groups):
+    """Index values and run timing from two short pre-runs.
+
+    Loads run in seven equal ratios from FO1 to FO32. FO1 is one input of the same cell: the largest input pin
+    capacitance of the cell, which the first pre-run measures at no load (for a differential cell that is one
+    pin of a pair on each rail, since each rail has its own load). FO32 lies beyond FO16.
+
+    Slews run in seven equal ratios from half the fastest output transition at FO1 to 1.5 times the slowest
+    output transition at FO32, both measured by the second pre-run with a fast 5 ps input edge. The first slew
+    is a fast edge for the cell, and the last lies beyond the slews that the cell gives at any of its loads.
+
+    Every index value is rounded to three significant figures. The runs are deterministic, so a rebuild gives
+    the same index values and the same tables.
+    """
+    capacitances = []
+    for group in groups:
+        plan = deck.Plan(slews=[PRE_SLEW], loads=[0.0], step=PRE_STEP, settle=PRE_SETTLE)
+        found = run_group(task, group, plan, "capacitance")
+        capacitances += [pin["capacitance"] for pin in found.capacitance.values()]
+    loads = measure.choose_loads(capacitances)
+
+    fanout_one, top = [], []
+    for group in groups:
+        plan = deck.Plan(slews=[PRE_SLEW], loads=[loads[0] / 1e12, loads[-1] / 1e12], step=PRE_STEP,
+                         settle=PRE_SETTLE)
+        found = run_group(task, group, plan, "transition")
+        for tables in found.tables.values():
+            for key in ("rise_transition", "fall_transition"):
+                fanout_one.append(tables[key][0][0])
+                top.append(tables[key][0][1])
+    slews = measure.choose_slews(fanout_one, top)
+
+    plan = deck.Plan(slews=[value / 1e9 for value in slews], loads=[value / 1e12 for value in loads],
+                     step=min(fanout_one) / 1e9 / STEPS_PER_EDGE, settle=SETTLE_TRANSITIONS * max(top) / 1e9)
+    return slews, loads, plan
+
+
+def tidy(value):
+    return float(f"{value:.6g}")
+
+
+def tidy_table(rows):
+    return [[tidy(value) for value in row] for row in rows]
+
+
+def json_text(value, indent=0):
+    """JSON with each value on one line where it fits in 100 characters, as a table's rows do."""
+    text = json.dumps(value)
+    if len(text) + indent <= 100 or not isinstance(value, (dict, list)) or not value:
+        return text
+    inner = " " * (indent + 1)
+    if isinstance(value, dict):
+        items = [f"{inner}{json.dumps(key)}: {json_text(item, indent + 1)}" for key, item in value.items()]
+        return "{\n" + ",\n".join(items) + "\n" + " " * indent + "}"
+    items = [f"{inner}{json_text(item, indent + 1)}" for item in value]
+    return "[\n" + ",\n".join(items) + "\n" + " " * indent + "]"
+
+
+def characterise(task):
+    """Characterise one cell at one corner and write its JSON file."""
+    cell, corner = task.cell, task.corner
+    if task.output.exists():
+        task.output.unlink()
+    data = {"cell": cell.name, "corner": corner.as_json(), "area": cell.area, "supplies": dict(cell.supplies),
+            "pins": {}, "leakage": [], "arcs": []}
+
+    if cell.inputs:
+        if task.folder.exists():
+            shutil.rmtree(task.folder)
+        task.folder.mkdir(parents=True)
+        (task.folder / ".spiceinit").write_text(deck.spiceinit(task.pdk_root, task.spice))
+        try:
+            groups = views.groups(cell)
+        except views.ViewError as error:
+            raise CharError(str(error)) from None
+
+        # Index values, then the tables
+        slews, loads, plan = choose_plan(task, groups)
+        log(f"{cell.name} at {corner.name}: slews {slews} ns, loads {loads} pF")
+        runs = [(group, run_group(task, group, plan, "table")) for group in groups]
+
+        # Pins in port order
+        capacitance = {pin: values for _, found in runs for pin, values in found.capacitance.items()}
+        for port in cell.ports:
+            if port in cell.inputs:
+                data["pins"][port] = {"direction": "input",
+                                      **{key: tidy(value) for key, value in capacitance[port].items()},
+                                      "max_transition": slews[-1], "complementary": cell.partners.get(port)}
+            elif port in cell.outputs:
+                data["pins"][port] = {"direction": "output",
+                                      "function": views.liberty_text(cell.functions[port]),
+                                      "max_capacitance": loads[-1], "complementary": cell.partners.get(port)}
+
+        # Leakage of every legal state; where two runs hold a state, the first one's figure stands
+        measured = {}
+        for _, found in runs:
+            for levels, value in found.leakage:
+                measured.setdefault(views.when_text(levels, cell.inputs), value)
+        for levels in views.legal_states(cell):
+            when = views.when_text(levels, cell.inputs)
+            if when not in measured:
+                raise CharError(f"{cell.name} at {corner.name}: no run holds the legal state {when}")
+            data["leakage"].append({"when": when, "value": tidy(measured[when])})
+
+        # Arcs
+        for group, found in runs:
+            for arc in group.arcs:
+                tables = found.tables[(arc.related_pin, arc.pin)]
+                entry = {"related_pin": arc.related_pin, "pin": arc.pin, "sense": arc.sense,
+                         "index_1": slews, "index_2": loads}
+                for key in measure.TABLES:
+                    entry[key] = tidy_table(tables[key])
+                data["arcs"].append(entry)
+
+    # Written whole or not at all
+    task.output.parent.mkdir(parents=True, exist_ok=True)
+    partial = task.output.with_suffix(".json.partial")
+    partial.write_text(json_text(data) + "\n")
+    os.replace(partial, task.output)
+    log(f"{cell.name} at {corner.name}: wrote {task.output}")
+
+
+def characterise_all(tasks, jobs):
+    """Run the tasks in a pool of jobs workers; returns the failures' messages."""
+    failures = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(characterise, task): task for task in tasks}
+        for future in as_completed(futures):
+            task = futures[future]
+            try:
+                future.result()
+            except CancelledError:
+                failures.append(f"{task.cell.name} at {task.corner.name}: not run after an earlier failure")
+            except (CharError, measure.MeasureError, views.ViewError) as error:
+                failures.append(f"{task.cell.name} at {task.corner.name}: {error}")
+                for other in futures:
+                    other.cancel()
+    return failures
