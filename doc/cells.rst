@@ -516,8 +516,9 @@ In a design, launch the data so that it changes only while PC is low.
 Corners
 -------
 
-The Liberty files are characterised at two corners. They are not built yet
-(step 4 for the static central cells, step 5 for ``ipv_dxor4_1``).
+The Liberty files are characterised at two corners. Step 4 built them for
+``ipv_tap``, ``ipv_inv_8``, ``ipv_buf_16`` and ``ipv_dbuf_2``. Step 5 adds
+``ipv_dxor4_1``.
 
 .. list-table::
    :header-rows: 1
@@ -569,3 +570,61 @@ cell must switch through every legal input vector at each corner. These
 corners have no Liberty, and the FO4 figures stay at the two Liberty corners.
 ``ipv_dbuf_2`` passes at all eight corners in the ``signoff run`` of step 3.
 ``ipv_dxor4_1`` (step 5) and ``ipv_dxor2_1`` (step 12) are not built yet.
+
+Characterisation
+----------------
+
+``python -m char`` characterises every cell of the sign-off configuration at
+the two Liberty corners, and ``python -m char.liberty`` writes
+``lib/ipvane_typ_1p20V_25C.lib`` and ``lib/ipvane_slow_1p08V_125C.lib``
+through the ``liberty-parser`` package. ``make lib`` runs both into
+``build/``, and ``make views`` copies the rebuilt files over the committed
+ones. ``signoff`` holds the committed files equal to the rebuilt ones.
+
+The characteriser simulates the netlist that ``signoff extract`` writes for
+each cell, with the device-model header that ``signoff`` uses. Ports, pairs,
+functions and areas come from the CDL, the Verilog model and the LEF. Each
+cell at each corner is one ngspice process with one thread, in its own folder
+under ``build/char``, and a pool runs one process per free core
+(``make lib JOBS=2`` holds it to two). Each process sweeps the whole table in
+one ``.control`` loop. Every point applies a rising and then a falling input
+as a straight ramp, so one point gives both output edges of every arc. The
+inputs of a pair switch together, with complementary ramps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - Index values
+     - Seven loads in equal ratios from one input of the same cell (FO1) to
+       FO32, and seven input slews in equal ratios from half the fastest
+       output transition at FO1 to 1.5 times the slowest at FO32. Two short
+       pre-runs measure these, and every value is rounded to three significant
+       figures, so a rebuild gives the same index.
+   * - Delay and transition
+     - 50% of the supply on input and output, and 20% to 80% for transitions,
+       as in the kit's Liberty. The input slew is the 20% to 80% time of the
+       ramp.
+   * - Internal power
+     - Energy from VDD during the output edge, less leakage, and for a rising
+       output less the load's C V^2. The tables are in pJ. A differential
+       cell's input edge switches both rails, so its two arcs share the
+       edge's energy equally.
+   * - Pin capacitance
+     - The charge into the pin during its rise and its fall, over the swing,
+       as the mean over the table points.
+   * - Leakage
+     - The power from every source, supply and inputs held high, in each legal
+       static input state. The cell's leakage is the mean of its states.
+
+The falling-output energy of ``ipv_inv_8`` is slightly negative at most table
+points. The likely cause is charge that the rising input couples through the
+PMOS gate capacitance into VDD, more than the short-circuit current draws.
+``signoff``'s arcs check measures the same energy from its own runs and agrees
+with the tables.
+
+``python -m char.specify`` writes the ``specify`` block of each Verilog model
+from the typical Liberty. Each delay is the cell_rise and cell_fall at the
+middle index point of its tables, which the block's comment states.

@@ -64,8 +64,10 @@ First review
        ``build/lib`` directly, and the catch-rate bench runs without corners.
      - Step 1: ``make test`` prints the wall time of each step. Steps 4 and 5:
        the characterisation time on two cores.
-     - Step 1's CI prints the times. The characterisation figure is not yet
-       measured.
+     - Step 4: in a run of ``.ci/run`` on a fresh clone held to two cores
+       with ``taskset``, characterisation of the four cells at both corners
+       took 156 s, against its budget of 15 minutes. Step 5 adds
+       ``ipv_dxor4_1`` and its constraints.
    * - 4
      - The ORFS platform overrides the block's site and cell names.
      - medium

@@ -11,9 +11,9 @@ You need a machine of the project's `chip` kind, which carries Magic, KLayout, n
 | Command | What it does |
 |---|---|
 | `make` | Builds the library from source and signs it off |
-| `make test` | Builds the library, runs the tests, signs off, prints the pending list and each step's wall time |
+| `make test` | Builds and characterises the library, runs the tests, signs off, prints the pending list and each step's wall time |
 
-`make test` needs pytest. CI installs it with `bash .ci/run`, which then calls `make test`. Every tool and package that the plan names is served on this kind of machine or by its registries, so none is replaced.
+`make test` needs pytest and the `liberty-parser` package. CI installs both with `bash .ci/run`, which then calls `make test`. Every tool and package that the plan names is served on this kind of machine or by its registries, so none is replaced.
 
 ## Sign-off
 
@@ -34,7 +34,7 @@ The row template `templates/ipvane_tall.toml` is the specification of the row. E
 | `ipv_buf_16` | X = A, two ringed stages, drive of `sg13g2_buf_16` | A, X, VDD, VSS | built |
 | `ipv_dbuf_2` | CVSL differential buffer, Q = A and QB = AB on legal inputs | A, AB, Q, QB, VDD, VSS | built |
 
-The generators ask Magic for each distinct transistor once and place it with `klayout.db`. The build writes flat GDS to `build/gds/` and LEF to `build/lef/`. After you have read a LEF difference, `make views` copies the rebuilt LEF over the committed files, which sign-off holds equal to the rebuilt ones.
+The generators ask Magic for each distinct transistor once and place it with `klayout.db`. The build writes flat GDS to `build/gds/` and LEF to `build/lef/`. The characteriser in `char/` simulates the extracted cells and writes Liberty at both Liberty corners to `build/lib/` (`make lib`, and `make lib JOBS=2` to hold it to two ngspice processes). After you have read a difference, `make views` copies the rebuilt LEF and Liberty over the committed files and writes the Verilog delays from the typical Liberty. Sign-off holds the committed views equal to the rebuilt ones.
 
 ## Layout of the repository
 
@@ -43,7 +43,9 @@ The generators ask Magic for each distinct transistor once and place it with `kl
 | `ipvane/` | Template reader and kit layer numbers |
 | `templates/` | Row templates |
 | `cells/` | Generators, the ringed stage, Magic wrapper, LEF writer, manifest, CDL and Verilog |
+| `char/` | Characteriser, Liberty writer and the Verilog delay writer |
 | `lef/` | Committed LEF, written by `python -m cells.lef` |
+| `lib/` | Committed Liberty at both Liberty corners, written by `python -m char.liberty` |
 | `benches/` | ngspice decks that `signoff` runs at every corner, and the energy measurement that reads their waveforms |
 | `signoff/` | Sign-off configuration, specification and the pending list |
 | `tests/` | pytest suites |
