@@ -10,7 +10,8 @@ import numpy as np
 from liberty.boolean_functions import parse_boolean_function
 from liberty.types import Attribute, EscapedString, Group
 
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+from char.views import LIBERTY_CORNERS
+
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -346,7 +347,7 @@ def main(argv=None):
 
     # One Liberty file per corner folder
     failed = 0
-    for corner in CORNERS:
+    for corner in LIBERTY_CORNERS:
         folder = Path(args.char) / corner
         if not folder.is_dir():
             (Path(args.out) / f"ipvane_{corner}.lib").unlink(missing_ok=True)

@@ -231,7 +231,7 @@ def add(*waves):
 
 def synthetic(*, input_rises_first=True, rise_delay=30, fall_delay=20, low=0.0, outputs=("y",),
               leak_high=2e-6, leak_low=5e-6, load=50e-15, own=10e-15, fall_charge=4e-15):
-    """A cell's run made by hand, with its expected energy and load.
+    """A cell's run built from closed-form waveforms, with its expected energy and load.
 
     The first output inverts and a second one follows. An output's rise draws its own and its load's
     charge from the supply, and its fall draws fall_charge. Leakage changes at each input crossing.
