@@ -83,19 +83,20 @@ class Cell:
     area: float
     functions: dict = field(default_factory=dict)
 
-    @property
-    def power(self):
-        found = [pin for pin, kind in self.supplies.items() if kind == "primary_power"]
+    def supply(self, kind):
+        """The one supply pin of a kind, primary_power or primary_ground."""
+        found = [pin for pin, own in self.supplies.items() if own == kind]
         if len(found) != 1:
-            raise ViewError(f"{self.name}: needs one power pin in LEF, found {found}")
+            raise ViewError(f"{self.name}: needs one {kind.split('_')[1]} pin in LEF, found {found}")
         return found[0]
 
     @property
+    def power(self):
+        return self.supply("primary_power")
+
+    @property
     def ground(self):
-        found = [pin for pin, kind in self.supplies.items() if kind == "primary_ground"]
-        if len(found) != 1:
-            raise ViewError(f"{self.name}: needs one ground pin in LEF, found {found}")
-        return found[0]
+        return self.supply("primary_ground")
 
 
 # Configuration
