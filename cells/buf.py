@@ -9,7 +9,7 @@ from ipvane import layers
 # Finger counts and widths of each drive, first stage then output stage
 SIZES = {
     "ipv_buf_16": (stage.StageSize(n_fingers=4, n_width_um=1.11, p_fingers=6, p_width_um=1.12),
-                   stage.StageSize(n_fingers=10, n_width_um=1.18, p_fingers=15, p_width_um=1.19)),
+                   stage.StageSize(n_fingers=9, n_width_um=1.31, p_fingers=12, p_width_um=1.49)),
 }
 
 

@@ -108,7 +108,6 @@ def draw(template, device_paths, name):
 
     # Vertical plan from the template and the rules
     n_bottom = t.psd_bands[0][1] + rules.PSD_GATE
-    p_bottom = t.psd_bands[1][0] + rules.PSD_GATE
 
     def at(device, bottom, x_strip=None, x_activ=None):
         """A device with its Activ at bottom, and its last strip centred on x_strip or its Activ from x_activ."""
@@ -121,27 +120,42 @@ def draw(template, device_paths, name):
     # NMOS: the tree shares its inner source with the other half, the output device its outer one
     tree = at(size.tree, n_bottom, x_strip=0)
     out_n = at(size.out_n, n_bottom, x_strip=_centre(tree.strips[0]))
-    # PMOS: the load shares its source with the other half
-    load = at(size.load, p_bottom, x_strip=0)
-    if load.activ.top + rules.PSD_GATE > t.psd_bands[1][1]:
-        raise DbufError(f"load PMOS finger {size.load.w_um} um needs pSD above the template's band")
     n_top = tree.activ.top
     n_strip_top = tree.strips[0].top
-    p_strip_bottom = load.strips[0].bottom
 
-    # Poly levels: the A contact over the NMOS; below the PMOS the crossing bar P,
-    # the branch Z of the output gates and the load gate pads G
+    # The A contact over the NMOS, and its pin landing on the first track above
     bar = _span(n_top + rules.GATPOLY_SPACE_ACTIV, rules.GATPOLY_WIDTH)
     a_contact = _span(max(n_top + rules.POLY_CONT_SPACE_ACTIV,
                           n_strip_top + rules.METAL1_SPACE + rules.METAL1_ENDCAP), rules.CONT_SIZE)
     a_metal = (a_contact[0] - rules.METAL1_ENDCAP, a_contact[1] + rules.METAL1_ENDCAP)
-    g_top = min(p_bottom - rules.POLY_CONT_SPACE_ACTIV,
-                p_strip_bottom - rules.METAL1_SPACE - rules.METAL1_ENDCAP)
-    g_contact = (g_top - rules.CONT_SIZE, g_top)
-    z_contact = _span(g_contact[0] - rules.CONT_POLY_ENCLOSURE - rules.GATPOLY_SPACE
-                      - rules.CONT_POLY_ENCLOSURE - rules.CONT_SIZE, rules.CONT_SIZE)
-    p_contact = _span(z_contact[0] - rules.CONT_POLY_ENCLOSURE - rules.GATPOLY_SPACE
-                      - rules.CONT_POLY_ENCLOSURE - rules.CONT_SIZE, rules.CONT_SIZE)
+    short = rules.VIA1_SIZE // 2 + rules.VIA1_ENCLOSURE
+    long = rules.VIA1_SIZE // 2 + rules.VIA1_ENDCAP
+    a_y = min(y for y in t.pin_track_ys() if y - long >= a_metal[0])
+
+    def below_pmos(p_bottom):
+        """The load, and under the PMOS the contacts of the load gate pads G, the branch Z and the bar P."""
+        load = at(size.load, p_bottom, x_strip=0)
+        g_top = min(p_bottom - rules.POLY_CONT_SPACE_ACTIV,
+                    load.strips[0].bottom - rules.METAL1_SPACE - rules.METAL1_ENDCAP)
+        g_contact = (g_top - rules.CONT_SIZE, g_top)
+        z_contact = _span(g_contact[0] - rules.CONT_POLY_ENCLOSURE - rules.GATPOLY_SPACE
+                          - rules.CONT_POLY_ENCLOSURE - rules.CONT_SIZE, rules.CONT_SIZE)
+        p_contact = _span(z_contact[0] - rules.CONT_POLY_ENCLOSURE - rules.GATPOLY_SPACE
+                          - rules.CONT_POLY_ENCLOSURE - rules.CONT_SIZE, rules.CONT_SIZE)
+        return load, g_contact, z_contact, p_contact
+
+    # PMOS as low as the band allows, raised until the side island over the
+    # P contact clears the A pin landing. The load shares its source with the other half.
+    p_bottom = t.psd_bands[1][0] + rules.PSD_GATE
+    island_bottom = below_pmos(p_bottom)[3][0] - rules.METAL1_ENDCAP
+    p_bottom += max(0, a_y + long + rules.METAL1_SPACE - island_bottom)
+    load, g_contact, z_contact, p_contact = below_pmos(p_bottom)
+    p_strip_bottom = load.strips[0].bottom
+    rail_bottom = t.vdd_y - t.rail_width // 2
+    if load.activ.top + rules.PSD_GATE > t.psd_bands[1][1]:
+        raise DbufError(f"load PMOS finger {size.load.w_um} um needs pSD above the template's band")
+    if load.strips[0].top + rules.METAL1_SPACE > rail_bottom:
+        raise DbufError(f"load PMOS finger {size.load.w_um} um brings its drain Metal1 within M1.b of the VDD rail")
 
     def pad(contact):
         return contact[0] - rules.CONT_POLY_ENCLOSURE, contact[1] + rules.CONT_POLY_ENCLOSURE
@@ -177,6 +191,8 @@ def draw(template, device_paths, name):
     out_p = at(size.out_p, p_bottom, x_activ=-half + margin)
     if out_p.activ.top + rules.PSD_GATE > t.psd_bands[1][1]:
         raise DbufError(f"output PMOS finger {size.out_p.w_um} um needs pSD above the template's band")
+    if out_p.strips[1].top + rules.METAL1_SPACE > rail_bottom:
+        raise DbufError(f"output PMOS finger {size.out_p.w_um} um brings its drain Metal1 within M1.b of the VDD rail")
 
     cell = RowCell(name, t, sites)
     cell.boundary()
@@ -226,9 +242,6 @@ def draw(template, device_paths, name):
         raise DbufError("input contact pad too close to the output gates")
 
     # Pin landings on track crossings
-    short = rules.VIA1_SIZE // 2 + rules.VIA1_ENCLOSURE
-    long = rules.VIA1_SIZE // 2 + rules.VIA1_ENDCAP
-    a_y = min(y for y in t.pin_track_ys() if y - long >= a_metal[0])
     a_tracks = [x - half for x in _track_xs(t, sites)
                 if x - half - short >= q_right + rules.METAL1_SPACE and x - half + short <= a_contact_box.right]
     if not a_tracks:

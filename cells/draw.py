@@ -64,13 +64,15 @@ class RowCell:
         for net, y in (("VSS", self.template.vss_y), ("VDD", self.template.vdd_y)):
             self.pin(net, 0, y - half, self.width, y + half)
 
-    def wells(self):
+    def wells(self, psd_holes=None):
         """NWell and pSD bands, past both side edges by the template's overhangs."""
         t = self.template
         self.box(layers.NWELL, -t.nwell_overhang, t.nwell_bottom,
                  self.width + t.nwell_overhang, t.nwell_top)
+        bands = db.Region()
         for bottom, top in t.psd_bands:
-            self.box(layers.PSD, -t.psd_overhang, bottom, self.width + t.psd_overhang, top)
+            bands.insert(db.Box(-t.psd_overhang, bottom, self.width + t.psd_overhang, top))
+        self.insert(layers.PSD, bands - (psd_holes or db.Region()))
 
     def tie(self, band):
         """Tie Activ across the cell with one contact at each site centre."""

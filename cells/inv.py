@@ -5,7 +5,7 @@ from cells.draw import RowCell
 
 # Finger counts and widths of each drive
 SIZES = {
-    "ipv_inv_8": stage.StageSize(n_fingers=5, n_width_um=1.18, p_fingers=8, p_width_um=1.12),
+    "ipv_inv_8": stage.StageSize(n_fingers=5, n_width_um=1.18, p_fingers=6, p_width_um=1.49),
 }
 
 

@@ -15,10 +15,13 @@ POLY_CONT_SPACE_ACTIV = 140  # Cnt.e
 METAL1_WIDTH = 160           # M1.a
 METAL1_SPACE = 180           # M1.b
 METAL1_ENDCAP = 50           # M1.c1
+NWELL_ENCLOSURE_TIE = 240    # NW.e
 NWELL_SPACE_SUBSTRATE_TIE = 240  # NW.f
+PSD_WIDTH = 310              # pSD.a
 PSD_SPACE = 310              # pSD.b
 PSD_ENCLOSURE_PWELL = 30     # pSD.c1
 PSD_SPACE_NACTIV = 180       # pSD.d
+PSD_SPACE_NWELL_TIE = 30     # pSD.d1
 PSD_GATE = 300               # pSD.i and pSD.j
 
 # Via1 landing on Metal1

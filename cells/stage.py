@@ -104,7 +104,6 @@ def draw(cell, paths, size, left, sites):
         raise StageError(f"NMOS finger {size.n_width_um} um leaves no room for the poly bar under the ring")
     p_bottom = t.psd_bands[1][0] + rules.PSD_GATE
     p_top = p_bottom + round(size.p_width_um * 1000)
-    # Beyond the band, pSD would meet the NWell tie of a tap in the row above.
     if p_top + rules.PSD_GATE > t.psd_bands[1][1]:
         raise StageError(f"PMOS finger {size.p_width_um} um needs pSD above the template's band")
     p_bar = (p_bottom - rules.GATPOLY_SPACE_ACTIV - BAR_HEIGHT, p_bottom - rules.GATPOLY_SPACE_ACTIV)
@@ -126,6 +125,9 @@ def draw(cell, paths, size, left, sites):
             "strips": _strips(_device_region(paths, device, layers.METAL1).transformed(shift)),
         }
     n, p = placed["nmos"], placed["pmos"]
+    rail_bottom = t.vdd_y - t.rail_width // 2
+    if max(strip.top for strip in p["strips"][1::2]) + rules.METAL1_SPACE > rail_bottom:
+        raise StageError(f"PMOS finger {size.p_width_um} um brings its drain Metal1 within M1.b of the VDD rail")
 
     # Ring Activ and pSD
     ring_left = n["activ"].left - rules.ACTIV_SPACE - RING_WIDTH

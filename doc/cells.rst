@@ -40,7 +40,8 @@ repeats none of its values, so read them in that file.
      - The NWell and pSD bands at the side edges, and their overhang beyond
        the edges
    * - ``[ties]``
-     - The substrate tie under VSS and the NWell tie under VDD
+     - The substrate tie under VSS, and the height and side inset of the
+       tap cell's NWell tie
    * - ``[tap]``
      - The tap cell and the tap distance (LU.a, SG13G2 Open Source Layout
        Rules, section 7.2.2)
@@ -50,18 +51,41 @@ repeats none of its values, so read them in that file.
      - The tolerances of the CVSL mirror and latch rules
 
 Every cell ties the substrate along its VSS rail. Only ``ipv_tap`` ties the
-NWell, so NWell runs unbroken along the row, and every gap in a placed row must
-be filled. Place taps as the tap placement allows: the first tap within
-(distance - d) of each row end, and taps at most 2 (distance - d) apart, where
-d is the distance from the tap cell's edge to its tie. The well and implant
-bands have the same heights at every side edge of every cell, which is what
-lets cells abut in both flips.
+NWell, so NWell runs unbroken along the row. The well and implant bands have
+the same heights at every side edge of every cell, which is what lets cells
+abut in both flips. The PMOS pSD band reaches the top edge, so it merges with
+the band of the flipped row above.
+
+Place taps as the tap placement allows: the first tap within (distance - d)
+of each row end, and taps at most 2 (distance - d) apart, where d is the
+distance from the tap cell's edge to its tie. For ``ipv_tap``, d is the
+template's ``ties.nwell_inset_um`` of 0.27 um, so the first tap lies within
+19.73 um of each row end and taps lie at most 39.46 um apart. OpenROAD's
+``tapcell`` lays a checkerboard, in which an odd row's first tap and the
+spacing in a row are twice its distance argument, so give it (20 - d) / 2,
+which is 9.865 um.
+
+Fill every gap in a placed row. A gap of two sites or more takes
+``ipv_tap``, which is two sites wide. A gap of one site needs no filler for
+the wells, because the NWell overhangs of the two cells beside it meet.
 
 A cell whose NMOS driver group (the fingers that share one gate net and one
 drain net) reaches the template's ring width lies in a closed P+ substrate-tie
 ring. No poly crosses the ring, so each input reaches its NMOS and PMOS gates
 through separate poly, joined on Metal1 over the ring. ``ipv_inv_8`` is the
 first cell drawn this way.
+
+The tap cell
+------------
+
+``cells/tap.py`` draws ``ipv_tap``. The substrate tie runs under VSS as in
+every cell. The NWell tie is N+ Activ at the template's height, inset from
+both side edges, in a hole of the PMOS pSD band, and a Metal1 strap over its
+contact column joins it to VDD. The pSD left beside, below and above the
+hole must keep pSD.a, and the hole must keep pSD.d1 to the tie. One site
+cannot hold both pSD strips and a contacted tie Activ between them, so the tap
+is two sites wide. The generator refuses a template whose tie would break
+pSD.a, pSD.d1 or NW.e.
 
 Drawing a ringed stage
 ----------------------
@@ -101,12 +125,11 @@ From the bottom of the row upwards, a stage holds these parts.
 The ring's side columns carry contacts and a Metal1 strap down to VSS. The
 output column joins both buses on the pin track nearest their middle.
 
-The row fixes the tallest finger. An NMOS finger may be up to 1.27 um, so that
-its poly bar fits under the ring. A PMOS finger may be up to 1.22 um, because
-its pSD may not reach above the template's band. Above the band, pSD would
-meet the NWell tie of a tap in the row above, whose rows share the VDD rail.
-The stage refuses a taller finger. Magic's generators round a finger to
-10 nm, so the generator also refuses a finger width off that grid.
+The row fixes the tallest finger. An NMOS finger may be up to 1.31 um, so that
+its poly bar fits under the ring. A PMOS finger may be up to 1.54 um, so that
+its drain Metal1 keeps M1.b to the VDD rail. The stage refuses a taller
+finger. Magic's generators round a finger to 10 nm, so the generator also
+refuses a finger width off that grid.
 
 Drawing ipv_dbuf_2
 ------------------
@@ -129,6 +152,11 @@ run on straight poly from the NMOS to the PMOS.
    * - PMOS
      - Output PMOS as far out as its pSD may reach, then the load PMOS. The
        two loads share VDD on the centre line.
+
+The PMOS row sits as low as the pSD band allows, then rises until the Metal1
+island over the poly crossing keeps M1.b to the landing of the A pin below it.
+At that height a PMOS finger may be up to 1.37 um, so that its drain Metal1
+keeps M1.b to the VDD rail, and the generator refuses a taller one.
 
 The generator draws Activ, GatPoly and Metal1 of the left half and mirrors
 them, so Q and QB see the same wiring. A shape that crosses the centre line
@@ -174,8 +202,8 @@ CDL, the LEF and the Liberty view, as the rule reference describes under
      - State
    * - ``ipv_tap``
      - none
-     - NWell and substrate ties, one site wide. It also fills gaps until the
-       fill cells exist.
+     - NWell and substrate ties, two sites wide. It also fills gaps until
+       the fill cells exist.
      - none
      - Built in step 1
    * - ``ipv_inv_8``

@@ -38,6 +38,7 @@ class Template:
     psd_overhang: int
     substrate_tie: tuple
     nwell_tie: tuple
+    nwell_tie_inset: int
     tap_cell: str
     tap_distance: int
     ring_min_width: int
@@ -48,11 +49,14 @@ class Template:
         """Y of every track that may hold a pin."""
         return [self.y_track_pitch * k for k in range(self.y_track_first, self.y_track_last + 1)]
 
-    def tap_placement(self, tie_inset):
+    def tap_placement(self, tie_inset=None):
         """First tap's farthest inset from a row end and the widest tap pitch.
 
-        tie_inset is the distance from the tap cell's side edge to its tie.
+        tie_inset is the distance from the tap cell's side edge to its tie,
+        by default the template's.
         """
+        if tie_inset is None:
+            tie_inset = self.nwell_tie_inset
         reach = self.tap_distance - tie_inset
         if reach <= 0:
             raise TemplateError(f"{self.path}: tap tie inset {tie_inset} nm leaves no reach")
@@ -161,6 +165,7 @@ def load(path):
         psd_overhang=read.length("psd.side_overhang_um"),
         substrate_tie=read.interval("ties.substrate_um"),
         nwell_tie=read.interval("ties.nwell_um"),
+        nwell_tie_inset=read.length("ties.nwell_inset_um"),
         tap_cell=read.text("tap.cell"),
         tap_distance=read.length("tap.distance_um"),
         ring_min_width=read.length("guard_ring.min_width_um"),
@@ -171,7 +176,8 @@ def load(path):
     # Row consistency
     for key, value in (("height_um", template.height), ("site.width_um", template.site_width),
                        ("rails.width_um", template.rail_width), ("y_tracks.pitch_um", template.y_track_pitch),
-                       ("x_tracks.pitch_um", template.x_track_pitch), ("tap.distance_um", template.tap_distance)):
+                       ("x_tracks.pitch_um", template.x_track_pitch), ("tap.distance_um", template.tap_distance),
+                       ("ties.nwell_inset_um", template.nwell_tie_inset)):
         if value <= 0:
             raise TemplateError(f"{path}: key '{key}' must be positive")
     if template.nwell_bottom >= template.nwell_top:

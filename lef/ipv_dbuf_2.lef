@@ -38,7 +38,7 @@ MACRO ipv_dbuf_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0.74 0.55 0.74 1.535 0.615 1.535 0.615 1.825 0.74 1.825 0.74 3.41 0.64 3.41 0.64 4.39 0.9 4.39 0.9 1.15 1 1.15 1 0.55 ;
+        POLYGON 0.74 0.55 0.74 1.535 0.615 1.535 0.615 1.825 0.74 1.825 0.74 3.405 0.64 3.405 0.64 4.385 0.9 4.385 0.9 1.15 1 1.15 1 0.55 ;
     END
     PROPERTY DIFFPAIR "QB" ;
   END Q
@@ -47,7 +47,7 @@ MACRO ipv_dbuf_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 3.8 0.55 3.8 1.15 3.9 1.15 3.9 4.39 4.16 4.39 4.16 3.41 4.06 3.41 4.06 1.825 4.185 1.825 4.185 1.535 4.06 1.535 4.06 0.55 ;
+        POLYGON 3.8 0.55 3.8 1.15 3.9 1.15 3.9 4.385 4.16 4.385 4.16 3.405 4.06 3.405 4.06 1.825 4.185 1.825 4.185 1.535 4.06 1.535 4.06 0.55 ;
     END
     PROPERTY DIFFPAIR "Q" ;
   END QB
@@ -76,16 +76,16 @@ MACRO ipv_dbuf_2
       RECT 2.27 0.22 2.53 1.15 ;
       RECT 3.29 0.22 3.55 1.15 ;
       RECT 4.31 0.22 4.57 1.15 ;
-      RECT 1.34 2.01 1.5 3.23 ;
-      RECT 2.065 2.49 2.735 3.23 ;
-      RECT 3.3 2.01 3.46 3.23 ;
-      POLYGON 1.76 0.55 1.76 1.15 1.78 1.15 1.78 1.77 1.725 1.77 1.725 3.57 1.76 3.57 1.76 4.01 2.02 4.01 2.02 3.41 1.885 3.41 1.885 1.93 1.94 1.93 1.94 1.15 2.02 1.15 2.02 0.55 ;
-      POLYGON 2.78 0.55 2.78 1.15 2.86 1.15 2.86 1.93 2.915 1.93 2.915 3.41 2.78 3.41 2.78 4.01 3.04 4.01 3.04 3.57 3.075 3.57 3.075 1.77 3.02 1.77 3.02 1.15 3.04 1.15 3.04 0.55 ;
-      RECT 0.13 3.41 0.39 4.82 ;
-      RECT 1.15 3.41 1.41 4.82 ;
-      RECT 2.27 3.41 2.53 4.82 ;
-      RECT 3.39 3.41 3.65 4.82 ;
-      RECT 4.41 3.41 4.67 4.82 ;
+      RECT 1.34 2.005 1.5 3.225 ;
+      RECT 2.065 2.485 2.735 3.225 ;
+      RECT 3.3 2.005 3.46 3.225 ;
+      POLYGON 1.76 0.55 1.76 1.15 1.78 1.15 1.78 1.77 1.725 1.77 1.725 3.565 1.76 3.565 1.76 4.005 2.02 4.005 2.02 3.405 1.885 3.405 1.885 1.93 1.94 1.93 1.94 1.15 2.02 1.15 2.02 0.55 ;
+      POLYGON 2.78 0.55 2.78 1.15 2.86 1.15 2.86 1.93 2.915 1.93 2.915 3.405 2.78 3.405 2.78 4.005 3.04 4.005 3.04 3.565 3.075 3.565 3.075 1.77 3.02 1.77 3.02 1.15 3.04 1.15 3.04 0.55 ;
+      RECT 0.13 3.405 0.39 4.82 ;
+      RECT 1.15 3.405 1.41 4.82 ;
+      RECT 2.27 3.405 2.53 4.82 ;
+      RECT 3.39 3.405 3.65 4.82 ;
+      RECT 4.41 3.405 4.67 4.82 ;
   END
 END ipv_dbuf_2
 

@@ -8,7 +8,7 @@ MACRO ipv_inv_8
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ipv_inv_8 0 0 ;
-  SIZE 4.8 BY 5.04 ;
+  SIZE 4.32 BY 5.04 ;
   SYMMETRY X Y ;
   SITE IpvaneSite ;
   PIN A
@@ -16,7 +16,7 @@ MACRO ipv_inv_8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0.995 1.8 0.995 2.415 0.23 2.415 0.23 3.2 0.49 3.2 0.49 2.625 1.255 2.625 1.255 1.8 ;
+        POLYGON 0.755 1.8 0.755 2.415 0.5 2.415 0.5 3.03 0.76 3.03 0.76 2.625 1.015 2.625 1.015 1.8 ;
     END
   END A
   PIN Y
@@ -24,7 +24,7 @@ MACRO ipv_inv_8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 1.505 0.55 1.505 2.05 2.51 2.05 2.51 2.98 0.74 2.98 0.74 4.39 1 4.39 1 3.23 1.76 3.23 1.76 4.39 2.02 4.39 2.02 3.23 2.78 3.23 2.78 4.39 3.04 4.39 3.04 3.23 3.8 3.23 3.8 4.39 4.06 4.39 4.06 2.98 2.77 2.98 2.77 2.05 3.805 2.05 3.805 0.55 3.545 0.55 3.545 1.79 2.785 1.79 2.785 0.55 2.525 0.55 2.525 1.79 1.765 1.79 1.765 0.55 ;
+        POLYGON 1.265 0.55 1.265 2.05 2.03 2.05 2.03 2.81 1.01 2.81 1.01 4.59 1.27 4.59 1.27 3.06 2.03 3.06 2.03 4.59 2.29 4.59 2.29 3.06 3.05 3.06 3.05 4.59 3.31 4.59 3.31 2.81 2.29 2.81 2.29 2.05 3.565 2.05 3.565 0.55 3.305 0.55 3.305 1.79 2.545 1.79 2.545 0.55 2.285 0.55 2.285 1.79 1.525 1.79 1.525 0.55 ;
     END
   END Y
   PIN VDD
@@ -33,7 +33,7 @@ MACRO ipv_inv_8
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 4.8 5.26 ;
+        RECT 0 4.82 4.32 5.26 ;
     END
   END VDD
   PIN VSS
@@ -42,21 +42,20 @@ MACRO ipv_inv_8
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0 -0.22 4.32 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.995 0.22 1.255 1.59 ;
-      RECT 2.015 0.22 2.275 1.59 ;
-      RECT 3.035 0.22 3.295 1.59 ;
-      RECT 0.535 0.22 0.695 1.9 ;
-      RECT 4.105 0.22 4.265 1.9 ;
-      RECT 0.23 3.41 0.49 4.82 ;
-      RECT 1.25 3.41 1.51 4.82 ;
-      RECT 2.27 3.41 2.53 4.82 ;
-      RECT 3.29 3.41 3.55 4.82 ;
-      RECT 4.31 3.41 4.57 4.82 ;
+      RECT 0.755 0.22 1.015 1.59 ;
+      RECT 1.775 0.22 2.035 1.59 ;
+      RECT 2.795 0.22 3.055 1.59 ;
+      RECT 0.295 0.22 0.455 1.9 ;
+      RECT 3.865 0.22 4.025 1.9 ;
+      RECT 0.5 3.24 0.76 4.82 ;
+      RECT 1.52 3.24 1.78 4.82 ;
+      RECT 2.54 3.24 2.8 4.82 ;
+      RECT 3.56 3.24 3.82 4.82 ;
   END
 END ipv_inv_8
 

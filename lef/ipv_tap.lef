@@ -8,7 +8,7 @@ MACRO ipv_tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN ipv_tap 0 0 ;
-  SIZE 0.48 BY 5.04 ;
+  SIZE 0.96 BY 5.04 ;
   SYMMETRY X Y ;
   SITE IpvaneSite ;
   PIN VDD
@@ -17,7 +17,7 @@ MACRO ipv_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 0.48 5.26 ;
+        RECT 0 4.82 0.96 5.26 ;
     END
   END VDD
   PIN VSS
@@ -26,9 +26,13 @@ MACRO ipv_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 0.48 0.22 ;
+        RECT 0 -0.22 0.96 0.22 ;
     END
   END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.4 3.315 0.56 4.82 ;
+  END
 END ipv_tap
 
 END LIBRARY

@@ -37,8 +37,8 @@ library (ipvane_slow_1p08V_125C) {
     variable_2 : total_output_net_capacitance;
   }
   cell (ipv_buf_16) {
-    area : 60.48;
-    cell_leakage_power : 6895.1;
+    area : 53.2224;
+    cell_leakage_power : 6921.715;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -48,26 +48,26 @@ library (ipvane_slow_1p08V_125C) {
       pg_type : primary_ground;
     }
     leakage_power () {
-      value : 8475.7;
+      value : 8442.87;
       when : "!A";
     }
     leakage_power () {
-      value : 5314.5;
+      value : 5400.56;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.017279;
-      rise_capacitance : 0.017271;
-      fall_capacitance : 0.017287;
-      max_transition : 0.344;
+      capacitance : 0.017304;
+      rise_capacitance : 0.017296;
+      fall_capacitance : 0.017312;
+      max_transition : 0.347;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 0.554;
+      max_capacitance : 0.555;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -76,70 +76,70 @@ library (ipvane_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           index_1 ( \
-            "0.012500, 0.021700, 0.037700, 0.065500, 0.114000, 0.198000, 0.344000" \
+            "0.012500, 0.021700, 0.037800, 0.065700, 0.114000, 0.199000, 0.347000" \
           );
           index_2 ( \
-            "0.017300, 0.030800, 0.055000, 0.097900, 0.174000, 0.311000, 0.554000" \
+            "0.017300, 0.030900, 0.055000, 0.098100, 0.175000, 0.311000, 0.555000" \
           );
           values ( \
-            "0.070896, 0.075718, 0.083541, 0.096314, 0.117808, 0.155535, 0.221781", \
-            "0.075048, 0.079861, 0.087678, 0.100443, 0.121942, 0.159680, 0.225933", \
-            "0.082258, 0.087056, 0.094848, 0.107590, 0.129086, 0.166842, 0.233119", \
-            "0.094923, 0.099683, 0.107448, 0.120156, 0.141637, 0.179422, 0.245745", \
-            "0.116978, 0.121707, 0.129427, 0.142087, 0.163540, 0.201338, 0.267716", \
-            "0.150801, 0.155835, 0.163790, 0.176499, 0.197797, 0.235454, 0.301786", \
-            "0.195229, 0.201061, 0.209907, 0.223326, 0.244902, 0.282443, 0.348423" \
+            "0.070487, 0.075349, 0.083163, 0.096045, 0.117876, 0.155551, 0.222474", \
+            "0.074635, 0.079487, 0.087295, 0.100171, 0.122007, 0.159690, 0.226623", \
+            "0.081887, 0.086724, 0.094507, 0.107359, 0.129191, 0.166892, 0.233851", \
+            "0.094596, 0.099399, 0.107148, 0.119966, 0.141785, 0.179515, 0.246518", \
+            "0.116539, 0.121307, 0.129014, 0.141782, 0.163570, 0.201313, 0.268371", \
+            "0.150577, 0.155656, 0.163606, 0.176428, 0.198057, 0.235647, 0.302654", \
+            "0.195197, 0.201092, 0.209935, 0.223469, 0.245368, 0.282834, 0.349486" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ( \
-            "0.012500, 0.021700, 0.037700, 0.065500, 0.114000, 0.198000, 0.344000" \
+            "0.012500, 0.021700, 0.037800, 0.065700, 0.114000, 0.199000, 0.347000" \
           );
           index_2 ( \
-            "0.017300, 0.030800, 0.055000, 0.097900, 0.174000, 0.311000, 0.554000" \
+            "0.017300, 0.030900, 0.055000, 0.098100, 0.175000, 0.311000, 0.555000" \
           );
           values ( \
-            "0.025047, 0.029704, 0.038222, 0.053879, 0.082585, 0.135291, 0.229450", \
-            "0.025040, 0.029715, 0.038221, 0.053880, 0.082589, 0.135290, 0.229453", \
-            "0.025033, 0.029727, 0.038238, 0.053892, 0.082593, 0.135291, 0.229452", \
-            "0.025158, 0.029725, 0.038243, 0.053893, 0.082599, 0.135282, 0.229453", \
-            "0.025530, 0.030058, 0.038466, 0.054014, 0.082642, 0.135289, 0.229454", \
-            "0.029569, 0.033490, 0.041026, 0.055533, 0.083264, 0.135426, 0.229456", \
-            "0.037758, 0.041261, 0.047877, 0.060819, 0.086660, 0.137013, 0.230007" \
+            "0.024990, 0.029737, 0.038267, 0.054111, 0.083310, 0.135984, 0.231124", \
+            "0.025034, 0.029739, 0.038262, 0.054111, 0.083319, 0.135986, 0.231123", \
+            "0.025036, 0.029753, 0.038277, 0.054122, 0.083323, 0.135986, 0.231124", \
+            "0.025126, 0.029769, 0.038294, 0.054126, 0.083343, 0.135982, 0.231117", \
+            "0.025524, 0.030068, 0.038513, 0.054250, 0.083384, 0.135992, 0.231119", \
+            "0.029712, 0.033692, 0.041176, 0.055817, 0.084026, 0.136126, 0.231131", \
+            "0.037954, 0.041509, 0.048117, 0.061181, 0.087449, 0.137738, 0.231695" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ( \
-            "0.012500, 0.021700, 0.037700, 0.065500, 0.114000, 0.198000, 0.344000" \
+            "0.012500, 0.021700, 0.037800, 0.065700, 0.114000, 0.199000, 0.347000" \
           );
           index_2 ( \
-            "0.017300, 0.030800, 0.055000, 0.097900, 0.174000, 0.311000, 0.554000" \
+            "0.017300, 0.030900, 0.055000, 0.098100, 0.175000, 0.311000, 0.555000" \
           );
           values ( \
-            "0.080241, 0.085158, 0.092843, 0.104680, 0.123394, 0.154774, 0.208761", \
-            "0.084233, 0.089145, 0.096826, 0.108665, 0.127385, 0.158771, 0.212761", \
-            "0.091245, 0.096143, 0.103808, 0.115641, 0.134368, 0.165767, 0.219768", \
-            "0.103642, 0.108514, 0.116155, 0.127973, 0.146711, 0.178139, 0.232172", \
-            "0.125402, 0.130247, 0.137864, 0.149674, 0.168432, 0.199904, 0.253989", \
-            "0.159850, 0.164929, 0.172756, 0.184687, 0.203487, 0.234960, 0.289054", \
-            "0.205246, 0.211034, 0.219773, 0.232701, 0.252315, 0.284230, 0.338194" \
+            "0.079498, 0.084408, 0.091989, 0.103767, 0.122483, 0.153325, 0.207009", \
+            "0.083486, 0.088391, 0.095968, 0.107747, 0.126469, 0.157316, 0.211005", \
+            "0.090540, 0.095430, 0.102991, 0.114763, 0.133492, 0.164353, 0.218053", \
+            "0.102983, 0.107845, 0.115382, 0.127142, 0.145883, 0.176773, 0.230501", \
+            "0.124643, 0.129477, 0.136992, 0.148745, 0.167506, 0.198440, 0.252219", \
+            "0.159328, 0.164403, 0.172153, 0.184046, 0.202855, 0.233787, 0.287572", \
+            "0.204887, 0.210694, 0.219353, 0.232259, 0.251909, 0.283293, 0.336977" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ( \
-            "0.012500, 0.021700, 0.037700, 0.065500, 0.114000, 0.198000, 0.344000" \
+            "0.012500, 0.021700, 0.037800, 0.065700, 0.114000, 0.199000, 0.347000" \
           );
           index_2 ( \
-            "0.017300, 0.030800, 0.055000, 0.097900, 0.174000, 0.311000, 0.554000" \
+            "0.017300, 0.030900, 0.055000, 0.098100, 0.175000, 0.311000, 0.555000" \
           );
           values ( \
-            "0.026690, 0.030508, 0.037120, 0.048862, 0.069877, 0.108590, 0.178723", \
-            "0.026677, 0.030494, 0.037155, 0.048874, 0.069878, 0.108584, 0.178727", \
-            "0.026690, 0.030504, 0.037178, 0.048892, 0.069885, 0.108585, 0.178727", \
-            "0.026746, 0.030558, 0.037229, 0.048914, 0.069910, 0.108598, 0.178727", \
-            "0.026978, 0.030775, 0.037413, 0.049048, 0.069984, 0.108625, 0.178734", \
-            "0.030517, 0.033834, 0.039782, 0.050670, 0.070852, 0.108973, 0.178817", \
-            "0.038804, 0.041901, 0.047345, 0.057267, 0.075937, 0.112008, 0.180108" \
+            "0.026417, 0.030195, 0.036770, 0.048411, 0.069407, 0.107440, 0.177131", \
+            "0.026432, 0.030193, 0.036786, 0.048415, 0.069407, 0.107441, 0.177126", \
+            "0.026442, 0.030211, 0.036805, 0.048428, 0.069419, 0.107443, 0.177127", \
+            "0.026480, 0.030293, 0.036816, 0.048467, 0.069447, 0.107442, 0.177136", \
+            "0.026727, 0.030520, 0.037000, 0.048601, 0.069522, 0.107473, 0.177142", \
+            "0.030371, 0.033684, 0.039560, 0.050331, 0.070434, 0.107844, 0.177230", \
+            "0.038836, 0.041901, 0.047248, 0.057050, 0.075636, 0.111008, 0.178600" \
           );
         }
       }
@@ -147,36 +147,36 @@ library (ipvane_slow_1p08V_125C) {
         related_pin : "A";
         rise_power (power_7x7) {
           index_1 ( \
-            "0.012500, 0.021700, 0.037700, 0.065500, 0.114000, 0.198000, 0.344000" \
+            "0.012500, 0.021700, 0.037800, 0.065700, 0.114000, 0.199000, 0.347000" \
           );
           index_2 ( \
-            "0.017300, 0.030800, 0.055000, 0.097900, 0.174000, 0.311000, 0.554000" \
+            "0.017300, 0.030900, 0.055000, 0.098100, 0.175000, 0.311000, 0.555000" \
           );
           values ( \
-            "0.040830, 0.041486, 0.042400, 0.043446, 0.044400, 0.045104, 0.045537", \
-            "0.040589, 0.041228, 0.042113, 0.043143, 0.044110, 0.044843, 0.045296", \
-            "0.040226, 0.040822, 0.041643, 0.042615, 0.043580, 0.044366, 0.044880", \
-            "0.039686, 0.040208, 0.040934, 0.041827, 0.042784, 0.043654, 0.044294", \
-            "0.039006, 0.039426, 0.040040, 0.040842, 0.041774, 0.042721, 0.043514", \
-            "0.038810, 0.039104, 0.039592, 0.040268, 0.041113, 0.042059, 0.042950", \
-            "0.039531, 0.039685, 0.039988, 0.040486, 0.041169, 0.042040, 0.042961" \
+            "0.040798, 0.041456, 0.042362, 0.043411, 0.044371, 0.045068, 0.045501", \
+            "0.040553, 0.041193, 0.042072, 0.043104, 0.044076, 0.044802, 0.045257", \
+            "0.040184, 0.040781, 0.041593, 0.042566, 0.043537, 0.044316, 0.044832", \
+            "0.039640, 0.040162, 0.040879, 0.041772, 0.042734, 0.043597, 0.044241", \
+            "0.038963, 0.039382, 0.039987, 0.040788, 0.041724, 0.042660, 0.043457", \
+            "0.038789, 0.039072, 0.039551, 0.040222, 0.041068, 0.042001, 0.042896", \
+            "0.039547, 0.039690, 0.039978, 0.040467, 0.041147, 0.042000, 0.042921" \
           );
         }
         fall_power (power_7x7) {
           index_1 ( \
-            "0.012500, 0.021700, 0.037700, 0.065500, 0.114000, 0.198000, 0.344000" \
+            "0.012500, 0.021700, 0.037800, 0.065700, 0.114000, 0.199000, 0.347000" \
           );
           index_2 ( \
-            "0.017300, 0.030800, 0.055000, 0.097900, 0.174000, 0.311000, 0.554000" \
+            "0.017300, 0.030900, 0.055000, 0.098100, 0.175000, 0.311000, 0.555000" \
           );
           values ( \
-            "0.062108, 0.062786, 0.063706, 0.064709, 0.065582, 0.066216, 0.066621", \
-            "0.061841, 0.062510, 0.063424, 0.064432, 0.065321, 0.065970, 0.066381", \
-            "0.061460, 0.062095, 0.062967, 0.063956, 0.064866, 0.065555, 0.065999", \
-            "0.060950, 0.061513, 0.062301, 0.063243, 0.064182, 0.064957, 0.065492", \
-            "0.060369, 0.060822, 0.061496, 0.062371, 0.063338, 0.064235, 0.064924", \
-            "0.060236, 0.060554, 0.061075, 0.061822, 0.062745, 0.063713, 0.064545", \
-            "0.061020, 0.061141, 0.061442, 0.061978, 0.062751, 0.063689, 0.064602" \
+            "0.061506, 0.062190, 0.063105, 0.064108, 0.064977, 0.065597, 0.065996", \
+            "0.061235, 0.061910, 0.062818, 0.063826, 0.064713, 0.065347, 0.065753", \
+            "0.060849, 0.061488, 0.062354, 0.063343, 0.064252, 0.064926, 0.065366", \
+            "0.060335, 0.060898, 0.061680, 0.062623, 0.063563, 0.064325, 0.064857", \
+            "0.059755, 0.060209, 0.060878, 0.061755, 0.062724, 0.063609, 0.064294", \
+            "0.059637, 0.059953, 0.060466, 0.061211, 0.062136, 0.063090, 0.063920", \
+            "0.060469, 0.060578, 0.060865, 0.061392, 0.062162, 0.063084, 0.063995" \
           );
         }
       }
@@ -203,7 +203,7 @@ library (ipvane_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.002972;
+      capacitance : 0.002971;
       rise_capacitance : 0.002967;
       fall_capacitance : 0.002976;
       max_transition : 0.468;
@@ -213,7 +213,7 @@ library (ipvane_slow_1p08V_125C) {
     }
     pin (AB) {
       direction : input;
-      capacitance : 0.003016;
+      capacitance : 0.003017;
       rise_capacitance : 0.003012;
       fall_capacitance : 0.003021;
       max_transition : 0.468;
@@ -240,13 +240,13 @@ library (ipvane_slow_1p08V_125C) {
             "0.003020, 0.005380, 0.009580, 0.017100, 0.030400, 0.054200, 0.096600" \
           );
           values ( \
-            "0.073739, 0.081784, 0.094560, 0.114826, 0.146725, 0.199685, 0.291797", \
-            "0.079612, 0.087572, 0.100257, 0.120447, 0.152294, 0.205247, 0.297359", \
-            "0.090555, 0.098412, 0.110989, 0.131098, 0.162907, 0.215883, 0.308026", \
-            "0.110909, 0.118655, 0.131112, 0.151131, 0.182913, 0.235933, 0.328136", \
-            "0.147508, 0.155154, 0.167461, 0.187328, 0.219031, 0.272072, 0.364339", \
-            "0.209379, 0.217533, 0.230001, 0.249623, 0.281068, 0.333994, 0.426253", \
-            "0.306352, 0.315808, 0.329529, 0.349895, 0.381334, 0.433974, 0.526050" \
+            "0.073729, 0.081774, 0.094550, 0.114816, 0.146714, 0.199673, 0.291785", \
+            "0.079602, 0.087562, 0.100247, 0.120436, 0.152283, 0.205235, 0.297347", \
+            "0.090545, 0.098402, 0.110979, 0.131088, 0.162896, 0.215871, 0.308014", \
+            "0.110900, 0.118647, 0.131103, 0.151121, 0.182901, 0.235920, 0.328125", \
+            "0.147498, 0.155145, 0.167452, 0.187318, 0.219020, 0.272061, 0.364328", \
+            "0.209369, 0.217523, 0.229991, 0.249612, 0.281056, 0.333982, 0.426241", \
+            "0.306340, 0.315794, 0.329516, 0.349881, 0.381321, 0.433960, 0.526035" \
           );
         }
         rise_transition (delay_7x7) {
@@ -257,13 +257,13 @@ library (ipvane_slow_1p08V_125C) {
             "0.003020, 0.005380, 0.009580, 0.017100, 0.030400, 0.054200, 0.096600" \
           );
           values ( \
-            "0.032703, 0.040459, 0.053564, 0.075751, 0.113982, 0.183808, 0.311802", \
-            "0.032429, 0.040156, 0.053292, 0.075458, 0.113756, 0.183679, 0.311767", \
-            "0.032276, 0.039972, 0.052998, 0.075167, 0.113527, 0.183547, 0.311723", \
-            "0.032085, 0.039783, 0.052852, 0.074939, 0.113349, 0.183430, 0.311695", \
-            "0.032854, 0.040147, 0.052812, 0.074809, 0.113196, 0.183348, 0.311661", \
-            "0.038108, 0.044074, 0.055087, 0.075572, 0.113185, 0.183266, 0.311640", \
-            "0.047623, 0.052696, 0.061987, 0.079808, 0.115041, 0.183682, 0.311652" \
+            "0.032698, 0.040454, 0.053559, 0.075746, 0.113978, 0.183804, 0.311798", \
+            "0.032425, 0.040152, 0.053288, 0.075453, 0.113751, 0.183675, 0.311764", \
+            "0.032271, 0.039967, 0.052994, 0.075162, 0.113523, 0.183543, 0.311719", \
+            "0.032113, 0.039792, 0.052844, 0.074923, 0.113335, 0.183427, 0.311690", \
+            "0.032850, 0.040143, 0.052808, 0.074804, 0.113192, 0.183344, 0.311658", \
+            "0.038102, 0.044072, 0.055085, 0.075567, 0.113180, 0.183262, 0.311637", \
+            "0.047616, 0.052691, 0.061982, 0.079802, 0.115035, 0.183677, 0.311649" \
           );
         }
         cell_fall (delay_7x7) {
@@ -274,13 +274,13 @@ library (ipvane_slow_1p08V_125C) {
             "0.003020, 0.005380, 0.009580, 0.017100, 0.030400, 0.054200, 0.096600" \
           );
           values ( \
-            "0.211407, 0.219072, 0.230761, 0.248547, 0.276033, 0.321458, 0.399774", \
-            "0.216019, 0.223689, 0.235376, 0.253161, 0.280648, 0.326081, 0.404408", \
-            "0.225708, 0.233382, 0.245069, 0.262847, 0.290333, 0.335772, 0.414110", \
-            "0.244908, 0.252590, 0.264286, 0.282059, 0.309543, 0.354993, 0.433346", \
-            "0.280447, 0.288104, 0.299774, 0.317522, 0.344989, 0.390445, 0.468813", \
-            "0.342610, 0.350055, 0.361510, 0.379066, 0.406402, 0.451794, 0.530152", \
-            "0.444339, 0.451316, 0.462204, 0.479209, 0.506136, 0.551287, 0.629531" \
+            "0.211378, 0.219043, 0.230731, 0.248517, 0.276002, 0.321426, 0.399742", \
+            "0.215990, 0.223660, 0.235346, 0.253131, 0.280618, 0.326049, 0.404376", \
+            "0.225680, 0.233353, 0.245040, 0.262817, 0.290302, 0.335741, 0.414079", \
+            "0.244882, 0.252564, 0.264258, 0.282030, 0.309511, 0.354961, 0.433313", \
+            "0.280419, 0.288076, 0.299745, 0.317493, 0.344959, 0.390414, 0.468783", \
+            "0.342582, 0.350027, 0.361481, 0.379037, 0.406371, 0.451763, 0.530120", \
+            "0.444308, 0.451285, 0.462173, 0.479178, 0.506104, 0.551254, 0.629498" \
           );
         }
         fall_transition (delay_7x7) {
@@ -291,13 +291,13 @@ library (ipvane_slow_1p08V_125C) {
             "0.003020, 0.005380, 0.009580, 0.017100, 0.030400, 0.054200, 0.096600" \
           );
           values ( \
-            "0.038048, 0.043870, 0.053637, 0.070509, 0.100404, 0.155437, 0.256945", \
-            "0.038101, 0.043880, 0.053623, 0.070542, 0.100405, 0.155422, 0.256952", \
-            "0.038102, 0.043882, 0.053626, 0.070546, 0.100407, 0.155421, 0.256952", \
-            "0.038079, 0.043891, 0.053651, 0.070517, 0.100413, 0.155433, 0.256945", \
-            "0.038053, 0.043852, 0.053640, 0.070544, 0.100403, 0.155435, 0.256944", \
-            "0.038072, 0.043898, 0.053664, 0.070558, 0.100428, 0.155425, 0.256946", \
-            "0.038105, 0.043948, 0.053731, 0.070647, 0.100470, 0.155450, 0.256951" \
+            "0.038042, 0.043864, 0.053631, 0.070503, 0.100398, 0.155432, 0.256941", \
+            "0.038096, 0.043874, 0.053617, 0.070536, 0.100400, 0.155416, 0.256948", \
+            "0.038096, 0.043876, 0.053620, 0.070540, 0.100401, 0.155416, 0.256947", \
+            "0.038093, 0.043887, 0.053637, 0.070532, 0.100406, 0.155419, 0.256944", \
+            "0.038048, 0.043847, 0.053634, 0.070538, 0.100397, 0.155429, 0.256940", \
+            "0.038067, 0.043893, 0.053658, 0.070552, 0.100422, 0.155420, 0.256942", \
+            "0.038099, 0.043943, 0.053725, 0.070641, 0.100465, 0.155445, 0.256946" \
           );
         }
       }
@@ -311,13 +311,13 @@ library (ipvane_slow_1p08V_125C) {
             "0.003020, 0.005380, 0.009580, 0.017100, 0.030400, 0.054200, 0.096600" \
           );
           values ( \
-            "0.015452, 0.015495, 0.015564, 0.015660, 0.015761, 0.015831, 0.015854", \
-            "0.015302, 0.015343, 0.015411, 0.015510, 0.015615, 0.015688, 0.015714", \
-            "0.015268, 0.015304, 0.015369, 0.015469, 0.015581, 0.015662, 0.015695", \
-            "0.015537, 0.015568, 0.015628, 0.015728, 0.015845, 0.015939, 0.015984", \
-            "0.016386, 0.016408, 0.016458, 0.016551, 0.016667, 0.016771, 0.016831", \
-            "0.018101, 0.018104, 0.018135, 0.018206, 0.018308, 0.018411, 0.018484", \
-            "0.020900, 0.020867, 0.020856, 0.020885, 0.020955, 0.021042, 0.021119" \
+            "0.015450, 0.015493, 0.015562, 0.015658, 0.015759, 0.015828, 0.015852", \
+            "0.015300, 0.015340, 0.015408, 0.015507, 0.015612, 0.015685, 0.015711", \
+            "0.015265, 0.015301, 0.015366, 0.015467, 0.015579, 0.015660, 0.015693", \
+            "0.015535, 0.015566, 0.015626, 0.015725, 0.015843, 0.015936, 0.015981", \
+            "0.016384, 0.016406, 0.016456, 0.016548, 0.016665, 0.016768, 0.016829", \
+            "0.018099, 0.018102, 0.018133, 0.018204, 0.018306, 0.018408, 0.018482", \
+            "0.020898, 0.020865, 0.020854, 0.020883, 0.020953, 0.021040, 0.021117" \
           );
         }
         fall_power (power_7x7) {
@@ -328,13 +328,13 @@ library (ipvane_slow_1p08V_125C) {
             "0.003020, 0.005380, 0.009580, 0.017100, 0.030400, 0.054200, 0.096600" \
           );
           values ( \
-            "0.015329, 0.015372, 0.015441, 0.015538, 0.015640, 0.015710, 0.015733", \
-            "0.015175, 0.015216, 0.015284, 0.015384, 0.015490, 0.015563, 0.015589", \
-            "0.015137, 0.015174, 0.015239, 0.015340, 0.015452, 0.015534, 0.015566", \
-            "0.015404, 0.015435, 0.015495, 0.015596, 0.015713, 0.015807, 0.015851", \
-            "0.016251, 0.016272, 0.016324, 0.016416, 0.016533, 0.016637, 0.016697", \
-            "0.017966, 0.017970, 0.018001, 0.018073, 0.018175, 0.018277, 0.018350", \
-            "0.020766, 0.020734, 0.020724, 0.020752, 0.020823, 0.020911, 0.020987" \
+            "0.015326, 0.015370, 0.015439, 0.015536, 0.015638, 0.015708, 0.015731", \
+            "0.015173, 0.015214, 0.015282, 0.015382, 0.015488, 0.015561, 0.015586", \
+            "0.015135, 0.015172, 0.015237, 0.015338, 0.015450, 0.015531, 0.015564", \
+            "0.015402, 0.015432, 0.015493, 0.015593, 0.015711, 0.015804, 0.015849", \
+            "0.016249, 0.016270, 0.016321, 0.016414, 0.016531, 0.016634, 0.016695", \
+            "0.017964, 0.017967, 0.017999, 0.018071, 0.018173, 0.018275, 0.018348", \
+            "0.020764, 0.020732, 0.020722, 0.020750, 0.020821, 0.020909, 0.020985" \
           );
         }
       }
@@ -358,13 +358,13 @@ library (ipvane_slow_1p08V_125C) {
             "0.003020, 0.005380, 0.009580, 0.017100, 0.030400, 0.054200, 0.096600" \
           );
           values ( \
-            "0.074241, 0.082314, 0.095113, 0.115391, 0.147273, 0.200224, 0.292326", \
-            "0.080103, 0.088088, 0.100795, 0.120993, 0.152823, 0.205767, 0.297869", \
-            "0.091026, 0.098908, 0.111505, 0.131622, 0.163415, 0.216380, 0.308513", \
-            "0.111363, 0.119131, 0.131609, 0.151633, 0.183401, 0.236412, 0.328601", \
-            "0.147969, 0.155640, 0.167967, 0.187841, 0.219525, 0.272559, 0.364816", \
-            "0.209947, 0.218111, 0.230584, 0.250212, 0.281644, 0.334564, 0.426810", \
-            "0.307074, 0.316524, 0.330266, 0.350629, 0.382053, 0.434685, 0.526750" \
+            "0.074233, 0.082305, 0.095104, 0.115381, 0.147263, 0.200214, 0.292315", \
+            "0.080095, 0.088079, 0.100787, 0.120984, 0.152814, 0.205757, 0.297858", \
+            "0.091018, 0.098899, 0.111497, 0.131613, 0.163405, 0.216369, 0.308502", \
+            "0.111355, 0.119124, 0.131601, 0.151624, 0.183390, 0.236400, 0.328591", \
+            "0.147961, 0.155632, 0.167959, 0.187832, 0.219516, 0.272549, 0.364806", \
+            "0.209939, 0.218103, 0.230575, 0.250202, 0.281634, 0.334554, 0.426800", \
+            "0.307061, 0.316513, 0.330255, 0.350618, 0.382041, 0.434673, 0.526737" \
           );
         }
         rise_transition (delay_7x7) {
@@ -375,13 +375,13 @@ library (ipvane_slow_1p08V_125C) {
             "0.003020, 0.005380, 0.009580, 0.017100, 0.030400, 0.054200, 0.096600" \
           );
           values ( \
-            "0.032860, 0.040598, 0.053650, 0.075762, 0.113961, 0.183767, 0.311777", \
-            "0.032591, 0.040300, 0.053334, 0.075471, 0.113733, 0.183641, 0.311743", \
-            "0.032392, 0.040080, 0.053096, 0.075167, 0.113500, 0.183510, 0.311701", \
-            "0.032174, 0.039866, 0.052910, 0.074966, 0.113332, 0.183400, 0.311675", \
-            "0.032949, 0.040245, 0.052867, 0.074815, 0.113175, 0.183310, 0.311639", \
-            "0.038126, 0.044142, 0.055101, 0.075550, 0.113158, 0.183234, 0.311619", \
-            "0.047680, 0.052746, 0.061980, 0.079765, 0.115009, 0.183646, 0.311632" \
+            "0.032855, 0.040593, 0.053646, 0.075757, 0.113956, 0.183762, 0.311773", \
+            "0.032587, 0.040296, 0.053330, 0.075466, 0.113728, 0.183637, 0.311739", \
+            "0.032388, 0.040076, 0.053092, 0.075162, 0.113495, 0.183505, 0.311698", \
+            "0.032192, 0.039875, 0.052914, 0.074945, 0.113324, 0.183388, 0.311671", \
+            "0.032945, 0.040240, 0.052862, 0.074810, 0.113170, 0.183306, 0.311635", \
+            "0.038119, 0.044139, 0.055099, 0.075545, 0.113153, 0.183230, 0.311615", \
+            "0.047680, 0.052749, 0.061973, 0.079757, 0.115006, 0.183642, 0.311628" \
           );
         }
         cell_fall (delay_7x7) {
@@ -392,13 +392,13 @@ library (ipvane_slow_1p08V_125C) {
             "0.003020, 0.005380, 0.009580, 0.017100, 0.030400, 0.054200, 0.096600" \
           );
           values ( \
-            "0.211857, 0.219568, 0.231321, 0.249187, 0.276752, 0.322231, 0.400575", \
-            "0.216488, 0.224205, 0.235960, 0.253823, 0.281390, 0.326878, 0.405234", \
-            "0.226198, 0.233919, 0.245675, 0.263532, 0.291096, 0.336592, 0.414958", \
-            "0.245418, 0.253147, 0.264906, 0.282761, 0.310324, 0.355830, 0.434209", \
-            "0.280955, 0.288655, 0.300387, 0.318215, 0.345759, 0.391268, 0.469664", \
-            "0.343055, 0.350539, 0.362050, 0.379682, 0.407093, 0.452538, 0.530921", \
-            "0.444668, 0.451681, 0.462622, 0.479697, 0.506692, 0.551892, 0.630159" \
+            "0.211829, 0.219540, 0.231292, 0.249159, 0.276723, 0.322202, 0.400546", \
+            "0.216460, 0.224177, 0.235932, 0.253795, 0.281361, 0.326849, 0.405204", \
+            "0.226171, 0.233892, 0.245647, 0.263504, 0.291067, 0.336563, 0.414929", \
+            "0.245391, 0.253122, 0.264881, 0.282734, 0.310295, 0.355801, 0.434180", \
+            "0.280928, 0.288629, 0.300360, 0.318187, 0.345731, 0.391240, 0.469636", \
+            "0.343028, 0.350512, 0.362023, 0.379654, 0.407064, 0.452509, 0.530891", \
+            "0.444639, 0.451651, 0.462592, 0.479666, 0.506661, 0.551861, 0.630127" \
           );
         }
         fall_transition (delay_7x7) {
@@ -409,13 +409,13 @@ library (ipvane_slow_1p08V_125C) {
             "0.003020, 0.005380, 0.009580, 0.017100, 0.030400, 0.054200, 0.096600" \
           );
           values ( \
-            "0.038248, 0.044048, 0.053834, 0.070746, 0.100589, 0.155578, 0.257021", \
-            "0.038283, 0.044096, 0.053852, 0.070732, 0.100605, 0.155571, 0.257019", \
-            "0.038283, 0.044098, 0.053855, 0.070736, 0.100607, 0.155570, 0.257018", \
-            "0.038240, 0.044078, 0.053856, 0.070742, 0.100599, 0.155576, 0.257016", \
-            "0.038253, 0.044054, 0.053826, 0.070774, 0.100604, 0.155571, 0.257018", \
-            "0.038241, 0.044090, 0.053876, 0.070762, 0.100623, 0.155573, 0.257012", \
-            "0.038304, 0.044137, 0.053947, 0.070847, 0.100665, 0.155582, 0.257020" \
+            "0.038243, 0.044043, 0.053828, 0.070740, 0.100584, 0.155573, 0.257017", \
+            "0.038277, 0.044091, 0.053846, 0.070727, 0.100600, 0.155566, 0.257014", \
+            "0.038278, 0.044092, 0.053850, 0.070730, 0.100601, 0.155565, 0.257013", \
+            "0.038266, 0.044092, 0.053857, 0.070732, 0.100601, 0.155568, 0.257008", \
+            "0.038248, 0.044048, 0.053821, 0.070769, 0.100598, 0.155566, 0.257013", \
+            "0.038236, 0.044085, 0.053871, 0.070756, 0.100618, 0.155569, 0.257007", \
+            "0.038299, 0.044132, 0.053941, 0.070842, 0.100660, 0.155577, 0.257016" \
           );
         }
       }
@@ -429,13 +429,13 @@ library (ipvane_slow_1p08V_125C) {
             "0.003020, 0.005380, 0.009580, 0.017100, 0.030400, 0.054200, 0.096600" \
           );
           values ( \
-            "0.015329, 0.015372, 0.015441, 0.015538, 0.015640, 0.015710, 0.015733", \
-            "0.015175, 0.015216, 0.015284, 0.015384, 0.015490, 0.015563, 0.015589", \
-            "0.015137, 0.015174, 0.015239, 0.015340, 0.015452, 0.015534, 0.015566", \
-            "0.015404, 0.015435, 0.015495, 0.015596, 0.015713, 0.015807, 0.015851", \
-            "0.016251, 0.016272, 0.016324, 0.016416, 0.016533, 0.016637, 0.016697", \
-            "0.017966, 0.017970, 0.018001, 0.018073, 0.018175, 0.018277, 0.018350", \
-            "0.020766, 0.020734, 0.020724, 0.020752, 0.020823, 0.020911, 0.020987" \
+            "0.015326, 0.015370, 0.015439, 0.015536, 0.015638, 0.015708, 0.015731", \
+            "0.015173, 0.015214, 0.015282, 0.015382, 0.015488, 0.015561, 0.015586", \
+            "0.015135, 0.015172, 0.015237, 0.015338, 0.015450, 0.015531, 0.015564", \
+            "0.015402, 0.015432, 0.015493, 0.015593, 0.015711, 0.015804, 0.015849", \
+            "0.016249, 0.016270, 0.016321, 0.016414, 0.016531, 0.016634, 0.016695", \
+            "0.017964, 0.017967, 0.017999, 0.018071, 0.018173, 0.018275, 0.018348", \
+            "0.020764, 0.020732, 0.020722, 0.020750, 0.020821, 0.020909, 0.020985" \
           );
         }
         fall_power (power_7x7) {
@@ -446,21 +446,21 @@ library (ipvane_slow_1p08V_125C) {
             "0.003020, 0.005380, 0.009580, 0.017100, 0.030400, 0.054200, 0.096600" \
           );
           values ( \
-            "0.015452, 0.015495, 0.015564, 0.015660, 0.015761, 0.015831, 0.015854", \
-            "0.015302, 0.015343, 0.015411, 0.015510, 0.015615, 0.015688, 0.015714", \
-            "0.015268, 0.015304, 0.015369, 0.015469, 0.015581, 0.015662, 0.015695", \
-            "0.015537, 0.015568, 0.015628, 0.015728, 0.015845, 0.015939, 0.015984", \
-            "0.016386, 0.016408, 0.016458, 0.016551, 0.016667, 0.016771, 0.016831", \
-            "0.018101, 0.018104, 0.018135, 0.018206, 0.018308, 0.018411, 0.018484", \
-            "0.020900, 0.020867, 0.020856, 0.020885, 0.020955, 0.021042, 0.021119" \
+            "0.015450, 0.015493, 0.015562, 0.015658, 0.015759, 0.015828, 0.015852", \
+            "0.015300, 0.015340, 0.015408, 0.015507, 0.015612, 0.015685, 0.015711", \
+            "0.015265, 0.015301, 0.015366, 0.015467, 0.015579, 0.015660, 0.015693", \
+            "0.015535, 0.015566, 0.015626, 0.015725, 0.015843, 0.015936, 0.015981", \
+            "0.016384, 0.016406, 0.016456, 0.016548, 0.016665, 0.016768, 0.016829", \
+            "0.018099, 0.018102, 0.018133, 0.018204, 0.018306, 0.018408, 0.018482", \
+            "0.020898, 0.020865, 0.020854, 0.020883, 0.020953, 0.021040, 0.021117" \
           );
         }
       }
     }
   }
   cell (ipv_inv_8) {
-    area : 24.192;
-    cell_leakage_power : 2517.27;
+    area : 21.7728;
+    cell_leakage_power : 2499.545;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -470,26 +470,26 @@ library (ipvane_slow_1p08V_125C) {
       pg_type : primary_ground;
     }
     leakage_power () {
-      value : 1231.18;
+      value : 1232.13;
       when : "!A";
     }
     leakage_power () {
-      value : 3803.36;
+      value : 3766.96;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.02282;
-      rise_capacitance : 0.02281;
-      fall_capacitance : 0.022829;
-      max_transition : 0.858;
+      capacitance : 0.022388;
+      rise_capacitance : 0.022379;
+      fall_capacitance : 0.022398;
+      max_transition : 0.851;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (Y) {
       direction : output;
       function : "!A";
-      max_capacitance : 0.728;
+      max_capacitance : 0.714;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -498,70 +498,70 @@ library (ipvane_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           index_1 ( \
-            "0.010400, 0.021600, 0.045200, 0.094300, 0.197000, 0.411000, 0.858000" \
+            "0.010200, 0.021300, 0.044500, 0.093100, 0.195000, 0.407000, 0.851000" \
           );
           index_2 ( \
-            "0.022800, 0.040500, 0.072200, 0.129000, 0.229000, 0.409000, 0.728000" \
+            "0.022300, 0.039800, 0.070900, 0.126000, 0.225000, 0.401000, 0.714000" \
           );
           values ( \
-            "0.029512, 0.039346, 0.056665, 0.087453, 0.141466, 0.238561, 0.410564", \
-            "0.034246, 0.044168, 0.061610, 0.092507, 0.146603, 0.243756, 0.415793", \
-            "0.044660, 0.054531, 0.072031, 0.103040, 0.157255, 0.254499, 0.426601", \
-            "0.064599, 0.076604, 0.094138, 0.125141, 0.179442, 0.276802, 0.448997", \
-            "0.092510, 0.111553, 0.137520, 0.171970, 0.226198, 0.323581, 0.495859", \
-            "0.129107, 0.158929, 0.199971, 0.254259, 0.323370, 0.421636, 0.593833", \
-            "0.175129, 0.220018, 0.283298, 0.368566, 0.477710, 0.617743, 0.799326" \
+            "0.029268, 0.039112, 0.056314, 0.086538, 0.140657, 0.236740, 0.407544", \
+            "0.033918, 0.043850, 0.061174, 0.091511, 0.145714, 0.241855, 0.412693", \
+            "0.044092, 0.053972, 0.071342, 0.101791, 0.156115, 0.252348, 0.423251", \
+            "0.063700, 0.075691, 0.093091, 0.123529, 0.177936, 0.274284, 0.445281", \
+            "0.091083, 0.110088, 0.135842, 0.169726, 0.224051, 0.320417, 0.491494", \
+            "0.126772, 0.156471, 0.197082, 0.250391, 0.319737, 0.416992, 0.587976", \
+            "0.171540, 0.216167, 0.278663, 0.362249, 0.471603, 0.610328, 0.790929" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ( \
-            "0.010400, 0.021600, 0.045200, 0.094300, 0.197000, 0.411000, 0.858000" \
+            "0.010200, 0.021300, 0.044500, 0.093100, 0.195000, 0.407000, 0.851000" \
           );
           index_2 ( \
-            "0.022800, 0.040500, 0.072200, 0.129000, 0.229000, 0.409000, 0.728000" \
+            "0.022300, 0.039800, 0.070900, 0.126000, 0.225000, 0.401000, 0.714000" \
           );
           values ( \
-            "0.027398, 0.041024, 0.065479, 0.109313, 0.186514, 0.325467, 0.571761", \
-            "0.027380, 0.041028, 0.065477, 0.109313, 0.186511, 0.325466, 0.571759", \
-            "0.028677, 0.041126, 0.065468, 0.109316, 0.186514, 0.325466, 0.571761", \
-            "0.039415, 0.048449, 0.068325, 0.109372, 0.186512, 0.325465, 0.571761", \
-            "0.063530, 0.074201, 0.089466, 0.121175, 0.188845, 0.325465, 0.571761", \
-            "0.102096, 0.118928, 0.141724, 0.172513, 0.222819, 0.336865, 0.571761", \
-            "0.162528, 0.189695, 0.226459, 0.274221, 0.335181, 0.422596, 0.611272" \
+            "0.027206, 0.040852, 0.065127, 0.108169, 0.185517, 0.323018, 0.567593", \
+            "0.027180, 0.040841, 0.065120, 0.108173, 0.185514, 0.323020, 0.567592", \
+            "0.028486, 0.040965, 0.065134, 0.108162, 0.185518, 0.323018, 0.567593", \
+            "0.039127, 0.048165, 0.067957, 0.108228, 0.185516, 0.323020, 0.567593", \
+            "0.063035, 0.073785, 0.088997, 0.120101, 0.187864, 0.323020, 0.567592", \
+            "0.101144, 0.118029, 0.140750, 0.171176, 0.221675, 0.334512, 0.567593", \
+            "0.160933, 0.188122, 0.224694, 0.271892, 0.333401, 0.420204, 0.607428" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ( \
-            "0.010400, 0.021600, 0.045200, 0.094300, 0.197000, 0.411000, 0.858000" \
+            "0.010200, 0.021300, 0.044500, 0.093100, 0.195000, 0.407000, 0.851000" \
           );
           index_2 ( \
-            "0.022800, 0.040500, 0.072200, 0.129000, 0.229000, 0.409000, 0.728000" \
+            "0.022300, 0.039800, 0.070900, 0.126000, 0.225000, 0.401000, 0.714000" \
           );
           values ( \
-            "0.025496, 0.033458, 0.047506, 0.072493, 0.116367, 0.195263, 0.335037", \
-            "0.030424, 0.038472, 0.052612, 0.077686, 0.121618, 0.200550, 0.340346", \
-            "0.041047, 0.049095, 0.063310, 0.088476, 0.132494, 0.211490, 0.351327", \
-            "0.060047, 0.070881, 0.085865, 0.111031, 0.155113, 0.234184, 0.374077", \
-            "0.086771, 0.104027, 0.127517, 0.158547, 0.202729, 0.281763, 0.421679", \
-            "0.122599, 0.149783, 0.187062, 0.236240, 0.298683, 0.381588, 0.521239", \
-            "0.168563, 0.210076, 0.268118, 0.345807, 0.444831, 0.571496, 0.730568" \
+            "0.025061, 0.032935, 0.046716, 0.070955, 0.114391, 0.191535, 0.328679", \
+            "0.029943, 0.037902, 0.051776, 0.076102, 0.119596, 0.196774, 0.333942", \
+            "0.040384, 0.048343, 0.062291, 0.086706, 0.130287, 0.207528, 0.344735", \
+            "0.059144, 0.069887, 0.084615, 0.109032, 0.152673, 0.229989, 0.367252", \
+            "0.085574, 0.102695, 0.125835, 0.156121, 0.199921, 0.277200, 0.414485", \
+            "0.120909, 0.147893, 0.184609, 0.232621, 0.294810, 0.376101, 0.513119", \
+            "0.166421, 0.207616, 0.264789, 0.340661, 0.439365, 0.564005, 0.721068" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ( \
-            "0.010400, 0.021600, 0.045200, 0.094300, 0.197000, 0.411000, 0.858000" \
+            "0.010200, 0.021300, 0.044500, 0.093100, 0.195000, 0.407000, 0.851000" \
           );
           index_2 ( \
-            "0.022800, 0.040500, 0.072200, 0.129000, 0.229000, 0.409000, 0.728000" \
+            "0.022300, 0.039800, 0.070900, 0.126000, 0.225000, 0.401000, 0.714000" \
           );
           values ( \
-            "0.020788, 0.031121, 0.049650, 0.082908, 0.141468, 0.246878, 0.433719", \
-            "0.020786, 0.031103, 0.049656, 0.082904, 0.141460, 0.246881, 0.433720", \
-            "0.022653, 0.031643, 0.049655, 0.082908, 0.141468, 0.246878, 0.433718", \
-            "0.033989, 0.040064, 0.053845, 0.083516, 0.141468, 0.246878, 0.433718", \
-            "0.056330, 0.064987, 0.077077, 0.098122, 0.146092, 0.246881, 0.433720", \
-            "0.093411, 0.107367, 0.126016, 0.150753, 0.185487, 0.264458, 0.434862", \
-            "0.153357, 0.176519, 0.207234, 0.246534, 0.295881, 0.360981, 0.488004" \
+            "0.020405, 0.030620, 0.048797, 0.081060, 0.139036, 0.242105, 0.425431", \
+            "0.020403, 0.030600, 0.048806, 0.081062, 0.139030, 0.242107, 0.425430", \
+            "0.022243, 0.031136, 0.048803, 0.081059, 0.139035, 0.242105, 0.425431", \
+            "0.033444, 0.039468, 0.052970, 0.081687, 0.139036, 0.242106, 0.425431", \
+            "0.055580, 0.064175, 0.076098, 0.096395, 0.143723, 0.242104, 0.425430", \
+            "0.092192, 0.106060, 0.124443, 0.148595, 0.183004, 0.259912, 0.426691", \
+            "0.151510, 0.174529, 0.204842, 0.243286, 0.292500, 0.356494, 0.480346" \
           );
         }
       }
@@ -569,43 +569,43 @@ library (ipvane_slow_1p08V_125C) {
         related_pin : "A";
         rise_power (power_7x7) {
           index_1 ( \
-            "0.010400, 0.021600, 0.045200, 0.094300, 0.197000, 0.411000, 0.858000" \
+            "0.010200, 0.021300, 0.044500, 0.093100, 0.195000, 0.407000, 0.851000" \
           );
           index_2 ( \
-            "0.022800, 0.040500, 0.072200, 0.129000, 0.229000, 0.409000, 0.728000" \
+            "0.022300, 0.039800, 0.070900, 0.126000, 0.225000, 0.401000, 0.714000" \
           );
           values ( \
-            "0.023255, 0.023578, 0.023833, 0.024008, 0.024117, 0.024182, 0.024220", \
-            "0.022726, 0.023172, 0.023582, 0.023899, 0.024113, 0.024247, 0.024327", \
-            "0.022124, 0.022562, 0.023064, 0.023535, 0.023898, 0.024148, 0.024306", \
-            "0.021800, 0.022066, 0.022474, 0.022978, 0.023466, 0.023864, 0.024143", \
-            "0.022118, 0.022142, 0.022259, 0.022543, 0.022964, 0.023432, 0.023834", \
-            "0.023782, 0.023449, 0.023148, 0.022957, 0.022957, 0.023173, 0.023520", \
-            "0.028598, 0.027681, 0.026660, 0.025644, 0.024776, 0.024165, 0.023902" \
+            "0.022884, 0.023206, 0.023456, 0.023627, 0.023737, 0.023801, 0.023838", \
+            "0.022354, 0.022798, 0.023202, 0.023514, 0.023729, 0.023861, 0.023940", \
+            "0.021760, 0.022195, 0.022689, 0.023150, 0.023512, 0.023760, 0.023916", \
+            "0.021440, 0.021704, 0.022104, 0.022595, 0.023083, 0.023475, 0.023752", \
+            "0.021771, 0.021790, 0.021900, 0.022171, 0.022588, 0.023047, 0.023446", \
+            "0.023450, 0.023112, 0.022807, 0.022610, 0.022599, 0.022802, 0.023139", \
+            "0.028304, 0.027379, 0.026356, 0.025341, 0.024452, 0.023827, 0.023545" \
           );
         }
         fall_power (power_7x7) {
           index_1 ( \
-            "0.010400, 0.021600, 0.045200, 0.094300, 0.197000, 0.411000, 0.858000" \
+            "0.010200, 0.021300, 0.044500, 0.093100, 0.195000, 0.407000, 0.851000" \
           );
           index_2 ( \
-            "0.022800, 0.040500, 0.072200, 0.129000, 0.229000, 0.409000, 0.728000" \
+            "0.022300, 0.039800, 0.070900, 0.126000, 0.225000, 0.401000, 0.714000" \
           );
           values ( \
-            "-0.002572, -0.002269, -0.002042, -0.001890, -0.001798, -0.001742, -0.001710", \
-            "-0.003162, -0.002734, -0.002368, -0.002101, -0.001929, -0.001821, -0.001758", \
-            "-0.003865, -0.003386, -0.002890, -0.002468, -0.002166, -0.001965, -0.001844", \
-            "-0.004334, -0.003989, -0.003515, -0.002998, -0.002552, -0.002219, -0.002000", \
-            "-0.004082, -0.004020, -0.003822, -0.003460, -0.003008, -0.002575, -0.002242", \
-            "-0.002310, -0.002642, -0.002931, -0.003078, -0.003011, -0.002760, -0.002449", \
-            "0.002811, 0.001896, 0.000851, -0.000200, -0.001084, -0.001674, -0.001927" \
+            "-0.002439, -0.002138, -0.001914, -0.001767, -0.001675, -0.001620, -0.001588", \
+            "-0.003025, -0.002599, -0.002238, -0.001977, -0.001805, -0.001699, -0.001637", \
+            "-0.003718, -0.003241, -0.002753, -0.002340, -0.002038, -0.001841, -0.001721", \
+            "-0.004184, -0.003840, -0.003372, -0.002867, -0.002421, -0.002092, -0.001876", \
+            "-0.003926, -0.003867, -0.003673, -0.003320, -0.002871, -0.002445, -0.002116", \
+            "-0.002150, -0.002485, -0.002776, -0.002926, -0.002865, -0.002621, -0.002317", \
+            "0.002991, 0.002068, 0.001023, -0.000021, -0.000920, -0.001516, -0.001779" \
           );
         }
       }
     }
   }
   cell (ipv_tap) {
-    area : 2.4192;
+    area : 4.8384;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;

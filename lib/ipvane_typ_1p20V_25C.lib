@@ -37,8 +37,8 @@ library (ipvane_typ_1p20V_25C) {
     variable_2 : total_output_net_capacitance;
   }
   cell (ipv_buf_16) {
-    area : 60.48;
-    cell_leakage_power : 1325.125;
+    area : 53.2224;
+    cell_leakage_power : 1319.72;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -48,26 +48,26 @@ library (ipvane_typ_1p20V_25C) {
       pg_type : primary_ground;
     }
     leakage_power () {
-      value : 1522.03;
+      value : 1494.6;
       when : "!A";
     }
     leakage_power () {
-      value : 1128.22;
+      value : 1144.84;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.017988;
-      rise_capacitance : 0.017975;
-      fall_capacitance : 0.018;
-      max_transition : 0.231;
+      capacitance : 0.018011;
+      rise_capacitance : 0.017999;
+      fall_capacitance : 0.018024;
+      max_transition : 0.232;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 0.577;
+      max_capacitance : 0.578;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -76,70 +76,70 @@ library (ipvane_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           index_1 ( \
-            "0.008070, 0.014100, 0.024700, 0.043100, 0.075500, 0.132000, 0.231000" \
+            "0.008070, 0.014100, 0.024700, 0.043300, 0.075700, 0.133000, 0.232000" \
           );
           index_2 ( \
-            "0.018000, 0.032100, 0.057300, 0.102000, 0.182000, 0.324000, 0.577000" \
+            "0.018100, 0.032200, 0.057400, 0.102000, 0.182000, 0.324000, 0.578000" \
           );
           values ( \
-            "0.044100, 0.047325, 0.052537, 0.061038, 0.075450, 0.100386, 0.144371", \
-            "0.046755, 0.049975, 0.055176, 0.063675, 0.078092, 0.103037, 0.147026", \
-            "0.051417, 0.054625, 0.059809, 0.068290, 0.082707, 0.107666, 0.151672", \
-            "0.059588, 0.062770, 0.067934, 0.076388, 0.090796, 0.115775, 0.159815", \
-            "0.073704, 0.076870, 0.081995, 0.090412, 0.104795, 0.129781, 0.173856", \
-            "0.094382, 0.097795, 0.103144, 0.111660, 0.125972, 0.150840, 0.194866", \
-            "0.121158, 0.125094, 0.131024, 0.139989, 0.154475, 0.179291, 0.223157" \
+            "0.043860, 0.047082, 0.052292, 0.060787, 0.075236, 0.100242, 0.144529", \
+            "0.046515, 0.049729, 0.054932, 0.063421, 0.077874, 0.102890, 0.147182", \
+            "0.051175, 0.054377, 0.059564, 0.068033, 0.082486, 0.107517, 0.151826", \
+            "0.059429, 0.062612, 0.067772, 0.076220, 0.090662, 0.115710, 0.160056", \
+            "0.073524, 0.076685, 0.081812, 0.090220, 0.104634, 0.129687, 0.174066", \
+            "0.094339, 0.097756, 0.103110, 0.111619, 0.125963, 0.150898, 0.195222", \
+            "0.120887, 0.124823, 0.130761, 0.139712, 0.154225, 0.179103, 0.223270" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ( \
-            "0.008070, 0.014100, 0.024700, 0.043100, 0.075500, 0.132000, 0.231000" \
+            "0.008070, 0.014100, 0.024700, 0.043300, 0.075700, 0.133000, 0.232000" \
           );
           index_2 ( \
-            "0.018000, 0.032100, 0.057300, 0.102000, 0.182000, 0.324000, 0.577000" \
+            "0.018100, 0.032200, 0.057400, 0.102000, 0.182000, 0.324000, 0.578000" \
           );
           values ( \
-            "0.016177, 0.019299, 0.025028, 0.035612, 0.055135, 0.090479, 0.153885", \
-            "0.016144, 0.019301, 0.025046, 0.035604, 0.055141, 0.090477, 0.153883", \
-            "0.016132, 0.019317, 0.025060, 0.035607, 0.055147, 0.090476, 0.153881", \
-            "0.016227, 0.019330, 0.025081, 0.035645, 0.055151, 0.090480, 0.153886", \
-            "0.016630, 0.019696, 0.025310, 0.035744, 0.055197, 0.090485, 0.153882", \
-            "0.019641, 0.022279, 0.027339, 0.037017, 0.055775, 0.090635, 0.153893", \
-            "0.024768, 0.027228, 0.031708, 0.040433, 0.057981, 0.091745, 0.154338" \
+            "0.016146, 0.019305, 0.025071, 0.035668, 0.055289, 0.090788, 0.154716", \
+            "0.016133, 0.019316, 0.025083, 0.035662, 0.055296, 0.090787, 0.154715", \
+            "0.016153, 0.019326, 0.025094, 0.035674, 0.055301, 0.090786, 0.154715", \
+            "0.016208, 0.019346, 0.025104, 0.035702, 0.055300, 0.090789, 0.154715", \
+            "0.016668, 0.019690, 0.025338, 0.035822, 0.055340, 0.090798, 0.154716", \
+            "0.019692, 0.022414, 0.027435, 0.037134, 0.055962, 0.090950, 0.154722", \
+            "0.024835, 0.027316, 0.031805, 0.040519, 0.058157, 0.092064, 0.155173" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ( \
-            "0.008070, 0.014100, 0.024700, 0.043100, 0.075500, 0.132000, 0.231000" \
+            "0.008070, 0.014100, 0.024700, 0.043300, 0.075700, 0.133000, 0.232000" \
           );
           index_2 ( \
-            "0.018000, 0.032100, 0.057300, 0.102000, 0.182000, 0.324000, 0.577000" \
+            "0.018100, 0.032200, 0.057400, 0.102000, 0.182000, 0.324000, 0.578000" \
           );
           values ( \
-            "0.051378, 0.054607, 0.059599, 0.067230, 0.079280, 0.099023, 0.132947", \
-            "0.053841, 0.057066, 0.062056, 0.069687, 0.081740, 0.101486, 0.135413", \
-            "0.058240, 0.061453, 0.066433, 0.074060, 0.086117, 0.105873, 0.139807", \
-            "0.066042, 0.069241, 0.074203, 0.081823, 0.093890, 0.113663, 0.147616", \
-            "0.079794, 0.082972, 0.087921, 0.095540, 0.107623, 0.127427, 0.161413", \
-            "0.100805, 0.104188, 0.109368, 0.117171, 0.129332, 0.149147, 0.183127", \
-            "0.127709, 0.131567, 0.137344, 0.145804, 0.158587, 0.178806, 0.212887" \
+            "0.050966, 0.054167, 0.059115, 0.066662, 0.078608, 0.098182, 0.131951", \
+            "0.053428, 0.056623, 0.061570, 0.069117, 0.081066, 0.100645, 0.134415", \
+            "0.057826, 0.061010, 0.065946, 0.073490, 0.085445, 0.105031, 0.138808", \
+            "0.065713, 0.068881, 0.073802, 0.081338, 0.093302, 0.112907, 0.146704", \
+            "0.079454, 0.082603, 0.087510, 0.095045, 0.107026, 0.126661, 0.160491", \
+            "0.100610, 0.103981, 0.109124, 0.116865, 0.128935, 0.148580, 0.182399", \
+            "0.127272, 0.131109, 0.136852, 0.145242, 0.157933, 0.177990, 0.211926" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ( \
-            "0.008070, 0.014100, 0.024700, 0.043100, 0.075500, 0.132000, 0.231000" \
+            "0.008070, 0.014100, 0.024700, 0.043300, 0.075700, 0.133000, 0.232000" \
           );
           index_2 ( \
-            "0.018000, 0.032100, 0.057300, 0.102000, 0.182000, 0.324000, 0.577000" \
+            "0.018100, 0.032200, 0.057400, 0.102000, 0.182000, 0.324000, 0.578000" \
           );
           values ( \
-            "0.017072, 0.019516, 0.023788, 0.031235, 0.044619, 0.068898, 0.113101", \
-            "0.017077, 0.019522, 0.023801, 0.031236, 0.044630, 0.068894, 0.113098", \
-            "0.017085, 0.019543, 0.023804, 0.031241, 0.044641, 0.068891, 0.113096", \
-            "0.017110, 0.019563, 0.023851, 0.031278, 0.044650, 0.068903, 0.113100", \
-            "0.017328, 0.019790, 0.023996, 0.031398, 0.044720, 0.068932, 0.113109", \
-            "0.020110, 0.022267, 0.026088, 0.032882, 0.045605, 0.069304, 0.113210", \
-            "0.025452, 0.027516, 0.031049, 0.037349, 0.049207, 0.071744, 0.114404" \
+            "0.016936, 0.019353, 0.023583, 0.030926, 0.044210, 0.068245, 0.112226", \
+            "0.016931, 0.019362, 0.023570, 0.030940, 0.044211, 0.068252, 0.112227", \
+            "0.016932, 0.019380, 0.023583, 0.030954, 0.044207, 0.068255, 0.112225", \
+            "0.016963, 0.019406, 0.023620, 0.030980, 0.044232, 0.068258, 0.112228", \
+            "0.017209, 0.019633, 0.023790, 0.031109, 0.044298, 0.068290, 0.112235", \
+            "0.020066, 0.022225, 0.025963, 0.032686, 0.045238, 0.068692, 0.112344", \
+            "0.025424, 0.027446, 0.030937, 0.037144, 0.048867, 0.071169, 0.113573" \
           );
         }
       }
@@ -147,36 +147,36 @@ library (ipvane_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (power_7x7) {
           index_1 ( \
-            "0.008070, 0.014100, 0.024700, 0.043100, 0.075500, 0.132000, 0.231000" \
+            "0.008070, 0.014100, 0.024700, 0.043300, 0.075700, 0.133000, 0.232000" \
           );
           index_2 ( \
-            "0.018000, 0.032100, 0.057300, 0.102000, 0.182000, 0.324000, 0.577000" \
+            "0.018100, 0.032200, 0.057400, 0.102000, 0.182000, 0.324000, 0.578000" \
           );
           values ( \
-            "0.051050, 0.051903, 0.053103, 0.054486, 0.055758, 0.056689, 0.057271", \
-            "0.050725, 0.051553, 0.052715, 0.054077, 0.055368, 0.056335, 0.056944", \
-            "0.050251, 0.051019, 0.052090, 0.053376, 0.054667, 0.055708, 0.056399", \
-            "0.049547, 0.050211, 0.051151, 0.052331, 0.053620, 0.054780, 0.055642", \
-            "0.048785, 0.049283, 0.050041, 0.051070, 0.052303, 0.053554, 0.054613", \
-            "0.048942, 0.049214, 0.049736, 0.050569, 0.051662, 0.052895, 0.054075", \
-            "0.050372, 0.050458, 0.050728, 0.051273, 0.052113, 0.053199, 0.054395" \
+            "0.050983, 0.051831, 0.053026, 0.054403, 0.055675, 0.056605, 0.057187", \
+            "0.050653, 0.051476, 0.052632, 0.053987, 0.055278, 0.056247, 0.056855", \
+            "0.050173, 0.050936, 0.052001, 0.053279, 0.054570, 0.055612, 0.056303", \
+            "0.049459, 0.050116, 0.051048, 0.052220, 0.053507, 0.054670, 0.055537", \
+            "0.048711, 0.049202, 0.049951, 0.050970, 0.052199, 0.053447, 0.054511", \
+            "0.048895, 0.049164, 0.049664, 0.050481, 0.051564, 0.052790, 0.053973", \
+            "0.050365, 0.050436, 0.050692, 0.051217, 0.052046, 0.053119, 0.054313" \
           );
         }
         fall_power (power_7x7) {
           index_1 ( \
-            "0.008070, 0.014100, 0.024700, 0.043100, 0.075500, 0.132000, 0.231000" \
+            "0.008070, 0.014100, 0.024700, 0.043300, 0.075700, 0.133000, 0.232000" \
           );
           index_2 ( \
-            "0.018000, 0.032100, 0.057300, 0.102000, 0.182000, 0.324000, 0.577000" \
+            "0.018100, 0.032200, 0.057400, 0.102000, 0.182000, 0.324000, 0.578000" \
           );
           values ( \
-            "0.078140, 0.079017, 0.080220, 0.081542, 0.082705, 0.083547, 0.084091", \
-            "0.077768, 0.078633, 0.079825, 0.081150, 0.082331, 0.083189, 0.083742", \
-            "0.077250, 0.078066, 0.079201, 0.080501, 0.081709, 0.082617, 0.083214", \
-            "0.076619, 0.077333, 0.078355, 0.079594, 0.080844, 0.081865, 0.082579", \
-            "0.076037, 0.076594, 0.077450, 0.078587, 0.079868, 0.081046, 0.081956", \
-            "0.076262, 0.076624, 0.077246, 0.078185, 0.079386, 0.080641, 0.081722", \
-            "0.078035, 0.078071, 0.078354, 0.078978, 0.079950, 0.081141, 0.082315" \
+            "0.077436, 0.078314, 0.079516, 0.080828, 0.081982, 0.082813, 0.083351", \
+            "0.077050, 0.077916, 0.079106, 0.080422, 0.081594, 0.082443, 0.082990", \
+            "0.076551, 0.077366, 0.078499, 0.079791, 0.080990, 0.081889, 0.082480", \
+            "0.075895, 0.076607, 0.077625, 0.078858, 0.080102, 0.081118, 0.081829", \
+            "0.075320, 0.075874, 0.076726, 0.077857, 0.079134, 0.080306, 0.081212", \
+            "0.075580, 0.075925, 0.076543, 0.077472, 0.078666, 0.079915, 0.080994", \
+            "0.077393, 0.077413, 0.077682, 0.078293, 0.079255, 0.080437, 0.081608" \
           );
         }
       }
@@ -203,9 +203,9 @@ library (ipvane_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.003089;
+      capacitance : 0.003088;
       rise_capacitance : 0.003083;
-      fall_capacitance : 0.003095;
+      fall_capacitance : 0.003093;
       max_transition : 0.312;
       complementary_pin : "AB";
       related_power_pin : VDD;
@@ -240,13 +240,13 @@ library (ipvane_typ_1p20V_25C) {
             "0.003140, 0.005590, 0.009970, 0.017800, 0.031600, 0.056400, 0.100000" \
           );
           values ( \
-            "0.043671, 0.048790, 0.057052, 0.070328, 0.091385, 0.126560, 0.186982", \
-            "0.047346, 0.052416, 0.060627, 0.073858, 0.094876, 0.130043, 0.190466", \
-            "0.054190, 0.059197, 0.067344, 0.080529, 0.101529, 0.136709, 0.197151", \
-            "0.066955, 0.071888, 0.079954, 0.093076, 0.114052, 0.149262, 0.209744", \
-            "0.089579, 0.094478, 0.102441, 0.115440, 0.136341, 0.171554, 0.232075", \
-            "0.126080, 0.131490, 0.139791, 0.152774, 0.173468, 0.208567, 0.269065", \
-            "0.183467, 0.189729, 0.198880, 0.212397, 0.233200, 0.268178, 0.328527" \
+            "0.043665, 0.048784, 0.057046, 0.070322, 0.091378, 0.126553, 0.186975", \
+            "0.047340, 0.052410, 0.060622, 0.073852, 0.094870, 0.130036, 0.190459", \
+            "0.054184, 0.059192, 0.067339, 0.080523, 0.101522, 0.136702, 0.197144", \
+            "0.066950, 0.071883, 0.079948, 0.093070, 0.114046, 0.149256, 0.209738", \
+            "0.089573, 0.094473, 0.102435, 0.115434, 0.136335, 0.171547, 0.232068", \
+            "0.126073, 0.131483, 0.139785, 0.152767, 0.173461, 0.208559, 0.269057", \
+            "0.183457, 0.189721, 0.198872, 0.212388, 0.233191, 0.268169, 0.328518" \
           );
         }
         rise_transition (delay_7x7) {
@@ -257,13 +257,13 @@ library (ipvane_typ_1p20V_25C) {
             "0.003140, 0.005590, 0.009970, 0.017800, 0.031600, 0.056400, 0.100000" \
           );
           values ( \
-            "0.020132, 0.025355, 0.034350, 0.049603, 0.075610, 0.122951, 0.208254", \
-            "0.020017, 0.025229, 0.034199, 0.049420, 0.075462, 0.122865, 0.208228", \
-            "0.019906, 0.025096, 0.034046, 0.049254, 0.075321, 0.122780, 0.208200", \
-            "0.019926, 0.025062, 0.033955, 0.049117, 0.075201, 0.122705, 0.208178", \
-            "0.020977, 0.025665, 0.034150, 0.049066, 0.075089, 0.122636, 0.208160", \
-            "0.024999, 0.029034, 0.036381, 0.050095, 0.075302, 0.122591, 0.208139", \
-            "0.031192, 0.034754, 0.041101, 0.053187, 0.076845, 0.123092, 0.208238" \
+            "0.020130, 0.025352, 0.034347, 0.049600, 0.075607, 0.122948, 0.208252", \
+            "0.020015, 0.025226, 0.034196, 0.049417, 0.075460, 0.122862, 0.208226", \
+            "0.019903, 0.025093, 0.034043, 0.049251, 0.075318, 0.122777, 0.208198", \
+            "0.019923, 0.025059, 0.033952, 0.049114, 0.075199, 0.122703, 0.208176", \
+            "0.020974, 0.025662, 0.034147, 0.049063, 0.075086, 0.122633, 0.208158", \
+            "0.024999, 0.029033, 0.036378, 0.050092, 0.075299, 0.122588, 0.208137", \
+            "0.031190, 0.034751, 0.041095, 0.053187, 0.076842, 0.123090, 0.208236" \
           );
         }
         cell_fall (delay_7x7) {
@@ -274,13 +274,13 @@ library (ipvane_typ_1p20V_25C) {
             "0.003140, 0.005590, 0.009970, 0.017800, 0.031600, 0.056400, 0.100000" \
           );
           values ( \
-            "0.130367, 0.135373, 0.142968, 0.154397, 0.171845, 0.200505, 0.248872", \
-            "0.133179, 0.138183, 0.145777, 0.157204, 0.174653, 0.203318, 0.251693", \
-            "0.139182, 0.144186, 0.151775, 0.163194, 0.180643, 0.209312, 0.257693", \
-            "0.151146, 0.156150, 0.163737, 0.175150, 0.192595, 0.221272, 0.269660", \
-            "0.173062, 0.178026, 0.185572, 0.196947, 0.214371, 0.243042, 0.291437", \
-            "0.210412, 0.215163, 0.222489, 0.233677, 0.250974, 0.279582, 0.327952", \
-            "0.271028, 0.275482, 0.282431, 0.293233, 0.310231, 0.338651, 0.386922" \
+            "0.130353, 0.135358, 0.142953, 0.154381, 0.171828, 0.200488, 0.248855", \
+            "0.133161, 0.138166, 0.145759, 0.157186, 0.174635, 0.203299, 0.251674", \
+            "0.139165, 0.144168, 0.151758, 0.163176, 0.180624, 0.209293, 0.257674", \
+            "0.151128, 0.156133, 0.163720, 0.175133, 0.192577, 0.221253, 0.269641", \
+            "0.173044, 0.178009, 0.185554, 0.196929, 0.214352, 0.243023, 0.291417", \
+            "0.210394, 0.215145, 0.222471, 0.233659, 0.250955, 0.279562, 0.327933", \
+            "0.271008, 0.275463, 0.282411, 0.293213, 0.310211, 0.338630, 0.386901" \
           );
         }
         fall_transition (delay_7x7) {
@@ -291,13 +291,13 @@ library (ipvane_typ_1p20V_25C) {
             "0.003140, 0.005590, 0.009970, 0.017800, 0.031600, 0.056400, 0.100000" \
           );
           values ( \
-            "0.024178, 0.027858, 0.034138, 0.044852, 0.063555, 0.098025, 0.160711", \
-            "0.024162, 0.027908, 0.034133, 0.044853, 0.063570, 0.098028, 0.160713", \
-            "0.024164, 0.027910, 0.034140, 0.044867, 0.063572, 0.098031, 0.160713", \
-            "0.024180, 0.027865, 0.034146, 0.044862, 0.063558, 0.098024, 0.160710", \
-            "0.024166, 0.027914, 0.034147, 0.044876, 0.063576, 0.098029, 0.160711", \
-            "0.024184, 0.027887, 0.034158, 0.044877, 0.063588, 0.098030, 0.160710", \
-            "0.024441, 0.028112, 0.034367, 0.045067, 0.063688, 0.098080, 0.160724" \
+            "0.024175, 0.027854, 0.034135, 0.044849, 0.063551, 0.098022, 0.160708", \
+            "0.024158, 0.027905, 0.034130, 0.044849, 0.063567, 0.098025, 0.160710", \
+            "0.024160, 0.027906, 0.034137, 0.044863, 0.063569, 0.098028, 0.160711", \
+            "0.024176, 0.027861, 0.034142, 0.044858, 0.063554, 0.098021, 0.160707", \
+            "0.024162, 0.027910, 0.034143, 0.044873, 0.063572, 0.098026, 0.160708", \
+            "0.024181, 0.027884, 0.034154, 0.044873, 0.063584, 0.098027, 0.160707", \
+            "0.024436, 0.028109, 0.034364, 0.045064, 0.063684, 0.098076, 0.160721" \
           );
         }
       }
@@ -311,13 +311,13 @@ library (ipvane_typ_1p20V_25C) {
             "0.003140, 0.005590, 0.009970, 0.017800, 0.031600, 0.056400, 0.100000" \
           );
           values ( \
-            "0.018826, 0.018890, 0.018990, 0.019124, 0.019258, 0.019346, 0.019376", \
-            "0.018643, 0.018704, 0.018803, 0.018940, 0.019079, 0.019172, 0.019205", \
-            "0.018602, 0.018656, 0.018751, 0.018891, 0.019039, 0.019143, 0.019185", \
-            "0.018927, 0.018971, 0.019057, 0.019194, 0.019350, 0.019470, 0.019529", \
-            "0.019933, 0.019960, 0.020029, 0.020152, 0.020304, 0.020437, 0.020516", \
-            "0.021881, 0.021869, 0.021898, 0.021985, 0.022112, 0.022241, 0.022335", \
-            "0.025046, 0.024989, 0.024962, 0.024991, 0.025071, 0.025176, 0.025271" \
+            "0.018823, 0.018888, 0.018987, 0.019121, 0.019255, 0.019343, 0.019374", \
+            "0.018640, 0.018701, 0.018800, 0.018937, 0.019076, 0.019169, 0.019203", \
+            "0.018599, 0.018653, 0.018748, 0.018888, 0.019036, 0.019140, 0.019182", \
+            "0.018924, 0.018968, 0.019054, 0.019192, 0.019347, 0.019467, 0.019526", \
+            "0.019930, 0.019958, 0.020026, 0.020150, 0.020302, 0.020434, 0.020512", \
+            "0.021878, 0.021866, 0.021895, 0.021982, 0.022110, 0.022239, 0.022332", \
+            "0.025043, 0.024986, 0.024959, 0.024988, 0.025068, 0.025174, 0.025269" \
           );
         }
         fall_power (power_7x7) {
@@ -328,13 +328,13 @@ library (ipvane_typ_1p20V_25C) {
             "0.003140, 0.005590, 0.009970, 0.017800, 0.031600, 0.056400, 0.100000" \
           );
           values ( \
-            "0.018661, 0.018726, 0.018826, 0.018962, 0.019096, 0.019184, 0.019215", \
-            "0.018475, 0.018536, 0.018635, 0.018774, 0.018913, 0.019006, 0.019040", \
-            "0.018430, 0.018485, 0.018580, 0.018721, 0.018870, 0.018974, 0.019016", \
-            "0.018753, 0.018797, 0.018884, 0.019022, 0.019178, 0.019298, 0.019356", \
-            "0.019757, 0.019785, 0.019854, 0.019978, 0.020131, 0.020264, 0.020342", \
-            "0.021704, 0.021693, 0.021722, 0.021811, 0.021939, 0.022068, 0.022161", \
-            "0.024867, 0.024812, 0.024785, 0.024815, 0.024896, 0.025002, 0.025096" \
+            "0.018658, 0.018724, 0.018824, 0.018959, 0.019094, 0.019182, 0.019212", \
+            "0.018472, 0.018533, 0.018633, 0.018771, 0.018911, 0.019004, 0.019037", \
+            "0.018428, 0.018482, 0.018578, 0.018718, 0.018867, 0.018971, 0.019013", \
+            "0.018750, 0.018794, 0.018881, 0.019019, 0.019175, 0.019296, 0.019354", \
+            "0.019754, 0.019782, 0.019851, 0.019975, 0.020128, 0.020260, 0.020338", \
+            "0.021702, 0.021690, 0.021720, 0.021808, 0.021936, 0.022065, 0.022158", \
+            "0.024865, 0.024809, 0.024783, 0.024813, 0.024893, 0.024999, 0.025093" \
           );
         }
       }
@@ -358,13 +358,13 @@ library (ipvane_typ_1p20V_25C) {
             "0.003140, 0.005590, 0.009970, 0.017800, 0.031600, 0.056400, 0.100000" \
           );
           values ( \
-            "0.043937, 0.049070, 0.057345, 0.070630, 0.091677, 0.126846, 0.187261", \
-            "0.047607, 0.052690, 0.060914, 0.074149, 0.095160, 0.130320, 0.190737", \
-            "0.054443, 0.059464, 0.067622, 0.080811, 0.101801, 0.136975, 0.197410", \
-            "0.067205, 0.072150, 0.080227, 0.093351, 0.114320, 0.149523, 0.209998", \
-            "0.089849, 0.094760, 0.102734, 0.115736, 0.136627, 0.171833, 0.232348", \
-            "0.126419, 0.131839, 0.140146, 0.153128, 0.173815, 0.208909, 0.269400", \
-            "0.183879, 0.190160, 0.199316, 0.212835, 0.233625, 0.268597, 0.328942" \
+            "0.043932, 0.049065, 0.057340, 0.070624, 0.091672, 0.126840, 0.187255", \
+            "0.047602, 0.052686, 0.060908, 0.074144, 0.095154, 0.130314, 0.190730", \
+            "0.054438, 0.059459, 0.067617, 0.080806, 0.101796, 0.136969, 0.197404", \
+            "0.067200, 0.072146, 0.080222, 0.093346, 0.114314, 0.149517, 0.209992", \
+            "0.089843, 0.094755, 0.102728, 0.115731, 0.136621, 0.171827, 0.232342", \
+            "0.126413, 0.131833, 0.140141, 0.153122, 0.173808, 0.208902, 0.269393", \
+            "0.183872, 0.190153, 0.199309, 0.212828, 0.233617, 0.268589, 0.328934" \
           );
         }
         rise_transition (delay_7x7) {
@@ -375,13 +375,13 @@ library (ipvane_typ_1p20V_25C) {
             "0.003140, 0.005590, 0.009970, 0.017800, 0.031600, 0.056400, 0.100000" \
           );
           values ( \
-            "0.020185, 0.025396, 0.034404, 0.049609, 0.075593, 0.122925, 0.208242", \
-            "0.020076, 0.025275, 0.034229, 0.049430, 0.075448, 0.122841, 0.208213", \
-            "0.019953, 0.025134, 0.034070, 0.049260, 0.075305, 0.122756, 0.208189", \
-            "0.019971, 0.025100, 0.033982, 0.049126, 0.075188, 0.122683, 0.208164", \
-            "0.021021, 0.025706, 0.034173, 0.049064, 0.075073, 0.122610, 0.208148", \
-            "0.025046, 0.029049, 0.036398, 0.050085, 0.075279, 0.122568, 0.208125", \
-            "0.031211, 0.034769, 0.041100, 0.053188, 0.076816, 0.123069, 0.208223" \
+            "0.020183, 0.025394, 0.034402, 0.049606, 0.075590, 0.122922, 0.208240", \
+            "0.020074, 0.025273, 0.034226, 0.049427, 0.075446, 0.122838, 0.208211", \
+            "0.019950, 0.025131, 0.034068, 0.049257, 0.075302, 0.122753, 0.208187", \
+            "0.019968, 0.025098, 0.033979, 0.049123, 0.075185, 0.122680, 0.208162", \
+            "0.021007, 0.025691, 0.034170, 0.049061, 0.075070, 0.122608, 0.208146", \
+            "0.025046, 0.029047, 0.036394, 0.050081, 0.075276, 0.122566, 0.208122", \
+            "0.031207, 0.034768, 0.041099, 0.053187, 0.076812, 0.123066, 0.208221" \
           );
         }
         cell_fall (delay_7x7) {
@@ -392,13 +392,13 @@ library (ipvane_typ_1p20V_25C) {
             "0.003140, 0.005590, 0.009970, 0.017800, 0.031600, 0.056400, 0.100000" \
           );
           values ( \
-            "0.130703, 0.135738, 0.143373, 0.154852, 0.172350, 0.201051, 0.249441", \
-            "0.133519, 0.138554, 0.146189, 0.157669, 0.175167, 0.203875, 0.252272", \
-            "0.139530, 0.144565, 0.152196, 0.163668, 0.181166, 0.209878, 0.258283", \
-            "0.151504, 0.156537, 0.164165, 0.175627, 0.193122, 0.221841, 0.270251", \
-            "0.173398, 0.178391, 0.185978, 0.197404, 0.214876, 0.243590, 0.292007", \
-            "0.210706, 0.215482, 0.222843, 0.234079, 0.251421, 0.280070, 0.328462", \
-            "0.271257, 0.275734, 0.282716, 0.293562, 0.310606, 0.339062, 0.387352" \
+            "0.130686, 0.135721, 0.143356, 0.154834, 0.172332, 0.201033, 0.249423", \
+            "0.133502, 0.138537, 0.146173, 0.157652, 0.175150, 0.203858, 0.252254", \
+            "0.139514, 0.144548, 0.152180, 0.163651, 0.181149, 0.209861, 0.258265", \
+            "0.151487, 0.156521, 0.164148, 0.175610, 0.193105, 0.221824, 0.270234", \
+            "0.173382, 0.178375, 0.185961, 0.197388, 0.214859, 0.243573, 0.291990", \
+            "0.210690, 0.215465, 0.222826, 0.234061, 0.251403, 0.280052, 0.328443", \
+            "0.271238, 0.275715, 0.282697, 0.293543, 0.310587, 0.339042, 0.387332" \
           );
         }
         fall_transition (delay_7x7) {
@@ -409,13 +409,13 @@ library (ipvane_typ_1p20V_25C) {
             "0.003140, 0.005590, 0.009970, 0.017800, 0.031600, 0.056400, 0.100000" \
           );
           values ( \
-            "0.024289, 0.028011, 0.034266, 0.045000, 0.063694, 0.098128, 0.160768", \
-            "0.024269, 0.028024, 0.034265, 0.044980, 0.063690, 0.098120, 0.160764", \
-            "0.024277, 0.028036, 0.034268, 0.044995, 0.063699, 0.098125, 0.160765", \
-            "0.024288, 0.028018, 0.034272, 0.045010, 0.063698, 0.098128, 0.160766", \
-            "0.024277, 0.028038, 0.034274, 0.045005, 0.063703, 0.098124, 0.160763", \
-            "0.024300, 0.027999, 0.034302, 0.045009, 0.063708, 0.098122, 0.160762", \
-            "0.024551, 0.028236, 0.034507, 0.045198, 0.063824, 0.098181, 0.160780" \
+            "0.024286, 0.028008, 0.034262, 0.044997, 0.063691, 0.098125, 0.160765", \
+            "0.024266, 0.028020, 0.034262, 0.044977, 0.063687, 0.098116, 0.160761", \
+            "0.024274, 0.028032, 0.034265, 0.044991, 0.063696, 0.098122, 0.160763", \
+            "0.024285, 0.028014, 0.034268, 0.045007, 0.063694, 0.098124, 0.160763", \
+            "0.024273, 0.028035, 0.034271, 0.045002, 0.063700, 0.098121, 0.160760", \
+            "0.024296, 0.027996, 0.034299, 0.045006, 0.063704, 0.098119, 0.160759", \
+            "0.024547, 0.028232, 0.034503, 0.045195, 0.063820, 0.098178, 0.160777" \
           );
         }
       }
@@ -429,13 +429,13 @@ library (ipvane_typ_1p20V_25C) {
             "0.003140, 0.005590, 0.009970, 0.017800, 0.031600, 0.056400, 0.100000" \
           );
           values ( \
-            "0.018661, 0.018726, 0.018826, 0.018962, 0.019096, 0.019184, 0.019215", \
-            "0.018475, 0.018536, 0.018635, 0.018774, 0.018913, 0.019006, 0.019040", \
-            "0.018430, 0.018485, 0.018580, 0.018721, 0.018870, 0.018974, 0.019016", \
-            "0.018753, 0.018797, 0.018884, 0.019022, 0.019178, 0.019298, 0.019356", \
-            "0.019757, 0.019785, 0.019854, 0.019978, 0.020131, 0.020264, 0.020342", \
-            "0.021704, 0.021693, 0.021722, 0.021811, 0.021939, 0.022068, 0.022161", \
-            "0.024867, 0.024812, 0.024785, 0.024815, 0.024896, 0.025002, 0.025096" \
+            "0.018658, 0.018724, 0.018824, 0.018959, 0.019094, 0.019182, 0.019212", \
+            "0.018472, 0.018533, 0.018633, 0.018771, 0.018911, 0.019004, 0.019037", \
+            "0.018428, 0.018482, 0.018578, 0.018718, 0.018867, 0.018971, 0.019013", \
+            "0.018750, 0.018794, 0.018881, 0.019019, 0.019175, 0.019296, 0.019354", \
+            "0.019754, 0.019782, 0.019851, 0.019975, 0.020128, 0.020260, 0.020338", \
+            "0.021702, 0.021690, 0.021720, 0.021808, 0.021936, 0.022065, 0.022158", \
+            "0.024865, 0.024809, 0.024783, 0.024813, 0.024893, 0.024999, 0.025093" \
           );
         }
         fall_power (power_7x7) {
@@ -446,21 +446,21 @@ library (ipvane_typ_1p20V_25C) {
             "0.003140, 0.005590, 0.009970, 0.017800, 0.031600, 0.056400, 0.100000" \
           );
           values ( \
-            "0.018826, 0.018890, 0.018990, 0.019124, 0.019258, 0.019346, 0.019376", \
-            "0.018643, 0.018704, 0.018803, 0.018940, 0.019079, 0.019172, 0.019205", \
-            "0.018602, 0.018656, 0.018751, 0.018891, 0.019039, 0.019143, 0.019185", \
-            "0.018927, 0.018971, 0.019057, 0.019194, 0.019350, 0.019470, 0.019529", \
-            "0.019933, 0.019960, 0.020029, 0.020152, 0.020304, 0.020437, 0.020516", \
-            "0.021881, 0.021869, 0.021898, 0.021985, 0.022112, 0.022241, 0.022335", \
-            "0.025046, 0.024989, 0.024962, 0.024991, 0.025071, 0.025176, 0.025271" \
+            "0.018823, 0.018888, 0.018987, 0.019121, 0.019255, 0.019343, 0.019374", \
+            "0.018640, 0.018701, 0.018800, 0.018937, 0.019076, 0.019169, 0.019203", \
+            "0.018599, 0.018653, 0.018748, 0.018888, 0.019036, 0.019140, 0.019182", \
+            "0.018924, 0.018968, 0.019054, 0.019192, 0.019347, 0.019467, 0.019526", \
+            "0.019930, 0.019958, 0.020026, 0.020150, 0.020302, 0.020434, 0.020512", \
+            "0.021878, 0.021866, 0.021895, 0.021982, 0.022110, 0.022239, 0.022332", \
+            "0.025043, 0.024986, 0.024959, 0.024988, 0.025068, 0.025174, 0.025269" \
           );
         }
       }
     }
   }
   cell (ipv_inv_8) {
-    area : 24.192;
-    cell_leakage_power : 484.816;
+    area : 21.7728;
+    cell_leakage_power : 474.4335;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -470,26 +470,26 @@ library (ipvane_typ_1p20V_25C) {
       pg_type : primary_ground;
     }
     leakage_power () {
-      value : 321.28;
+      value : 324.614;
       when : "!A";
     }
     leakage_power () {
-      value : 648.352;
+      value : 624.253;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.023761;
-      rise_capacitance : 0.023748;
-      fall_capacitance : 0.023775;
-      max_transition : 0.576;
+      capacitance : 0.023329;
+      rise_capacitance : 0.023315;
+      fall_capacitance : 0.023342;
+      max_transition : 0.571;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (Y) {
       direction : output;
       function : "!A";
-      max_capacitance : 0.756;
+      max_capacitance : 0.743;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -498,70 +498,70 @@ library (ipvane_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_7x7) {
           index_1 ( \
-            "0.006460, 0.013600, 0.028800, 0.061000, 0.129000, 0.272000, 0.576000" \
+            "0.006360, 0.013500, 0.028500, 0.060300, 0.128000, 0.270000, 0.571000" \
           );
           index_2 ( \
-            "0.023600, 0.042100, 0.075100, 0.134000, 0.238000, 0.425000, 0.756000" \
+            "0.023200, 0.041400, 0.073700, 0.131000, 0.234000, 0.417000, 0.743000" \
           );
           values ( \
-            "0.018953, 0.025524, 0.037044, 0.057422, 0.093271, 0.157643, 0.271536", \
-            "0.021781, 0.028411, 0.040012, 0.060465, 0.096375, 0.160786, 0.274704", \
-            "0.028143, 0.034734, 0.046362, 0.066889, 0.102880, 0.167357, 0.281318", \
-            "0.040156, 0.048377, 0.060138, 0.080655, 0.116700, 0.181253, 0.295281", \
-            "0.056412, 0.069208, 0.086758, 0.110154, 0.146153, 0.210717, 0.324795", \
-            "0.077301, 0.096756, 0.123879, 0.160218, 0.207287, 0.273097, 0.387122", \
-            "0.103654, 0.132105, 0.172687, 0.228409, 0.301530, 0.396894, 0.520170" \
+            "0.018788, 0.025310, 0.036678, 0.056664, 0.092459, 0.155966, 0.269049", \
+            "0.021601, 0.028179, 0.039627, 0.059689, 0.095545, 0.159092, 0.272200", \
+            "0.027850, 0.034386, 0.045860, 0.065994, 0.101930, 0.165542, 0.278694", \
+            "0.039640, 0.047791, 0.059400, 0.079521, 0.115511, 0.179197, 0.292416", \
+            "0.055644, 0.068339, 0.085697, 0.108756, 0.144697, 0.208391, 0.321660", \
+            "0.076068, 0.095329, 0.122100, 0.157863, 0.205047, 0.270052, 0.383263", \
+            "0.101644, 0.129734, 0.169664, 0.224333, 0.297436, 0.391718, 0.514396" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ( \
-            "0.006460, 0.013600, 0.028800, 0.061000, 0.129000, 0.272000, 0.576000" \
+            "0.006360, 0.013500, 0.028500, 0.060300, 0.128000, 0.270000, 0.571000" \
           );
           index_2 ( \
-            "0.023600, 0.042100, 0.075100, 0.134000, 0.238000, 0.425000, 0.756000" \
+            "0.023200, 0.041400, 0.073700, 0.131000, 0.234000, 0.417000, 0.743000" \
           );
           values ( \
-            "0.018023, 0.027247, 0.043718, 0.073131, 0.125075, 0.218478, 0.383826", \
-            "0.018024, 0.027245, 0.043716, 0.073129, 0.125076, 0.218479, 0.383826", \
-            "0.019050, 0.027396, 0.043714, 0.073126, 0.125075, 0.218478, 0.383826", \
-            "0.026504, 0.032604, 0.045921, 0.073244, 0.125075, 0.218478, 0.383825", \
-            "0.041764, 0.049576, 0.060587, 0.081898, 0.127127, 0.218478, 0.383825", \
-            "0.065441, 0.077630, 0.094267, 0.116731, 0.151493, 0.227731, 0.383914", \
-            "0.102628, 0.121409, 0.147503, 0.182185, 0.227067, 0.289396, 0.415425" \
+            "0.017923, 0.027076, 0.043356, 0.072250, 0.124194, 0.216487, 0.380915", \
+            "0.017922, 0.027073, 0.043352, 0.072247, 0.124195, 0.216487, 0.380914", \
+            "0.018948, 0.027225, 0.043353, 0.072249, 0.124196, 0.216487, 0.380914", \
+            "0.026344, 0.032403, 0.045567, 0.072378, 0.124196, 0.216487, 0.380913", \
+            "0.041515, 0.049330, 0.060258, 0.081144, 0.126298, 0.216487, 0.380914", \
+            "0.064964, 0.077114, 0.093639, 0.115881, 0.150698, 0.225927, 0.381031", \
+            "0.101702, 0.120338, 0.146171, 0.180430, 0.225595, 0.287423, 0.412686" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ( \
-            "0.006460, 0.013600, 0.028800, 0.061000, 0.129000, 0.272000, 0.576000" \
+            "0.006360, 0.013500, 0.028500, 0.060300, 0.128000, 0.270000, 0.571000" \
           );
           index_2 ( \
-            "0.023600, 0.042100, 0.075100, 0.134000, 0.238000, 0.425000, 0.756000" \
+            "0.023200, 0.041400, 0.073700, 0.131000, 0.234000, 0.417000, 0.743000" \
           );
           values ( \
-            "0.015758, 0.020765, 0.029565, 0.045157, 0.072615, 0.121939, 0.209220", \
-            "0.018812, 0.023882, 0.032742, 0.048388, 0.075883, 0.125231, 0.212525", \
-            "0.025485, 0.030557, 0.039463, 0.055175, 0.082723, 0.132112, 0.219431", \
-            "0.037041, 0.044162, 0.053894, 0.069612, 0.097208, 0.146644, 0.234001", \
-            "0.053088, 0.064340, 0.079659, 0.099943, 0.127982, 0.177412, 0.264789", \
-            "0.074456, 0.091909, 0.115960, 0.147865, 0.188819, 0.242503, 0.329756", \
-            "0.102330, 0.128524, 0.165359, 0.215182, 0.279730, 0.363039, 0.468362" \
+            "0.015533, 0.020460, 0.029074, 0.044241, 0.071437, 0.119706, 0.205668", \
+            "0.018587, 0.023576, 0.032250, 0.047473, 0.074704, 0.122997, 0.208972", \
+            "0.025173, 0.030165, 0.038882, 0.054170, 0.081454, 0.129787, 0.215787", \
+            "0.036561, 0.043584, 0.053134, 0.068426, 0.095759, 0.144138, 0.230177", \
+            "0.052482, 0.063603, 0.078685, 0.098557, 0.126399, 0.174772, 0.260829", \
+            "0.073628, 0.090866, 0.114532, 0.145803, 0.186642, 0.239415, 0.325346", \
+            "0.101207, 0.127033, 0.163209, 0.211962, 0.276260, 0.358232, 0.462527" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ( \
-            "0.006460, 0.013600, 0.028800, 0.061000, 0.129000, 0.272000, 0.576000" \
+            "0.006360, 0.013500, 0.028500, 0.060300, 0.128000, 0.270000, 0.571000" \
           );
           index_2 ( \
-            "0.023600, 0.042100, 0.075100, 0.134000, 0.238000, 0.425000, 0.756000" \
+            "0.023200, 0.041400, 0.073700, 0.131000, 0.234000, 0.417000, 0.743000" \
           );
           values ( \
-            "0.012866, 0.019425, 0.031132, 0.052080, 0.089065, 0.155566, 0.273303", \
-            "0.012870, 0.019417, 0.031144, 0.052076, 0.089066, 0.155567, 0.273304", \
-            "0.014270, 0.019875, 0.031145, 0.052082, 0.089063, 0.155564, 0.273304", \
-            "0.021732, 0.025766, 0.034301, 0.052705, 0.089066, 0.155567, 0.273304", \
-            "0.035591, 0.041571, 0.049922, 0.063236, 0.092969, 0.155592, 0.273304", \
-            "0.058150, 0.067743, 0.080608, 0.097683, 0.120899, 0.169627, 0.275034", \
-            "0.094856, 0.110246, 0.131045, 0.158107, 0.192493, 0.237946, 0.316224" \
+            "0.012670, 0.019122, 0.030583, 0.050962, 0.087588, 0.152669, 0.268627", \
+            "0.012674, 0.019115, 0.030590, 0.050960, 0.087590, 0.152669, 0.268626", \
+            "0.014066, 0.019572, 0.030594, 0.050958, 0.087588, 0.152670, 0.268627", \
+            "0.021438, 0.025412, 0.033749, 0.051616, 0.087588, 0.152669, 0.268626", \
+            "0.035194, 0.041124, 0.049345, 0.062238, 0.091562, 0.152713, 0.268627", \
+            "0.057545, 0.067020, 0.079697, 0.096427, 0.119498, 0.166950, 0.270473", \
+            "0.093816, 0.108999, 0.129444, 0.155958, 0.190234, 0.234936, 0.311740" \
           );
         }
       }
@@ -569,43 +569,43 @@ library (ipvane_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (power_7x7) {
           index_1 ( \
-            "0.006460, 0.013600, 0.028800, 0.061000, 0.129000, 0.272000, 0.576000" \
+            "0.006360, 0.013500, 0.028500, 0.060300, 0.128000, 0.270000, 0.571000" \
           );
           index_2 ( \
-            "0.023600, 0.042100, 0.075100, 0.134000, 0.238000, 0.425000, 0.756000" \
+            "0.023200, 0.041400, 0.073700, 0.131000, 0.234000, 0.417000, 0.743000" \
           );
           values ( \
-            "0.029416, 0.029861, 0.030208, 0.030446, 0.030594, 0.030683, 0.030732", \
-            "0.028674, 0.029278, 0.029832, 0.030262, 0.030551, 0.030736, 0.030843", \
-            "0.027895, 0.028463, 0.029123, 0.029750, 0.030238, 0.030579, 0.030791", \
-            "0.027607, 0.027898, 0.028385, 0.029016, 0.029654, 0.030184, 0.030558", \
-            "0.028399, 0.028317, 0.028353, 0.028607, 0.029078, 0.029648, 0.030161", \
-            "0.031514, 0.030883, 0.030252, 0.029746, 0.029497, 0.029576, 0.029897", \
-            "0.040101, 0.038579, 0.036828, 0.034998, 0.033306, 0.031952, 0.031129" \
+            "0.028955, 0.029394, 0.029736, 0.029970, 0.030119, 0.030208, 0.030256", \
+            "0.028210, 0.028807, 0.029355, 0.029780, 0.030072, 0.030255, 0.030362", \
+            "0.027445, 0.028004, 0.028653, 0.029268, 0.029759, 0.030096, 0.030308", \
+            "0.027170, 0.027453, 0.027929, 0.028546, 0.029181, 0.029704, 0.030076", \
+            "0.027980, 0.027891, 0.027917, 0.028155, 0.028616, 0.029174, 0.029681", \
+            "0.031125, 0.030489, 0.029854, 0.029335, 0.029066, 0.029128, 0.029432", \
+            "0.039739, 0.038218, 0.036471, 0.034646, 0.032924, 0.031555, 0.030705" \
           );
         }
         fall_power (power_7x7) {
           index_1 ( \
-            "0.006460, 0.013600, 0.028800, 0.061000, 0.129000, 0.272000, 0.576000" \
+            "0.006360, 0.013500, 0.028500, 0.060300, 0.128000, 0.270000, 0.571000" \
           );
           index_2 ( \
-            "0.023600, 0.042100, 0.075100, 0.134000, 0.238000, 0.425000, 0.756000" \
+            "0.023200, 0.041400, 0.073700, 0.131000, 0.234000, 0.417000, 0.743000" \
           );
           values ( \
-            "-0.003872, -0.003470, -0.003175, -0.002982, -0.002865, -0.002794, -0.002754", \
-            "-0.004646, -0.004079, -0.003604, -0.003262, -0.003042, -0.002904, -0.002825", \
-            "-0.005564, -0.004931, -0.004284, -0.003738, -0.003347, -0.003089, -0.002933", \
-            "-0.006122, -0.005691, -0.005086, -0.004424, -0.003848, -0.003417, -0.003135", \
-            "-0.005584, -0.005567, -0.005369, -0.004949, -0.004396, -0.003854, -0.003437", \
-            "-0.002660, -0.003245, -0.003782, -0.004128, -0.004174, -0.003950, -0.003616", \
-            "0.005766, 0.004222, 0.002477, 0.000720, -0.000806, -0.001912, -0.002513" \
+            "-0.003702, -0.003306, -0.003016, -0.002827, -0.002710, -0.002641, -0.002601", \
+            "-0.004474, -0.003913, -0.003445, -0.003108, -0.002887, -0.002751, -0.002672", \
+            "-0.005378, -0.004753, -0.004115, -0.003578, -0.003187, -0.002933, -0.002779", \
+            "-0.005929, -0.005502, -0.004906, -0.004256, -0.003681, -0.003257, -0.002978", \
+            "-0.005384, -0.005371, -0.005180, -0.004771, -0.004221, -0.003690, -0.003276", \
+            "-0.002451, -0.003039, -0.003578, -0.003929, -0.003985, -0.003772, -0.003446", \
+            "0.005974, 0.004427, 0.002685, 0.000936, -0.000610, -0.001718, -0.002329" \
           );
         }
       }
     }
   }
   cell (ipv_tap) {
-    area : 2.4192;
+    area : 4.8384;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;

@@ -30,7 +30,7 @@ def test_each_driver_group_lies_in_its_own_ring(layout):
     holes = ring_holes(layout)
     groups = nmos_groups(layout)
     widths = sorted(sum(gate.bbox().height() for gate in group.each()) for group in groups)
-    assert widths == [4440, 11800]
+    assert widths == [4440, 11790]
     assert len(holes) == 2
     for group in groups:
         assert sum(1 for hole in holes if (group - hole).is_empty()) == 1

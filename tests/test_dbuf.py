@@ -1,5 +1,7 @@
 """ipv_dbuf_2 drawing tests."""
 
+import dataclasses
+
 import klayout.db as db
 import pytest
 
@@ -128,13 +130,28 @@ def test_every_port_is_labelled(layout):
     assert sorted(labels(layout)) == ["A", "AB", "Q", "QB", "VDD", "VSS"]
 
 
-def test_output_pmos_finger_at_its_limit_is_drawn(tmp_path):
-    size = dbuf.SIZES[NAME]
-    layout = draw(tmp_path, dbuf.DbufSize(size.tree, size.load, size.out_n, magic.Device("pmos", 1.22, 0.13, 2)))
-    assert not region(layout, layers.ACTIV).is_empty()
+# PMOS finger widths at the limit and one 10 nm step past it. The drains
+# must keep M1.b to the VDD rail.
+PMOS_LIMITS = {
+    "output_at_limit": ("out_p", 1.37, 2, None),
+    "output_past_limit": ("out_p", 1.38, 2, "output PMOS finger 1.38 um brings its drain Metal1 within M1.b"),
+    "load_at_limit": ("load", 1.37, 1, None),
+    "load_past_limit": ("load", 1.38, 1, "load PMOS finger 1.38 um brings its drain Metal1 within M1.b"),
+}
 
 
-def test_output_pmos_finger_past_its_limit_is_refused(tmp_path):
-    size = dbuf.SIZES[NAME]
-    with pytest.raises(dbuf.DbufError, match="output PMOS finger 1.23 um"):
-        draw(tmp_path, dbuf.DbufSize(size.tree, size.load, size.out_n, magic.Device("pmos", 1.23, 0.13, 2)))
+@pytest.mark.parametrize("case", list(PMOS_LIMITS))
+def test_pmos_finger_limits(tmp_path, case):
+    role, finger, count, refusal = PMOS_LIMITS[case]
+    print(f"{case}: {role} with fingers of {finger} um")
+    size = dataclasses.replace(dbuf.SIZES[NAME], **{role: magic.Device("pmos", finger, 0.13, count)})
+    if refusal is None:
+        assert not region(draw(tmp_path, size), layers.ACTIV).is_empty()
+    else:
+        with pytest.raises(dbuf.DbufError, match=refusal):
+            draw(tmp_path, size)
+
+
+def test_input_landing_keeps_its_space_to_the_side_island(layout):
+    metal = region(layout, layers.METAL1)
+    assert metal.space_check(rules.METAL1_SPACE).is_empty()

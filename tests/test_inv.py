@@ -50,7 +50,7 @@ def test_drive_of_the_kit_cell(layout):
         kind = "pmos" if (db.Region(box) - nwell).is_empty() else "nmos"
         assert box.width() == 130
         widths[kind] += box.height()
-    assert widths == {"nmos": 5900, "pmos": 8960}
+    assert widths == {"nmos": 5900, "pmos": 8940}
 
 
 def test_nmos_lies_in_a_closed_ring(layout):
@@ -78,12 +78,13 @@ def test_pin_holds_a_track_crossing_with_via_landing(layout, net):
     assert found
 
 
-# Finger widths at each limit and one 10 nm step past it
+# Finger widths at each limit and one 10 nm step past it. The NMOS poly bar
+# must fit under the ring, and the PMOS drains must keep M1.b to the VDD rail.
 FINGER_LIMITS = {
-    "nmos_at_limit": (1.27, 1.12, None),
-    "nmos_past_limit": (1.28, 1.12, "NMOS finger 1.28 um"),
-    "pmos_at_limit": (1.18, 1.22, None),
-    "pmos_past_limit": (1.18, 1.23, "PMOS finger 1.23 um"),
+    "nmos_at_limit": (1.31, 1.49, None),
+    "nmos_past_limit": (1.32, 1.49, "NMOS finger 1.32 um leaves no room for the poly bar"),
+    "pmos_at_limit": (1.18, 1.54, None),
+    "pmos_past_limit": (1.18, 1.55, "PMOS finger 1.55 um brings its drain Metal1 within M1.b"),
 }
 
 
@@ -91,7 +92,7 @@ FINGER_LIMITS = {
 def test_finger_limits(tmp_path, case):
     n_width, p_width, refusal = FINGER_LIMITS[case]
     print(f"{case}: NMOS fingers of {n_width} um, PMOS fingers of {p_width} um")
-    size = stage.StageSize(n_fingers=5, n_width_um=n_width, p_fingers=8, p_width_um=p_width)
+    size = stage.StageSize(n_fingers=5, n_width_um=n_width, p_fingers=6, p_width_um=p_width)
     if refusal is None:
         assert not region(draw(tmp_path, size), layers.ACTIV).is_empty()
     else:

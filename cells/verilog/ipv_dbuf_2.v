@@ -15,8 +15,8 @@ module ipv_dbuf_2 (A, AB, Q, QB);
     // Delays (rise, fall) in ns are cell_rise and cell_fall at the middle index point
     // of each arc's tables, at the input slew and load stated beside it.
     specify
-        (A => Q) = (0.093076, 0.17515);  // slew 0.0562 ns, load 0.0178 pF
-        (AB => QB) = (0.093351, 0.175627);  // slew 0.0562 ns, load 0.0178 pF
+        (A => Q) = (0.09307, 0.175133);  // slew 0.0562 ns, load 0.0178 pF
+        (AB => QB) = (0.093346, 0.17561);  // slew 0.0562 ns, load 0.0178 pF
     endspecify
     // End of the specify block written by python -m char.specify; do not edit.
 endmodule

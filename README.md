@@ -29,7 +29,7 @@ The row template `templates/ipvane_tall.toml` is the specification of the row. E
 
 | Cell | Function | Ports | State |
 |---|---|---|---|
-| `ipv_tap` | NWell and substrate ties, one site wide, also the filler of the first block | VDD, VSS | built |
+| `ipv_tap` | NWell and substrate ties, two sites wide, also the filler of the first block | VDD, VSS | built |
 | `ipv_inv_8` | Y = !A, NMOS in a guard ring, drive of `sg13g2_inv_8` | A, Y, VDD, VSS | built |
 | `ipv_buf_16` | X = A, two ringed stages, drive of `sg13g2_buf_16` | A, X, VDD, VSS | built |
 | `ipv_dbuf_2` | CVSL differential buffer, Q = A and QB = AB on legal inputs | A, AB, Q, QB, VDD, VSS | built |
