@@ -9,10 +9,10 @@ circuits of "Cascode Voltage Switch Logic: A Differential CMOS Logic Family"
 (Heller, Griffin, Davis and Thoma, ISSCC 1984, paper WAM 1.3), Figures 1, 5
 and 6.
 
-Step 1 built the row template and ``ipv_tap``, step 2 built ``ipv_inv_8``,
-and step 3 built ``ipv_buf_16`` and the CVSL buffer ``ipv_dbuf_2``. Every
-other cell, the Liberty files and the constraint bench of ``ipv_dxor4_1`` are
-not built yet. Each part below names the step of the plan that builds it.
+The library holds ``ipv_tap``, ``ipv_inv_8``, ``ipv_buf_16`` and the CVSL
+buffer ``ipv_dbuf_2``, with their LEF and Liberty views. Every other cell and
+the constraint bench of ``ipv_dxor4_1`` are not built yet. Each part below
+names the step of the plan that builds it.
 
 The row
 -------
@@ -266,76 +266,112 @@ legal.
 ipv_inv_8 beside sg13g2_inv_8
 -----------------------------
 
-``ipv_inv_8`` has the kit cell's PMOS width and, within the 10 nm finger grid,
-its NMOS width. The row's PMOS finger limit keeps the PMOS in eight fingers,
-as in the kit cell, so the cell is as wide as the kit's and the taller row adds
-its height to the area.
+``ipv_inv_8`` has the kit cell's NMOS and PMOS widths, each rounded down to
+the 10 nm finger grid. The ring around its five NMOS fingers sets the cell's
+width, so the cell is narrower than the kit's, but the taller row still gives
+it more area. The area goal at the kit cell's area stands open in
+``signoff/pending``. Before the PMOS band was widened to the row's top edge,
+the PMOS finger limit held the PMOS in eight fingers of 1.12 um, and the cell
+was 10 sites wide.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 36 36
+   :widths: 28 24 24 24
 
    * - Figure
+     - ``ipv_inv_8``, narrow band
      - ``ipv_inv_8``
      - ``sg13g2_inv_8``
    * - NMOS
      - 5 fingers of 1.18 um
+     - 5 fingers of 1.18 um
      - 8 fingers of 0.74 um
    * - PMOS
      - 8 fingers of 1.12 um
+     - 6 fingers of 1.49 um
      - 8 fingers of 1.12 um
    * - Width
      - 4.80 um (10 sites)
+     - 4.32 um (9 sites)
      - 4.80 um
    * - Area
      - 24.19 um2
+     - 21.77 um2
      - 18.14 um2
 
 The FO4 bench ``benches/fo4_inv_8.sp`` runs both cells on their extracted
 netlists. A copy of the cell drives the input together with three more copies,
 and the cell drives four copies. ``benches/energy.py`` prints the load, the
 delays at 50% and the energy per input event. It removes leakage and, for the
-internal figure, the load's C V^2 once per rise and fall pair. These figures
-come from the ``signoff run`` in ``make test`` of step 2.
+internal figure, the load's C V^2 once per rise and fall pair. The load is
+four copies of the cell itself, so the narrower cell with shorter poly bars
+also loads itself less.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 40 20 20 20
 
-   * - Figure
-     - ``ipv_inv_8`` typical
-     - kit typical
-     - ``ipv_inv_8`` slow
-     - kit slow
+   * - Typical corner
+     - ``ipv_inv_8``, narrow band
+     - ``ipv_inv_8``
+     - ``sg13g2_inv_8``
    * - Load (fF)
      - 95.07
+     - 93.34
      - 95.24
-     - 91.31
-     - 91.45
    * - Rise delay (ps)
      - 56.17
+     - 55.30
      - 56.99
-     - 88.26
-     - 89.98
    * - Fall delay (ps)
      - 62.77
+     - 62.06
      - 64.14
-     - 97.47
-     - 100.03
    * - Energy per input event (fJ)
      - 80.77
+     - 79.37
      - 80.56
-     - 63.33
-     - 63.13
    * - Internal energy per input event (fJ)
      - 12.32
+     - 12.16
      - 11.98
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Slow corner
+     - ``ipv_inv_8``, narrow band
+     - ``ipv_inv_8``
+     - ``sg13g2_inv_8``
+   * - Load (fF)
+     - 91.31
+     - 89.58
+     - 91.45
+   * - Rise delay (ps)
+     - 88.26
+     - 86.94
+     - 89.98
+   * - Fall delay (ps)
+     - 97.47
+     - 96.35
+     - 100.03
+   * - Energy per input event (fJ)
+     - 63.33
+     - 62.19
+     - 63.13
+   * - Internal energy per input event (fJ)
      - 10.07
+     - 9.94
      - 9.79
 
 The typical corner is ``typ_1p20V_25C`` and the slow corner
-``slow_1p08V_125C``. ``tests/test_energy.py`` compares ``benches/energy.py``
-once with a hand calculation, on ideal switches that charge plain capacitors.
+``slow_1p08V_125C``. The figures come from the ``signoff run`` in
+``bash .ci/run`` on two fresh clones. The narrow-band cells are those of
+commit ef51fe5, before the PMOS band was widened, and the present cells those
+of commit a56088e, which widened it. The kit cells gave the same figures in
+both runs. ``tests/test_energy.py`` compares ``benches/energy.py`` once with a
+hand calculation, on ideal switches that charge plain capacitors.
 
 ipv_buf_16 beside sg13g2_buf_16
 -------------------------------
@@ -343,76 +379,104 @@ ipv_buf_16 beside sg13g2_buf_16
 ``ipv_buf_16`` is two ringed stages side by side. The first stage's output
 column joins the second stage's input jog on Metal1, and only A and X are
 pins. Both NMOS driver groups reach the ring width, so each lies in a ring of
-its own.
+its own. The output stage uses the tallest NMOS fingers that fit under its
+ring, and its 14 sites hold both that ring and its twelve PMOS fingers. The
+cell is narrower than the kit's, but the taller row gives it more area, and
+the area goal at the kit cell's area stands open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 36 36
+   :widths: 28 24 24 24
 
    * - Figure
+     - ``ipv_buf_16``, narrow band
      - ``ipv_buf_16``
      - ``sg13g2_buf_16``
    * - First stage NMOS
+     - 4 fingers of 1.11 um
      - 4 fingers of 1.11 um
      - 6 fingers of 0.74 um
    * - First stage PMOS
      - 6 fingers of 1.12 um
      - 6 fingers of 1.12 um
+     - 6 fingers of 1.12 um
    * - Output stage NMOS
      - 10 fingers of 1.18 um
+     - 9 fingers of 1.31 um
      - 16 fingers of 0.74 um
    * - Output stage PMOS
      - 15 fingers of 1.19 um
+     - 12 fingers of 1.49 um
      - 16 fingers of 1.12 um
    * - Width
      - 12.00 um (25 sites)
+     - 10.56 um (22 sites)
      - 12.00 um
    * - Area
      - 60.48 um2
+     - 53.22 um2
      - 45.36 um2
-
-The output stage trades one PMOS finger for taller ones, so the cell fits the
-kit cell's width with 0.4% less PMOS width. It cannot fit the kit cell's area,
-because the row's PMOS finger limit leaves its 24.57 um of PMOS at least 11 um
-of Activ. The area goal stands open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 40 20 20 20
 
-   * - Figure
-     - ``ipv_buf_16`` typical
-     - kit typical
-     - ``ipv_buf_16`` slow
-     - kit slow
+   * - Typical corner
+     - ``ipv_buf_16``, narrow band
+     - ``ipv_buf_16``
+     - ``sg13g2_buf_16``
    * - Load (fF)
      - 71.99
+     - 72.09
      - 70.91
-     - 69.17
-     - 68.07
    * - Rise delay (ps)
      - 65.01
+     - 64.79
      - 65.48
-     - 103.07
-     - 104.30
    * - Fall delay (ps)
      - 68.18
+     - 67.57
      - 68.73
-     - 107.14
-     - 108.44
    * - Energy per input event (fJ)
      - 116.87
+     - 116.54
      - 115.39
-     - 92.19
-     - 90.98
    * - Internal energy per input event (fJ)
      - 65.03
+     - 64.63
      - 64.34
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Slow corner
+     - ``ipv_buf_16``, narrow band
+     - ``ipv_buf_16``
+     - ``sg13g2_buf_16``
+   * - Load (fF)
+     - 69.17
+     - 69.27
+     - 68.07
+   * - Rise delay (ps)
+     - 103.07
+     - 102.75
+     - 104.30
+   * - Fall delay (ps)
+     - 107.14
+     - 106.07
+     - 108.44
+   * - Energy per input event (fJ)
+     - 92.19
+     - 91.92
+     - 90.98
+   * - Internal energy per input event (fJ)
      - 51.85
+     - 51.52
      - 51.28
 
-These figures come from ``benches/fo4_buf_16.sp`` in the ``signoff run`` of
-step 3.
+These figures come from ``benches/fo4_buf_16.sp`` in the same two runs as
+those of ``ipv_inv_8``.
 
 ipv_dbuf_2 beside sg13g2_buf_2
 ------------------------------
@@ -443,40 +507,40 @@ Energy is counted per input edge, less the C V^2 of the one rail that rises.
    * - Load on Q, or the kit's X (fF)
      - 12.36
      - 12.14
-     - 11.90
-     - 11.73
+     - 11.89
+     - 11.72
    * - Load on QB (fF)
      - 12.54
      -
      - 12.07
      -
    * - Q, or X, rise delay (ps)
-     - 13.34
+     - 13.35
      - 77.72
-     - 24.10
+     - 24.11
      - 124.80
    * - Q, or X, fall delay (ps)
-     - 117.30
+     - 117.28
      - 78.10
-     - 184.09
+     - 184.06
      - 124.37
    * - QB rise delay (ps)
-     - 14.34
+     - 14.36
      -
-     - 25.78
+     - 25.80
      -
    * - QB fall delay (ps)
-     - 118.36
+     - 118.35
      -
-     - 185.78
+     - 185.77
      -
    * - Energy per input edge or event (fJ)
-     - 57.37
+     - 57.36
      - 18.42
      - 45.02
      - 14.60
    * - Internal energy (fJ)
-     - 39.44
+     - 39.43
      - 9.68
      - 31.04
      - 7.76
@@ -494,7 +558,8 @@ held at half the supply, on devices of the schematic's sizes. Its fight level
 is the node level, on the extracted cell, where a conducting tree holds a
 fully-on load (both inputs high). The least ratio is 2.84, at
 ``sf_1p08V_125C``, and the highest fight level is 7.92% of the supply, at
-``ff_1p08V_125C``. All these figures come from the ``signoff run`` of step 3.
+``ff_1p08V_125C``. All these figures come from the ``signoff run`` in
+``bash .ci/run`` on a fresh clone of commit a56088e.
 
 Timing views of ipv_dxor4_1
 ---------------------------
@@ -596,7 +661,8 @@ models of the kit at both supply and temperature extremes.
 and drives each input pair of a CVSL cell with complementary levels only. Each
 cell must switch through every legal input vector at each corner. These
 corners have no Liberty, and the FO4 figures stay at the two Liberty corners.
-``ipv_dbuf_2`` passes at all eight corners in the ``signoff run`` of step 3.
+``ipv_dbuf_2`` passes at all eight corners in the ``signoff run`` of
+``bash .ci/run`` on a fresh clone of commit a56088e.
 ``ipv_dxor4_1`` (step 5) and ``ipv_dxor2_1`` (step 12) are not built yet.
 
 Characterisation

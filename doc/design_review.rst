@@ -9,8 +9,10 @@ Each row names the fix that is now in the plan and the test or run that covers
 the finding. Where a later step of the plan's order of work carries that test,
 the row names the step. A row says what will cover the finding, not that it
 passed. Step 1 built the template, the generator framework and ``ipv_tap``.
-Step 2 built ``ipv_inv_8``, and step 3 built ``ipv_buf_16`` and
-``ipv_dbuf_2``. Nothing of the later steps is built yet.
+Step 2 built ``ipv_inv_8``, step 3 built ``ipv_buf_16`` and ``ipv_dbuf_2``, and
+step 4 the characteriser and the Liberty files. The template repair widened
+the PMOS band and made ``ipv_tap`` two sites wide, as the last part of this
+page describes. Nothing of the later steps is built yet.
 
 First review
 ------------
@@ -86,13 +88,17 @@ First review
      - A two-site gap leaves two NWells closer than rule NW.b allows
        (SG13G2 Open Source Layout Rules, section 5.1). A wider gap leaves NWell
        without a tie, so PMOS bodies float.
-     - ``ipv_tap`` is one site wide and serves as ``FILL_CELLS`` in the first
-       block, and every gap is filled.
-     - Step 1: ``ipv_tap`` is drawn one site wide (0.48 um). The covering run
-       is the ``signoff run`` in ``make test`` of step 1 (drc, abutment with
-       itself in every flip, lvs, lef). Step 6: the routed block's DRC and LVS
-       with every gap filled.
-     - Built in step 1. Step 6 is not built yet.
+     - ``ipv_tap`` serves as ``FILL_CELLS`` in the first block, and every
+       gap is filled. Since the template repair the tap is two sites wide, so
+       it fills every gap of two sites or more. A gap of one site keeps NWell
+       whole, because the NWell overhangs of the cells on both sides meet.
+     - Step 1: ``ipv_tap`` was drawn one site wide, and the ``signoff run``
+       in ``make test`` of step 1 passed drc, abutment with itself in every
+       flip, lvs and lef. The template repair: the two-site tap passes the
+       same checks in the ``signoff run`` of ``bash .ci/run`` on a fresh
+       clone of commit a56088e. Step 6: the routed block's DRC and LVS with
+       every gap filled, which is the first run with a one-site gap.
+     - Tap built. Step 6 is not built yet.
    * - 6
      - ``ipv_inv_8`` is over the ring threshold, and the threshold was vague.
      - medium
@@ -127,7 +133,10 @@ First review
        one site past the last legal site.
      - Step 6: the ``tapcell`` settings. Step 8: the row mode and its tests.
        Step 11: the DEF case.
-     - Not built yet.
+     - The template holds the tie inset of the two-site tap since the
+       template repair, and ``tests/test_template.py`` derives the tap
+       placement from it. The cell guide gives the placement. The rest is not
+       built yet.
    * - 8
      - Comparisons exactly at a limit fail in floating point.
      - medium
@@ -271,3 +280,43 @@ column, "pending row" means that the case stands as a row in
        separate balance figure.
      - Steps 10 and 13
      - Not built yet; rule added to the description; pending row.
+
+Template repair
+---------------
+
+The first template stopped the PMOS pSD band below the VDD rail, because the
+tap's NWell tie lay under that rail where the flipped row above meets it. The
+band held a PMOS finger to 1.22 um, and every ringed cell came out exactly
+1.33 times the area of its kit cell, the ratio of the two row heights. The
+repair follows the plan's template: the band reaches the row's top edge, and
+the NWell tie moves into a two-site ``ipv_tap``, inside a hole of the band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 24 24 8
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - The tall row bought the guard ring and nothing else.
+     - ``ipv_inv_8`` was 10 sites wide and ``ipv_buf_16`` 25, exactly 1.33
+       times the areas of ``sg13g2_inv_8`` and ``sg13g2_buf_16``.
+     - NWell from 2.77 um, PMOS band to the top edge, NWell tie in the tap
+       with a Metal1 strap to VDD. PMOS fingers up to 1.54 um and NMOS
+       fingers up to 1.31 um in a ringed stage, and PMOS fingers up to
+       1.37 um in ``ipv_dbuf_2``.
+     - ``tests/test_inv.py`` and ``tests/test_dbuf.py`` draw each finger
+       limit and refuse one 10 nm step past it, and ``tests/test_tap.py``
+       does the same for the tie's pSD spaces. A copy of the library with
+       ``ipv_inv_8`` at both stage limits and ``ipv_dbuf_2`` at its PMOS
+       limit passed ``signoff run --only drc,abutment``. The ``signoff run``
+       of ``bash .ci/run`` on a fresh clone of commit a56088e passes drc,
+       abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt
+       for all four cells. ``ipv_inv_8`` is 9 sites and ``ipv_buf_16`` 22.
+     - Built. The area goals at the kit cells' areas stay open in
+       ``signoff/pending``, because the rings set the widths.
+
