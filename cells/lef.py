@@ -25,6 +25,12 @@ def um(value):
     return "0" if text in ("-0", "") else text
 
 
+def um2(value):
+    """Integer nm2 as LEF square microns with no trailing zeros."""
+    text = f"{value / 1e6:.6f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
 def read_pininfo(cdl_path, cell):
     """Port order, directions and differential pairs from a CDL subcircuit's cards."""
     ports, directions, pairs, inside = None, {}, [], False
@@ -62,8 +68,8 @@ def read_pininfo(cdl_path, cell):
     return ports, directions, partners
 
 
-def read_cell(gds_path):
-    """Boundary, pin shapes by net, and the remaining Metal1 of a flat cell."""
+def open_cell(gds_path):
+    """A flat cell's layout and a reader of its merged layers."""
     layout = db.Layout()
     layout.read(str(gds_path))
     top = layout.top_cell()
@@ -71,6 +77,13 @@ def read_cell(gds_path):
     def region(spec):
         index = layout.find_layer(*spec)
         return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    return layout, top, region
+
+
+def read_cell(gds_path):
+    """Boundary, pin shapes by net, and the remaining Metal1 of a flat cell."""
+    layout, top, region = open_cell(gds_path)
 
     boundary = region(layers.PR_BOUNDARY)
     if boundary.count() != 1 or not boundary[0].is_box():
@@ -96,6 +109,56 @@ def read_cell(gds_path):
     return boundary[0].bbox(), {net: shapes.merged() for net, shapes in pins.items()}, metal - pin_shapes
 
 
+def antenna_areas(gds_path, pins):
+    """Gate area and source/drain area in nm2 that each pin's net reaches.
+
+    The net grows from the Metal1 under its pin shapes through contacts to
+    gate poly and to source/drain islands, and back up to Metal1, until it
+    stops growing.
+    """
+    layout, _, region = open_cell(gds_path)
+    for name, spec in (("Activ", layers.ACTIV), ("GatPoly", layers.GATPOLY),
+                       ("Cont", layers.CONT), ("Metal1", layers.METAL1)):
+        if layout.find_layer(*spec) is None:
+            raise LefError(f"{gds_path}: no {name} {spec[0]}/{spec[1]} layer, so no antenna areas")
+
+    # Conductors
+    metal, contacts, poly, activ = (region(spec) for spec in
+                                    (layers.METAL1, layers.CONT, layers.GATPOLY, layers.ACTIV))
+    gates = activ & poly
+    diffusion = (activ - poly).merged()
+
+    # Grow each net to a fixed point
+    areas = {}
+    for net, shapes in pins.items():
+        net_metal = metal.overlapping(shapes)
+        while True:
+            cuts = contacts.overlapping(net_metal)
+            net_poly, net_diffusion = poly.overlapping(cuts), diffusion.overlapping(cuts)
+            grown = (net_metal + metal.overlapping(contacts.overlapping(net_poly + net_diffusion))).merged()
+            if grown.count() == net_metal.count():
+                break
+            net_metal = grown
+        areas[net] = ((gates & net_poly).area(), net_diffusion.area())
+    return areas
+
+
+def antenna_lines(cell, port, direction, gate_area, diffusion_area):
+    """Antenna figures of one signal pin, refused where they can't be true."""
+    if direction not in ("INPUT", "OUTPUT"):
+        raise LefError(f"{cell}: signal pin {port} is {direction}, and only inputs and outputs get antenna figures")
+    if direction == "INPUT" and not gate_area:
+        raise LefError(f"{cell}: input pin {port} reaches no gate, so it has no antenna gate area")
+    if direction == "OUTPUT" and not diffusion_area:
+        raise LefError(f"{cell}: output pin {port} reaches no source or drain, so it has no antenna diffusion area")
+    lines = []
+    if diffusion_area:
+        lines.append(f"    ANTENNADIFFAREA {um2(diffusion_area)} ;")
+    if gate_area:
+        lines.append(f"    ANTENNAGATEAREA {um2(gate_area)} ;")
+    return lines
+
+
 def shapes_lines(region, indent):
     lines = []
     for polygon in region.each():
@@ -115,6 +178,8 @@ def macro(entry, template, gds_path, cdl_path, header):
     ports, directions, partners = read_pininfo(cdl_path, entry.name)
     if set(ports) != set(pins):
         raise LefError(f"{entry.name}: CDL ports {sorted(ports)} differ from layout pins {sorted(pins)}")
+    signals = [port for port in ports if port not in SUPPLIES]
+    areas = antenna_areas(gds_path, {port: pins[port] for port in signals}) if signals else {}
 
     lines = [header, "", "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
     if partners:
@@ -132,6 +197,8 @@ def macro(entry, template, gds_path, cdl_path, header):
         lines.append(f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;")
         if port in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines.extend(antenna_lines(entry.name, port, directions[port], *areas[port]))
         lines.append("    PORT")
         lines.append(f"      LAYER {template.rail_layer} ;")
         lines.extend(shapes_lines(pins[port], "        "))

@@ -21,8 +21,25 @@ def entry(name="ipv_test"):
                           state="built", generator="cells.none", step=1)
 
 
+def terminal(top, layout, box, kind):
+    """A contact from the foot of a pin box to a gate or to a source/drain island."""
+    left, bottom, right, _ = box
+    shapes = {layers.CONT: [db.Box(left + 20, bottom + 20, right - 20, bottom + 80)]}
+    if kind == "gate":
+        shapes[layers.GATPOLY] = [db.Box(left + 10, bottom + 10, right - 10, bottom + 300)]
+        shapes[layers.ACTIV] = [db.Box(left - 30, bottom + 150, right + 30, bottom + 250)]
+    else:
+        shapes[layers.ACTIV] = [db.Box(left + 10, bottom + 10, right - 10, bottom + 90)]
+    for spec, boxes in shapes.items():
+        for shape in boxes:
+            top.shapes(layout.layer(*spec)).insert(shape)
+
+
+TERMINALS = {"A": "gate", "AB": "gate", "Y": "drain", "Q": "drain", "QB": "drain"}
+
+
 def write_cell(path, pins, extra_metal=(), boundaries=((0, 0, 960, 5040),)):
-    """A flat GDS with labelled Metal1 pins, more Metal1 and a boundary."""
+    """A flat GDS with labelled Metal1 pins, more Metal1, a boundary, and a device under each signal pin."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("ipv_test")
@@ -33,6 +50,8 @@ def write_cell(path, pins, extra_metal=(), boundaries=((0, 0, 960, 5040),)):
             top.shapes(layout.layer(*spec)).insert(db.Box(*box))
         if label_at:
             top.shapes(layout.layer(*layers.METAL1_TEXT)).insert(db.Text(net, db.Trans(db.Vector(*label_at))))
+        if net in TERMINALS:
+            terminal(top, layout, box, TERMINALS[net])
     for box in extra_metal:
         top.shapes(layout.layer(*layers.METAL1)).insert(db.Box(*box))
     layout.write(str(path))
@@ -50,8 +69,8 @@ def test_macro_from_layout(tmp_path):
     print(text)
     assert "SIZE 0.96 BY 5.04 ;" in text
     assert "SITE IpvaneSite ;" in text
-    assert "PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;" in text
-    assert "PIN Y\n    DIRECTION OUTPUT ;" in text
+    assert "PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAGATEAREA 0.018 ;\n    PORT" in text
+    assert "PIN Y\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA 0.0144 ;\n    PORT" in text
     assert "PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n    SHAPE ABUTMENT ;" in text
     assert "RECT 0.1 1 0.3 2 ;" in text
     assert "  OBS\n    LAYER Metal1 ;\n      RECT 0.4 2.5 0.56 3.5 ;" in text
