@@ -5,11 +5,14 @@ TEMPLATE ?= templates/ipvane_tall.toml
 SIGNOFF_CONFIG ?= signoff/ipvane.toml
 BUILD ?= build
 
+# signoff writes its run folder under build/ whatever BUILD is.
+SIGNOFF_RUN = build/signoff/$(basename $(notdir $(SIGNOFF_CONFIG)))
+
 # Run a step and print its wall time.
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef char lib views signoff pytest pending test clean
+.PHONY: all cells lef char lib views signoff reports pytest pending test clean
 
 all: cells lef lib signoff pending
 
@@ -33,6 +36,10 @@ views: lef lib
 
 signoff: cells lef lib
 	$(call timed,signoff run $(SIGNOFF_CONFIG),signoff)
+
+# Write the FO4 and area tables in reports/ from a fresh sign-off run.
+reports: signoff
+	$(call timed,$(PYTHON) benches/report.py --run $(SIGNOFF_RUN) --out reports --config $(SIGNOFF_CONFIG),reports)
 
 pytest:
 	$(call timed,$(PYTHON) -m pytest -v tests,pytest)
