@@ -234,8 +234,8 @@ def header(title, context):
     return [
         f"# {title}",
         "",
-        f"This file is generated. `{context['command']}` wrote it from the run folder of "
-        f"`signoff run {context['config']}` at commit {context['commit']}{state}. "
+        f"This file is generated. At commit {context['commit']}{state}, `{context['command']}` wrote it "
+        f"from the run folder of `signoff run {context['config']}`. "
         f"The run ended with `SIGNOFF {context['verdict']}`. "
         f"Of the {compared + others} input files that the run lists, the {compared} that git tracks equal "
         f"this tree's files, and the other {others} were not compared.",

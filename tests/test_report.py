@@ -130,10 +130,10 @@ def test_tables_of_the_case_run(case):
     for name, text in written.items():
         print(f"header of {name}")
         assert text.startswith("# ")
-        assert re.search(r"This file is generated\. `\$PYTHON_EXE benches/report\.py --run \S+ --out \S+ "
-                         r"--manifest \S+` wrote it from the run folder of `signoff run signoff/ipvane\.toml` "
-                         r"at commit [0-9a-f]{4,}( with uncommitted changes)?\. The run ended with `SIGNOFF OPEN`\.",
-                         text)
+        assert re.search(r"This file is generated\. At commit [0-9a-f]{4,}( with uncommitted changes)?, "
+                         r"`\$PYTHON_EXE benches/report\.py --run \S+ --out \S+ --manifest \S+` wrote it "
+                         r"from the run folder of `signoff run signoff/ipvane\.toml`\. "
+                         r"The run ended with `SIGNOFF OPEN`\.", text)
         assert "Of the 1 input files that the run lists, the 0 that git tracks" in text
 
 
