@@ -6,7 +6,8 @@ from pathlib import Path
 # Share of the input ramp between its 20% and 80% points; the ramp is straight.
 SLEW_SHARE = 0.6
 
-# Diode corner of each process, as the kit names its sections
+# Diode corner of each process. The kit's diode models have tt, ss and ff sections only, so the skewed
+# MOS corners sf and fs take the typical diodes.
 DIODES = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")

@@ -198,6 +198,45 @@ def check(data, path, corner):
     return data
 
 
+def check_one_axis(cells, where):
+    """One input-slew axis in every table, whose last point is every input's max_transition."""
+    axes = {(cell["cell"], arc["related_pin"], arc["pin"]): arc["index_1"] for cell in cells for arc in cell["arcs"]}
+    if not axes:
+        return None
+    first_arc, axis = next(iter(axes.items()))
+    for arc, other in axes.items():
+        if other != axis:
+            raise LibertyError(f"{where}: arc {'/'.join(arc)} has slews {other}, arc {'/'.join(first_arc)} "
+                               f"{axis}; the library has one slew axis")
+    for cell in cells:
+        for name, pin in cell["pins"].items():
+            if pin["direction"] == "input" and pin["max_transition"] != axis[-1]:
+                raise LibertyError(f"{where}: {cell['cell']} input {name} has max_transition "
+                                   f"{pin['max_transition']}, not the last slew {axis[-1]}")
+    return axis
+
+
+def check_output_slews(cells, where):
+    """Every output's slowest transition at its max_capacitance within every input's max_transition."""
+    limits = [pin["max_transition"] for cell in cells for pin in cell["pins"].values() if pin["direction"] == "input"]
+    if not limits:
+        return
+    limit = min(limits)
+    for cell in cells:
+        for name, pin in cell["pins"].items():
+            if pin["direction"] != "output":
+                continue
+            for arc in (arc for arc in cell["arcs"] if arc["pin"] == name):
+                place = f"{where}: {cell['cell']} arc {arc['related_pin']} -> {name}"
+                if pin["max_capacitance"] not in arc["index_2"]:
+                    raise LibertyError(f"{place}: max_capacitance {pin['max_capacitance']} is no load of the table")
+                column = arc["index_2"].index(pin["max_capacitance"])
+                slowest = max(row[column] for key in ("rise_transition", "fall_transition") for row in arc[key])
+                if slowest > limit:
+                    raise LibertyError(f"{place}: transition {slowest} ns at max_capacitance "
+                                       f"{pin['max_capacitance']} pF exceeds the inputs' max_transition {limit} ns")
+
+
 def load(path, corner):
     path = Path(path)
     try:
@@ -290,6 +329,8 @@ def library(corner, cells):
     for cell in cells[1:]:
         if cell["supplies"] != supplies:
             raise LibertyError(f"{corner}: {cell['cell']} and {cells[0]['cell']} name different supplies")
+    axis = check_one_axis(cells, corner)
+    check_output_slews(cells, corner)
 
     group = Group("library", args=[f"ipvane_{corner}"])
     attributes = [("delay_model", "table_lookup"), ("time_unit", EscapedString("1ns")),
@@ -299,6 +340,8 @@ def library(corner, cells):
     attributes += list(THRESHOLDS.items())
     attributes += [("slew_derate_from_library", 1), ("nom_process", 1),
                    ("nom_temperature", number(own["temp"])), ("nom_voltage", number(own["vdd"]))]
+    if axis is not None:
+        attributes.append(("default_max_transition", number(axis[-1])))
     for supply, kind in sorted(supplies.items()):
         attributes.append(("voltage_map", [supply, number(own["vdd"] if kind == "primary_power" else 0)]))
     attributes.append(("default_operating_conditions", corner))
@@ -346,7 +389,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # One Liberty file per corner folder
-    failed = 0
+    failed, axes = 0, {}
     for corner in LIBERTY_CORNERS:
         folder = Path(args.char) / corner
         if not folder.is_dir():
@@ -361,6 +404,14 @@ def main(argv=None):
             failed += 1
             continue
         print(f"liberty: {corner}: {', '.join(names)} -> {target}", flush=True)
+        axes[corner] = check_one_axis([load(path, corner) for path in sorted(folder.glob("*.json"))], corner)
+
+    # Both corners on the same slew axis
+    if len({tuple(axis or ()) for axis in axes.values()}) > 1:
+        for corner in axes:
+            (Path(args.out) / f"ipvane_{corner}.lib").unlink()
+        print(f"liberty: the corners have different slew axes {axes}; no Liberty written", flush=True)
+        failed += 1
     return 1 if failed else 0
 
 

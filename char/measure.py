@@ -18,9 +18,14 @@ APPLIED_SHARE = 1e-3
 
 # Index choice
 FANOUT_TOP = 32
-FAST_SHARE = 0.5
-SLEW_MARGIN = 1.5
 INDEX_POINTS = 7
+
+# One input-slew axis for every cell at both Liberty corners, in ns, from 10 ps to 1.28 ns in equal ratios.
+# Its last point is every input's max_transition and the library's default_max_transition, so it must lie
+# beyond every output's slowest transition at its max_capacitance; the Liberty writer refuses a library
+# where it does not. The slowest is ipv_inv_8 at FO32 at the slow corner, about 0.6 ns.
+SLEW_FIRST_NS = 0.01
+SLEW_LAST_NS = 1.28
 
 # ngspice prints each figure of each point as: char: ROW COLUMN NAME VALUE
 LINE = re.compile(r"char: (\d+) (\d+) (\w+) ?(.*)")
@@ -156,9 +161,9 @@ def figures(cell, group, vdd, plan, points, function_of):
     - Delay runs from the related pin's 50% crossing to the output's, transition from 20% to 80% of VDD.
     - Internal energy of an edge is VDD times the charge drawn from VDD in the edge's window, less the
       supply's leakage (that of the state before the input's 50% crossing, then that of the state after it),
-      less C V^2 of each load that the edge charges. Where one edge switches several outputs (a differential
-      pair), they share its energy equally, so that a power tool that adds up the arcs of one input event
-      counts the event once.
+      less C V^2 of each load that the edge charges. Where one edge switches several arcs (a differential
+      pair, whose outputs each have arcs from both rails), the arcs share its energy equally, so that a power
+      tool that adds up the arcs of one input event counts the event once.
     - Pin capacitance is the charge into the pin in its window, less its static current, over VDD. Rise and
       fall are each the mean over the table's points, and `capacitance` is the mean of the two.
     - Leakage of a state is the settled power from all sources at the end of the window that ends in that
@@ -185,11 +190,12 @@ def figures(cell, group, vdd, plan, points, function_of):
                                    f"(slew {row}, load {column})")
             before, after = cross - start, end - cross
 
-            # Internal energy, shared by the outputs that switch
+            # Internal energy, shared by the arcs that switch
             outputs = switching(cell, group, edge, function_of)
             drawn = -values[f"charge{edge}_{supply}"] - leak_before[edge] * before - leak_after[edge] * after
             energy = vdd * drawn - sum(plan.loads[column] * vdd ** 2 for rises in outputs.values() if rises)
-            share = energy / len(outputs) if outputs else 0.0
+            switched = [arc for arc in group.arcs if arc.pin in outputs]
+            share = energy / len(switched) if switched else 0.0
 
             # Tables of the arcs that switch here
             for arc in group.arcs:
@@ -246,8 +252,6 @@ def choose_loads(capacitances):
     return geometric(fanout_one, FANOUT_TOP * fanout_one)
 
 
-def choose_slews(fanout_one_transitions, top_transitions):
-    """Slews in ns from half the fastest transition at FO1 to 1.5 times the slowest at the largest load."""
-    if not fanout_one_transitions or not top_transitions:
-        raise MeasureError("no output transitions to set the slews")
-    return geometric(FAST_SHARE * min(fanout_one_transitions), SLEW_MARGIN * max(top_transitions))
+def library_slews():
+    """The library's one input-slew axis in ns."""
+    return geometric(SLEW_FIRST_NS, SLEW_LAST_NS)

@@ -121,16 +121,14 @@ def run_group(task, group, plan, stage):
 def choose_plan(task, groups):
     """Index values and run timing from two short pre-runs.
 
-    Loads run in seven equal ratios from FO1 to FO32. FO1 is one input of the same cell: the largest input pin
-    capacitance of the cell, which the first pre-run measures at no load (for a differential cell that is one
-    pin of a pair on each rail, since each rail has its own load). FO32 lies beyond FO16.
+    Loads run in seven equal ratios from FO1 to FO32, so that they scale with the cell's drive. FO1 is one
+    input of the same cell: the largest input pin capacitance of the cell, which the first pre-run measures
+    at no load (for a differential cell that is one pin of a pair on each rail, since each rail has its own
+    load). Every load is rounded to three significant figures.
 
-    Slews run in seven equal ratios from half the fastest output transition at FO1 to 1.5 times the slowest
-    output transition at FO32, both measured by the second pre-run with a fast 5 ps input edge. The first slew
-    is a fast edge for the cell, and the last lies beyond the slews that the cell gives at any of its loads.
-
-    Every index value is rounded to three significant figures. The runs are deterministic, so a rebuild gives
-    the same index values and the same tables.
+    Slews are the library's one axis, the same for every cell at both corners. The second pre-run, with a
+    fast 5 ps input edge at FO1 and FO32, sets the run's time step from the fastest output transition and
+    its settling time from the slowest. The runs are deterministic, so a rebuild gives the same tables.
     """
     capacitances = []
     for group in groups:
@@ -148,7 +146,7 @@ def choose_plan(task, groups):
             for key in ("rise_transition", "fall_transition"):
                 fanout_one.append(tables[key][0][0])
                 top.append(tables[key][0][1])
-    slews = measure.choose_slews(fanout_one, top)
+    slews = measure.library_slews()
 
     plan = deck.Plan(slews=[value / 1e9 for value in slews], loads=[value / 1e12 for value in loads],
                      step=min(fanout_one) / 1e9 / STEPS_PER_EDGE, settle=SETTLE_TRANSITIONS * max(top) / 1e9)
@@ -174,6 +172,16 @@ def json_text(value, indent=0):
         return "{\n" + ",\n".join(items) + "\n" + " " * indent + "}"
     items = [f"{inner}{json_text(item, indent + 1)}" for item in value]
     return "[\n" + ",\n".join(items) + "\n" + " " * indent + "]"
+
+
+def leakage_by_state(cell, runs):
+    """Leakage of each state that the runs hold. Where two runs hold a state, the greater figure stands."""
+    measured = {}
+    for states in runs:
+        for levels, value in states:
+            when = views.when_text(levels, cell.inputs)
+            measured[when] = max(value, measured.get(when, value))
+    return measured
 
 
 def characterise(task):
@@ -211,11 +219,8 @@ def characterise(task):
                                       "function": views.liberty_text(cell.functions[port]),
                                       "max_capacitance": loads[-1], "complementary": cell.partners.get(port)}
 
-        # Leakage of every legal state; where two runs hold a state, the first one's figure stands
-        measured = {}
-        for _, found in runs:
-            for levels, value in found.leakage:
-                measured.setdefault(views.when_text(levels, cell.inputs), value)
+        # Leakage of every legal state
+        measured = leakage_by_state(cell, [found.leakage for _, found in runs])
         for levels in views.legal_states(cell):
             when = views.when_text(levels, cell.inputs)
             if when not in measured:

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from char import deck, measure, runner, views
-from tests.paths import ROOT
+from tests.paths import ROOT, pdk_root
 
 CONFIG = "signoff/ipvane.toml"
 VDD = 1.2
@@ -28,7 +28,8 @@ def differential():
     cell = views.Cell(name="test_dbuf", ports=["A", "AB", "Q", "QB", "VDD", "VSS"], inputs=["A", "AB"],
                       outputs=["Q", "QB"], partners={"A": "AB", "AB": "A", "Q": "QB", "QB": "Q"},
                       supplies={"VDD": "primary_power", "VSS": "primary_ground"}, area=1.0,
-                      functions={"Q": ("pin", "A"), "QB": ("pin", "AB")})
+                      functions={"Q": ("or", (("pin", "A"), ("not", ("pin", "AB")))),
+                                 "QB": ("or", (("pin", "AB"), ("not", ("pin", "A"))))})
     return cell, views.groups(cell)[0]
 
 
@@ -123,22 +124,33 @@ def test_inverter_figures_from_synthetic_run():
     assert leakage == pytest.approx({"A": VDD * (500e-12 + GATE_CURRENT) * 1e12, "!A": VDD * 300e-12 * 1e12})
 
 
-def test_differential_outputs_share_each_edge():
+def test_differential_arcs_share_each_edge():
     print("synthetic differential run")
     cell, group = differential()
     assert [(arc.related_pin, arc.pin, arc.sense) for arc in group.arcs] == [
-        ("A", "Q", "positive_unate"), ("AB", "QB", "positive_unate")]
+        ("A", "Q", "positive_unate"), ("AB", "Q", "negative_unate"),
+        ("A", "QB", "negative_unate"), ("AB", "QB", "positive_unate")]
     found = run_figures(cell, group, synthetic(cell, group))
-    q, qb = found.tables[("A", "Q")], found.tables[("AB", "QB")]
-    arcs = {arc.pin: arc for arc in group.arcs}
+    tables = {(arc.related_pin, arc.pin): found.tables[(arc.related_pin, arc.pin)] for arc in group.arcs}
+    arcs = {(arc.related_pin, arc.pin): arc for arc in group.arcs}
 
-    # Edge 1: A rises, Q rises and QB falls; each output takes half of the edge's internal energy.
-    assert q["cell_rise"][1][0] == pytest.approx(delay(1, arcs["Q"], 1, 0) * 1e9, rel=1e-6)
-    assert qb["cell_fall"][1][0] == pytest.approx(delay(1, arcs["QB"], 1, 0) * 1e9, rel=1e-6)
-    assert qb["cell_rise"][0][1] == pytest.approx(delay(2, arcs["QB"], 0, 1) * 1e9, rel=1e-6)
-    assert q["rise_power"][0][1] == pytest.approx(qb["fall_power"][0][1])
-    assert q["rise_power"][0][1] + qb["fall_power"][0][1] == pytest.approx(INTERNAL[1] * 1e12, rel=1e-5)
-    assert q["fall_power"][1][1] + qb["rise_power"][1][1] == pytest.approx(INTERNAL[2] * 1e12, rel=1e-5)
+    # Edge 1: A rises and AB falls, Q rises and QB falls. Each output has the same table from both rails.
+    for related in ("A", "AB"):
+        assert tables[(related, "Q")]["cell_rise"][1][0] == pytest.approx(
+            delay(1, arcs[(related, "Q")], 1, 0) * 1e9, rel=1e-6)
+        assert tables[(related, "QB")]["cell_fall"][1][0] == pytest.approx(
+            delay(1, arcs[(related, "QB")], 1, 0) * 1e9, rel=1e-6)
+        assert tables[(related, "QB")]["cell_rise"][0][1] == pytest.approx(
+            delay(2, arcs[(related, "QB")], 0, 1) * 1e9, rel=1e-6)
+
+    # The four arcs of an edge share its internal energy equally.
+    first = [tables[(related, "Q")]["rise_power"][0][1] for related in ("A", "AB")]
+    first += [tables[(related, "QB")]["fall_power"][0][1] for related in ("A", "AB")]
+    second = [tables[(related, "Q")]["fall_power"][1][1] for related in ("A", "AB")]
+    second += [tables[(related, "QB")]["rise_power"][1][1] for related in ("A", "AB")]
+    assert first == pytest.approx([first[0]] * 4) and second == pytest.approx([second[0]] * 4)
+    assert sum(first) == pytest.approx(INTERNAL[1] * 1e12, rel=1e-5)
+    assert sum(second) == pytest.approx(INTERNAL[2] * 1e12, rel=1e-5)
     assert found.capacitance["AB"]["rise_capacitance"] == pytest.approx(2.9e-3, rel=1e-6)
     assert found.capacitance["AB"]["fall_capacitance"] == pytest.approx(3.2e-3, rel=1e-6)
     leakage = {views.when_text(levels, cell.inputs): value for levels, value in found.leakage}
@@ -241,12 +253,10 @@ def test_loads_start_at_the_largest_input(capacitances):
     assert len(loads) == 7 and loads == sorted(loads)
 
 
-@pytest.mark.parametrize("fanout_one, top", [([0.02, 0.012], [0.3, 0.41]), ([0.012, 0.02], [0.41, 0.3])],
-                         ids=["rise_first", "fall_first"])
-def test_slews_run_from_the_fastest_to_beyond_the_slowest(fanout_one, top):
-    slews = measure.choose_slews(fanout_one, top)
-    print(f"{fanout_one}, {top} -> {slews}")
-    assert slews[0] == 0.006 and slews[-1] == 0.615
+def test_one_slew_axis_for_the_library():
+    slews = measure.library_slews()
+    print(f"library slews {slews} ns")
+    assert slews == [0.01, 0.0224, 0.0504, 0.113, 0.254, 0.57, 1.28]
 
 
 def test_index_values_keep_three_figures():
@@ -264,14 +274,11 @@ def test_index_that_rounds_flat_fails(last, fails):
         assert measure.geometric(1.0, last) == [1.0, 1.01, 1.02, 1.03, 1.04, 1.05, 1.06]
 
 
-@pytest.mark.parametrize("arguments", [([], [0.1]), ([0.01], []), ([0.0], None)], ids=["no_fo1", "no_top", "zero"])
-def test_index_without_measurements_fails(arguments):
-    print(f"index from {arguments}")
+@pytest.mark.parametrize("capacitances", [[], [0.0]], ids=["none", "zero"])
+def test_loads_without_measurements_fail(capacitances):
+    print(f"loads from {capacitances}")
     with pytest.raises(measure.MeasureError):
-        if arguments[1] is None:
-            measure.choose_loads(arguments[0])
-        else:
-            measure.choose_slews(*arguments)
+        measure.choose_loads(capacitances)
 
 
 # Views
@@ -311,6 +318,35 @@ def test_several_side_states_fail():
         views.groups(cell)
 
 
+@pytest.mark.parametrize("order", ["greater_first", "greater_second"])
+def test_leakage_of_a_state_held_by_two_runs_is_the_greater(order):
+    cell, _ = inverter()
+    runs = [[({"A": 1}, 120.0), ({"A": 0}, 40.0)], [({"A": 1}, 100.0)]]
+    if order == "greater_second":
+        runs.reverse()
+    found = runner.leakage_by_state(cell, runs)
+    print(f"{order}: {found}")
+    assert found == {"A": 120.0, "!A": 40.0}
+
+
+@pytest.mark.parametrize("drop", ["process", "vdd", "temp"])
+def test_corner_without_a_key_is_refused(tmp_path, drop):
+    print(f"a corner without {drop}")
+    entry = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
+    del entry[drop]
+    lines = ['[library]', 'cells = ["ipv_inv_8"]', 'schematic = "s"', 'lef = ["{cell}.lef"]', 'verilog = "v"',
+             '[[corner]]'] + [f"{key} = {value!r}".replace("'", '"') for key, value in entry.items()]
+    (tmp_path / "config.toml").write_text("\n".join(lines) + "\n")
+    with pytest.raises(views.ViewError, match="lacks name, process, vdd or temp"):
+        views.read_library("config.toml", tmp_path)
+
+
+def test_process_without_models_is_refused():
+    corner = views.Corner(name="nokit_corner", process="nokit", vdd=1.2, temp=25)
+    with pytest.raises(ValueError, match="process nokit is none of"):
+        deck.model_header(corner, "kit")
+
+
 def test_lef_without_size_fails(tmp_path):
     print("LEF macro without SIZE")
     path = tmp_path / "test_cell.lef"
@@ -325,10 +361,12 @@ def test_library_views():
     assert [corner.name for corner in views.liberty_corners(library)] == ["typ_1p20V_25C", "slow_1p08V_125C"]
     dbuf = views.read_cell(library, "ipv_dbuf_2", ROOT)
     assert dbuf.area == 24.192 and dbuf.supplies == {"VDD": "primary_power", "VSS": "primary_ground"}
-    assert {pin: views.liberty_text(function) for pin, function in dbuf.functions.items()} == {"Q": "A", "QB": "AB"}
+    assert {pin: views.liberty_text(function) for pin, function in dbuf.functions.items()} == {
+        "Q": "A|!AB", "QB": "AB|!A"}
     assert [views.when_text(levels, dbuf.inputs) for levels in views.legal_states(dbuf)] == ["!A&AB", "A&!AB"]
     assert [(arc.related_pin, arc.pin, arc.sense) for arc in views.groups(dbuf)[0].arcs] == [
-        ("A", "Q", "positive_unate"), ("AB", "QB", "positive_unate")]
+        ("A", "Q", "positive_unate"), ("AB", "Q", "negative_unate"),
+        ("A", "QB", "negative_unate"), ("AB", "QB", "positive_unate")]
     inv = views.read_cell(library, "ipv_inv_8", ROOT)
     assert [(arc.related_pin, arc.pin, arc.sense) for arc in views.groups(inv)[0].arcs] == [
         ("A", "Y", "negative_unate")]
@@ -351,7 +389,7 @@ def run_command(tmp_path, path_entries):
     stale.parent.mkdir(parents=True)
     stale.write_text("{}\n")
     environment = {**os.environ, "PATH": os.pathsep.join(path_entries),
-                   "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
+                   "PDK_ROOT": str(pdk_root())}
     done = subprocess.run([sys.executable, "-m", "char", "--config", CONFIG, "--out", str(out), "--corner",
                            "typ_1p20V_25C", "ipv_inv_8"], cwd=ROOT, env=environment, capture_output=True,
                           text=True)
@@ -392,10 +430,10 @@ def inv_run(tmp_path_factory):
     corner = library.corners["typ_1p20V_25C"]
     print(f"extract ipv_inv_8 and run the pre-runs and a 2 x 2 table in {folder}")
     netlist = runner.extract(CONFIG, [cell], ROOT)["ipv_inv_8"]
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    (folder / ".spiceinit").write_text(deck.spiceinit(pdk_root))
+    kit = pdk_root()
+    (folder / ".spiceinit").write_text(deck.spiceinit(kit))
     task = runner.Task(cell=cell, corner=corner, netlist=netlist, folder=folder, output=folder / "out.json",
-                       pdk_root=pdk_root, spice={})
+                       pdk_root=kit, spice={})
     group = views.groups(cell)[0]
     slews, loads, plan = runner.choose_plan(task, [group])
 
@@ -420,15 +458,11 @@ def test_slews_cover_fo1_and_fo16(inv_run):
 
 
 def test_index_follows_its_rule(inv_run):
-    """Half the fastest transition at FO1, 1.5 times the slowest at FO32, and FO1 the pin's capacitance."""
-    tables = inv_run["found"].tables[("A", "Y")]
+    """The library's slew axis, and loads from FO1, the pin's capacitance, to FO32."""
     slews, loads = inv_run["slews"], inv_run["loads"]
     capacitance = inv_run["found"].capacitance["A"]["capacitance"]
-    fastest, slowest = min(transitions(tables, 0, [0])), max(transitions(tables, 2, [0]))
-    print(f"slews {slews[0]} and {slews[-1]} ns against {fastest} and {slowest} ns; "
-          f"loads {loads[0]} to {loads[-1]} pF against {capacitance} pF")
-    assert slews[0] == pytest.approx(0.5 * fastest, rel=0.05)
-    assert slews[-1] == pytest.approx(1.5 * slowest, rel=0.05)
+    print(f"slews {slews} ns; loads {loads[0]} to {loads[-1]} pF against {capacitance} pF")
+    assert slews == measure.library_slews()
     assert loads[0] == pytest.approx(capacitance, rel=0.03)
     assert loads[-1] == pytest.approx(32 * capacitance, rel=0.03)
 

@@ -5,6 +5,7 @@ import math
 import os
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -444,7 +445,7 @@ def run_script(arguments, folder, vdd):
     environment["SIGNOFF_DIR"] = str(folder)
     if vdd is not None:
         environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run(["python3", str(MEASURE), *arguments], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, str(MEASURE), *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 

@@ -108,7 +108,7 @@ def test_inverter_values(library):
     # Pins
     pin_a, pin_y = cell.get_group("pin", "A"), cell.get_group("pin", "Y")
     assert (pin_a["direction"], pin_a["capacitance"], pin_a["rise_capacitance"], pin_a["fall_capacitance"],
-            pin_a["max_transition"]) == ("input", 0.0031, 0.0032, 0.003, 0.5)
+            pin_a["max_transition"]) == ("input", 0.0031, 0.0032, 0.003, 1.1)
     assert (pin_y["direction"], pin_y["function"].value, pin_y["max_capacitance"]) == ("output", "!A", 0.2)
     assert "complementary_pin" not in pin_y
 
@@ -215,7 +215,44 @@ GARBLED = {
                      "differs from the folder typ_1p20V_25C"),
     "no_leakage_states": ("ipv_test_inv", lambda data: data.__setitem__("leakage", []),
                           "expected one entry per legal input state"),
+    "second_slew_axis": ("ipv_test_inv", arc_edit(lambda arc: arc.__setitem__("index_1", [0.02, 1.2])),
+                         "the library has one slew axis"),
+    "max_transition_off_axis": ("ipv_test_dbuf", pin_edit("AB", "max_transition", 1.0),
+                                "AB has max_transition 1.0, not the last slew 1.1"),
+    "max_capacitance_off_table": ("ipv_test_inv", pin_edit("Y", "max_capacitance", 0.15),
+                                  "max_capacitance 0.15 is no load of the table"),
 }
+
+
+# An output transition at max_capacitance against the inputs' max_transition (1.1 ns): each slowest
+# figure exactly at the limit, and one Liberty step (1e-6 ns) past it in the rise and then the fall table
+SLOWEST = {
+    "rise_at_limit": ("rise_transition", 1.1, None),
+    "rise_just_past": ("rise_transition", 1.100001, "transition 1.100001 ns at max_capacitance 0.2 pF exceeds"),
+    "fall_at_limit": ("fall_transition", 1.1, None),
+    "fall_just_past": ("fall_transition", 1.100001, "transition 1.100001 ns at max_capacitance 0.2 pF exceeds"),
+}
+
+
+@pytest.mark.parametrize("case", list(SLOWEST))
+def test_output_slew_within_every_max_transition(tmp_path, case):
+    key, value, message = SLOWEST[case]
+    print(f"{case}: ipv_test_inv {key} {value} ns at its max_capacitance")
+    folder = copy_cases(tmp_path)
+    path = folder / "ipv_test_inv.json"
+    data = json.loads(path.read_text())
+    data["arcs"][0][key][0][-1] = value
+    path.write_text(json.dumps(data))
+    if message is None:
+        assert write(folder, tmp_path / "lib").exists()
+    else:
+        with pytest.raises(liberty.LibertyError, match=message):
+            liberty.write_corner(folder, tmp_path / "lib")
+
+
+def test_default_max_transition_is_the_last_slew(library):
+    print(f"default_max_transition {library['default_max_transition']}")
+    assert library["default_max_transition"] == 1.1
 
 
 @pytest.mark.parametrize("name", sorted(GARBLED))
@@ -265,6 +302,24 @@ def test_command_writes_found_corners_and_fails_on_a_missing_one(tmp_path, capsy
     assert status == 1
     assert "slow_1p08V_125C: no folder" in printed
     assert sorted(path.name for path in out.iterdir()) == [f"ipvane_{CORNER}.lib"]
+
+
+def test_corners_on_different_slew_axes_write_nothing(tmp_path, capsys):
+    folder = copy_cases(tmp_path)
+    slow = folder.parent / "slow_1p08V_125C"
+    slow.mkdir()
+    for path in folder.glob("*.json"):
+        data = json.loads(path.read_text())
+        data["corner"] = {"name": "slow_1p08V_125C", "process": "ss", "vdd": 1.08, "temp": 125}
+        for arc in data["arcs"]:
+            arc["index_1"] = [0.01, 1.1]
+        (slow / path.name).write_text(json.dumps(data))
+    out = tmp_path / "lib"
+    status = liberty.main(["--char", str(folder.parent), "--out", str(out)])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 1 and "different slew axes" in printed
+    assert list(out.iterdir()) == []
 
 
 def test_command_writes_both_corners(tmp_path):

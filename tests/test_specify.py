@@ -24,16 +24,36 @@ def grid(base, row_step, column_step):
             for row in range(len(SLEWS))]
 
 
+def on_slews(data):
+    """A case on the slew axis SLEWS: its inputs' max_transition is the last slew."""
+    for pin in data["pins"].values():
+        if pin["direction"] == "input":
+            pin["max_transition"] = SLEWS[-1]
+    return data
+
+
 def write_liberty(folder):
-    """The cases' Liberty, with the inverter's tables made 3 x 5."""
+    """The cases' Liberty on one slew axis, with the inverter's tables made 3 x 5.
+
+    The differential buffer's 2 x 2 tables get a middle row, the mean of their two rows, so that they share
+    the inverter's three slews and keep their values' range.
+    """
     char = folder / "char" / CORNER
     shutil.copytree(CASES / "char" / CORNER, char)
     path = char / "ipv_test_inv.json"
-    data = json.loads(path.read_text())
+    data = on_slews(json.loads(path.read_text()))
     data["arcs"][0].update(index_1=SLEWS, index_2=LOADS, cell_rise=grid(0.02, 0.1, 0.01),
                            cell_fall=grid(0.01, 0.05, 0.005), rise_transition=grid(0.03, 0.1, 0.02),
                            fall_transition=grid(0.02, 0.08, 0.015), rise_power=grid(0.002, 0.001, 0.0001),
                            fall_power=grid(0.0015, 0.001, 0.0001))
+    path.write_text(json.dumps(data))
+    path = char / "ipv_test_dbuf.json"
+    data = on_slews(json.loads(path.read_text()))
+    for arc in data["arcs"]:
+        arc["index_1"] = SLEWS
+        for key in liberty.DELAY_TABLES + liberty.POWER_TABLES:
+            first, last = arc[key]
+            arc[key] = [first, [round((a + b) / 2, 6) for a, b in zip(first, last)], last]
     path.write_text(json.dumps(data))
     target, _ = liberty.write_corner(char, folder / "lib")
     return target

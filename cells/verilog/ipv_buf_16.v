@@ -12,7 +12,7 @@ module ipv_buf_16 (A, X);
     // Delays (rise, fall) in ns are cell_rise and cell_fall at the middle index point
     // of each arc's tables, at the input slew and load stated beside it.
     specify
-        (A => X) = (0.07622, 0.081338);  // slew 0.0433 ns, load 0.102 pF
+        (A => X) = (0.104713, 0.109739);  // slew 0.113 ns, load 0.102 pF
     endspecify
     // End of the specify block written by python -m char.specify; do not edit.
 endmodule

@@ -8,15 +8,24 @@ module ipv_dbuf_2 (A, AB, Q, QB);
     output Q;
     output QB;
 
-    buf (Q, A);
-    buf (QB, AB);
+    wire A_low;
+    wire AB_low;
+
+    // Each output names both rails. With both rails high both trees conduct
+    // and both outputs are high; both rails low is not a legal input.
+    not (A_low, A);
+    not (AB_low, AB);
+    or (Q, A, AB_low);
+    or (QB, AB, A_low);
 
     // Begin of the specify block written by python -m char.specify from lib/ipvane_typ_1p20V_25C.lib; do not edit.
     // Delays (rise, fall) in ns are cell_rise and cell_fall at the middle index point
     // of each arc's tables, at the input slew and load stated beside it.
     specify
-        (A => Q) = (0.09307, 0.175133);  // slew 0.0562 ns, load 0.0178 pF
-        (AB => QB) = (0.093346, 0.17561);  // slew 0.0562 ns, load 0.0178 pF
+        (A => Q) = (0.122244, 0.203606);  // slew 0.113 ns, load 0.0178 pF
+        (AB => Q) = (0.122244, 0.203606);  // slew 0.113 ns, load 0.0178 pF
+        (A => QB) = (0.12255, 0.204055);  // slew 0.113 ns, load 0.0178 pF
+        (AB => QB) = (0.12255, 0.204055);  // slew 0.113 ns, load 0.0178 pF
     endspecify
     // End of the specify block written by python -m char.specify; do not edit.
 endmodule

@@ -12,7 +12,7 @@ module ipv_inv_8 (A, Y);
     // Delays (rise, fall) in ns are cell_rise and cell_fall at the middle index point
     // of each arc's tables, at the input slew and load stated beside it.
     specify
-        (A => Y) = (0.079521, 0.068426);  // slew 0.0603 ns, load 0.131 pF
+        (A => Y) = (0.102257, 0.092223);  // slew 0.113 ns, load 0.131 pF
     endspecify
     // End of the specify block written by python -m char.specify; do not edit.
 endmodule
