@@ -143,8 +143,8 @@ def antenna_areas(gds_path, pins):
     return areas
 
 
-def antenna_lines(cell, port, direction, gate_area, diffusion_area):
-    """Antenna figures of one signal pin, refused where they can't be true."""
+def antenna_lines(cell, port, direction, gate_area, diffusion_area, layer):
+    """Antenna figures of one signal pin on its pin layer, in the kit's form; refused where they can't be true."""
     if direction not in ("INPUT", "OUTPUT"):
         raise LefError(f"{cell}: signal pin {port} is {direction}, and only inputs and outputs get antenna figures")
     if direction == "INPUT" and not gate_area:
@@ -153,9 +153,10 @@ def antenna_lines(cell, port, direction, gate_area, diffusion_area):
         raise LefError(f"{cell}: output pin {port} reaches no source or drain, so it has no antenna diffusion area")
     lines = []
     if diffusion_area:
-        lines.append(f"    ANTENNADIFFAREA {um2(diffusion_area)} ;")
+        lines.append(f"    ANTENNADIFFAREA {um2(diffusion_area)} LAYER {layer} ;")
     if gate_area:
-        lines.append(f"    ANTENNAGATEAREA {um2(gate_area)} ;")
+        lines.append("    ANTENNAMODEL OXIDE1 ;")
+        lines.append(f"    ANTENNAGATEAREA {um2(gate_area)} LAYER {layer} ;")
     return lines
 
 
@@ -198,7 +199,7 @@ def macro(entry, template, gds_path, cdl_path, header):
         if port in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
         else:
-            lines.extend(antenna_lines(entry.name, port, directions[port], *areas[port]))
+            lines.extend(antenna_lines(entry.name, port, directions[port], *areas[port], template.rail_layer))
         lines.append("    PORT")
         lines.append(f"      LAYER {template.rail_layer} ;")
         lines.extend(shapes_lines(pins[port], "        "))

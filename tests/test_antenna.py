@@ -86,8 +86,8 @@ def test_inverter_matches_hand_calculation(tmp_path):
     assert areas == {"A": (gate, 0), "Y": (0, drain)}
 
     text = lef.macro(entry("ipv_inv_8"), TEMPLATE, gds, ROOT / "cells" / "cdl" / "ipv_inv_8.cdl", "# test")
-    assert "    USE SIGNAL ;\n    ANTENNAGATEAREA 1.9292 ;\n    PORT" in pin_block(text, "A")
-    assert "    USE SIGNAL ;\n    ANTENNADIFFAREA 2.9966 ;\n    PORT" in pin_block(text, "Y")
+    assert "    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n    ANTENNAGATEAREA 1.9292 LAYER Metal1 ;\n    PORT" in pin_block(text, "A")
+    assert "    USE SIGNAL ;\n    ANTENNADIFFAREA 2.9966 LAYER Metal1 ;\n    PORT" in pin_block(text, "Y")
 
 
 def test_net_followed_through_poly_jumper(tmp_path):
@@ -95,11 +95,11 @@ def test_net_followed_through_poly_jumper(tmp_path):
     text = lef.macro(entry("ipv_test"), TEMPLATE, gds, tmp_path / "ipv_test.cdl", "# test")
     print(text)
     # Gate 130 x 1000 nm; drain 530 x 1000 nm, where the source would give 440 x 1000 nm.
-    assert "ANTENNAGATEAREA 0.13 ;" in pin_block(text, "A")
-    assert "ANTENNADIFFAREA 0.53 ;" in pin_block(text, "Y")
+    assert "ANTENNAGATEAREA 0.13 LAYER Metal1 ;" in pin_block(text, "A")
+    assert "ANTENNADIFFAREA 0.53 LAYER Metal1 ;" in pin_block(text, "Y")
     for pin in ("VDD", "VSS"):
         assert "ANTENNA" not in pin_block(text, pin)
-    assert text.count("ANTENNA") == 2
+    assert text.count("ANTENNA") == 3
 
 
 @pytest.mark.parametrize("omit, message", [
@@ -131,11 +131,12 @@ def test_tap_has_no_antenna_figures(tmp_path):
 
 
 def test_pin_reaching_both_gets_both_figures():
-    lines = lef.antenna_lines("ipv_test", "Y", "OUTPUT", 130000, 530000)
+    lines = lef.antenna_lines("ipv_test", "Y", "OUTPUT", 130000, 530000, "Metal1")
     print(lines)
-    assert lines == ["    ANTENNADIFFAREA 0.53 ;", "    ANTENNAGATEAREA 0.13 ;"]
+    assert lines == ["    ANTENNADIFFAREA 0.53 LAYER Metal1 ;", "    ANTENNAMODEL OXIDE1 ;",
+                     "    ANTENNAGATEAREA 0.13 LAYER Metal1 ;"]
 
 
 def test_inout_signal_is_refused():
     with pytest.raises(lef.LefError, match="ipv_test: signal pin Z is INOUT"):
-        lef.antenna_lines("ipv_test", "Z", "INOUT", 130000, 530000)
+        lef.antenna_lines("ipv_test", "Z", "INOUT", 130000, 530000, "Metal1")

@@ -69,8 +69,9 @@ def test_macro_from_layout(tmp_path):
     print(text)
     assert "SIZE 0.96 BY 5.04 ;" in text
     assert "SITE IpvaneSite ;" in text
-    assert "PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAGATEAREA 0.018 ;\n    PORT" in text
-    assert "PIN Y\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA 0.0144 ;\n    PORT" in text
+    assert ("PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n"
+            "    ANTENNAGATEAREA 0.018 LAYER Metal1 ;\n    PORT") in text
+    assert "PIN Y\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA 0.0144 LAYER Metal1 ;\n    PORT" in text
     assert "PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n    SHAPE ABUTMENT ;" in text
     assert "RECT 0.1 1 0.3 2 ;" in text
     assert "  OBS\n    LAYER Metal1 ;\n      RECT 0.4 2.5 0.56 3.5 ;" in text
