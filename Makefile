@@ -1,6 +1,9 @@
 # Ipvane library build and checks
 
-PYTHON ?= $(or $(PYTHON_EXE),python3)
+PYTHON ?= $(PYTHON_EXE)
+ifeq ($(strip $(PYTHON)),)
+$(error PYTHON_EXE is not set; point it at a Python with the klayout module)
+endif
 TEMPLATE ?= templates/ipvane_tall.toml
 SIGNOFF_CONFIG ?= signoff/ipvane.toml
 BUILD ?= build
