@@ -1,16 +1,5 @@
 FO4 of ipv_buf_16 beside sg13g2_buf_16
 
-* Each device under test has its own VDD source and drives four copies of itself
-* through a zero-volt ammeter. A copy of the same cell, fed by a ramp, drives its
-* input together with three more copies, so that the input edge is an FO4 edge
-* too. The deck writes the waveforms, and benches/energy.py prints the load,
-* the delays and the energy per input event.
-*
-* signoff supplies both cells by name. ipv_buf_16 comes from its layout's
-* extraction. The kit cell sg13g2_buf_16 comes from the kit's layout, extracted
-* as `signoff extract` extracts it. Under --schematic both come from their
-* schematics.
-
 * Supplies
 vss VSS 0 0
 vdrive VDRIVE 0 {vdd}

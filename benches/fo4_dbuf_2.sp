@@ -1,19 +1,4 @@
-FO4 of ipv_dbuf_2 beside sg13g2_buf_2
-
-* Each device under test has its own VDD source and drives four copies of
-* itself through zero-volt ammeters. ipv_dbuf_2 drives the pair A, AB of each
-* copy from its rails Q and QB. A copy of the same cell, fed by a ramp (and,
-* for ipv_dbuf_2, its complement), drives the input together with three more
-* copies, so that the input edge is an FO4 edge too. The deck writes the
-* waveforms, and benches/energy.py prints the loads, the delays and the energy
-* per input edge: for ipv_dbuf_2 less the C V^2 of the one rail that rises,
-* for sg13g2_buf_2 less its load's C V^2 once per rise and fall pair. The
-* delays of ipv_dbuf_2 start where its input rails A and AB cross, because the
-* driving copy moves one rail well before the other.
-*
-* signoff supplies both cells by name. ipv_dbuf_2 comes from its layout's
-* extraction. The kit cell sg13g2_buf_2 comes from the kit's layout, extracted
-* as `signoff extract` extracts it.
+FO4 of ipv_dbuf_2 beside sg13g2_buf_2 and a pair of sg13g2_buf_2
 
 * Supplies
 vss VSS 0 0
@@ -21,6 +6,7 @@ vdrive VDRIVE 0 {vdd}
 vload VLOAD 0 {vdd}
 vdd_ipv VDD_IPV 0 {vdd}
 vdd_kit VDD_KIT 0 {vdd}
+vdd_pair VDD_PAIR 0 {vdd}
 
 * Ramps of 40 ps, up at 0.5 ns and down at 1.5 ns, and their complement
 vramp RAMP 0 PWL(0 0 0.5n 0 0.54n {vdd} 1.5n {vdd} 1.54n 0)
@@ -51,11 +37,33 @@ xload_kit2 Z_KIT2 L_KIT VLOAD VSS sg13g2_buf_2
 xload_kit3 Z_KIT3 L_KIT VLOAD VSS sg13g2_buf_2
 xload_kit4 Z_KIT4 L_KIT VLOAD VSS sg13g2_buf_2
 
+* Pair of sg13g2_buf_2, one per rail, on one supply
+xdrive_pair A_PAIR RAMP VDRIVE VSS sg13g2_buf_2
+xdriveb_pair AB_PAIR RAMPB VDRIVE VSS sg13g2_buf_2
+xside_pair1 S_PAIR1 A_PAIR VLOAD VSS sg13g2_buf_2
+xside_pair2 S_PAIR2 A_PAIR VLOAD VSS sg13g2_buf_2
+xside_pair3 S_PAIR3 A_PAIR VLOAD VSS sg13g2_buf_2
+xsideb_pair1 SB_PAIR1 AB_PAIR VLOAD VSS sg13g2_buf_2
+xsideb_pair2 SB_PAIR2 AB_PAIR VLOAD VSS sg13g2_buf_2
+xsideb_pair3 SB_PAIR3 AB_PAIR VLOAD VSS sg13g2_buf_2
+xdut_pair X_PAIR A_PAIR VDD_PAIR VSS sg13g2_buf_2
+xdutb_pair XB_PAIR AB_PAIR VDD_PAIR VSS sg13g2_buf_2
+vsense_pair X_PAIR L_PAIR 0
+vsenseb_pair XB_PAIR LB_PAIR 0
+xload_pair1 Z_PAIR1 L_PAIR VLOAD VSS sg13g2_buf_2
+xload_pair2 Z_PAIR2 L_PAIR VLOAD VSS sg13g2_buf_2
+xload_pair3 Z_PAIR3 L_PAIR VLOAD VSS sg13g2_buf_2
+xload_pair4 Z_PAIR4 L_PAIR VLOAD VSS sg13g2_buf_2
+xloadb_pair1 ZB_PAIR1 LB_PAIR VLOAD VSS sg13g2_buf_2
+xloadb_pair2 ZB_PAIR2 LB_PAIR VLOAD VSS sg13g2_buf_2
+xloadb_pair3 ZB_PAIR3 LB_PAIR VLOAD VSS sg13g2_buf_2
+xloadb_pair4 ZB_PAIR4 LB_PAIR VLOAD VSS sg13g2_buf_2
+
 .control
 set num_threads=1
 tran 1p 2.5n
 
-* Waveforms for benches/energy.py, one file per cell
+* Waveforms for benches/energy.py, one file per cell or pair
 set wr_singlescale
 set wr_vecnames
 let input = v(a_ipv)
@@ -71,6 +79,14 @@ let out_x = v(x_kit)
 let supply = i(vdd_kit)
 let load_x = i(vsense_kit)
 wrdata energy_sg13g2_buf_2.data input out_x supply load_x
+let input = v(a_pair)
+let input_b = v(ab_pair)
+let out_x = v(x_pair)
+let out_xb = v(xb_pair)
+let supply = i(vdd_pair)
+let load_x = i(vsense_pair)
+let load_xb = i(vsenseb_pair)
+wrdata energy_sg13g2_buf_2_pair.data input input_b out_x out_xb supply load_x load_xb
 .endc
 
 .end

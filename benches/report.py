@@ -65,19 +65,18 @@ class Peer:
     kit_cell: str
     count: int
     about: str
-    required: bool
 
 
 # Peers that the manifest has no field for. Two sg13g2_buf_2, one on each rail, do the work of one
-# differential buffer. The pair stands beside the cell only in a run that holds its rows.
+# differential buffer.
 EXTRA_PEERS = {
-    "ipv_dbuf_2": (Peer("sg13g2_buf_2_pair", "sg13g2_buf_2", 2, "two sg13g2_buf_2 with one on each rail", False),),
+    "ipv_dbuf_2": (Peer("sg13g2_buf_2_pair", "sg13g2_buf_2", 2, "two sg13g2_buf_2 with one on each rail"),),
 }
 
 
 @dataclass
 class Cell:
-    """A built cell with its FO4 figures, and each peer with its figures (None where the run has none)."""
+    """A built cell with its FO4 figures, and each peer with its figures."""
 
     entry: manifest.Entry
     figures: tuple
@@ -155,8 +154,8 @@ def read_values(run):
     return path, values
 
 
-def device_figures(values, path, name, required):
-    """FO4 figures of one cell or peer by (kind, output, corner), or None for an absent optional peer.
+def device_figures(values, path, name):
+    """FO4 figures of one cell or peer by (kind, output, corner).
 
     output is the row's suffix, or None for a cell with one output.
     """
@@ -168,9 +167,7 @@ def device_figures(values, path, name, required):
             if match:
                 found.setdefault(kind, set()).add(match.group(1) if kind.per_output else None)
     if not found:
-        if required:
-            raise ReportError(f"{shown(path)}: no FO4 rows of {name}")
-        return None
+        raise ReportError(f"{shown(path)}: no FO4 rows of {name}")
 
     # Every output needs every per-output figure at both Liberty corners
     outputs = sorted(set().union(*(found[kind] for kind in KINDS if kind.per_output and kind in found)),
@@ -277,19 +274,14 @@ def fo4_text(cells, context):
         if not cell.logic:
             continue
         name = cell.entry.name
-        present = [(peer, figures) for peer, figures in cell.peers if figures is not None]
         lines += [f"## {name}", ""]
         if not cell.peers:
             lines += [f"{name} has no kit peer in the library manifest."]
-        for index, (peer, _) in enumerate(present):
+        for index, (peer, _) in enumerate(cell.peers):
             lines += [f"{name if index == 0 else 'It also'} stands beside {peer.name}, {peer.about}."]
-        for peer, figures in cell.peers:
-            if figures is None:
-                lines += [f"This run holds no rows of {peer.name}, which is {peer.about}, "
-                          "so the tables leave that peer out."]
         lines += [""]
 
-        devices = [(name, cell.figures)] + [(peer.name, figures) for peer, figures in present]
+        devices = [(name, cell.figures)] + [(peer.name, figures) for peer, figures in cell.peers]
         delay_kinds = [kind for kind in KINDS if kind.per_output]
         energy_kinds = [kind for kind in KINDS if not kind.per_output]
         delays, energies = [], []
@@ -396,13 +388,13 @@ def build(args):
         raise ReportError(str(error)) from error
     cells = []
     for entry in entries:
-        peers = [Peer(entry.kit_peer, entry.kit_peer, 1, "its kit peer in the library manifest", True)] \
+        peers = [Peer(entry.kit_peer, entry.kit_peer, 1, "its kit peer in the library manifest")] \
             if entry.kit_peer else []
         peers += EXTRA_PEERS.get(entry.name, ())
         cell = Cell(entry, None, [(peer, None) for peer in peers])
         if cell.logic:
-            cell.figures = device_figures(values, values_path, entry.name, True)
-            cell.peers = [(peer, device_figures(values, values_path, peer.name, peer.required)) for peer in peers]
+            cell.figures = device_figures(values, values_path, entry.name)
+            cell.peers = [(peer, device_figures(values, values_path, peer.name)) for peer in peers]
         cells.append(cell)
         print(f"report: {entry.name} beside {', '.join(peer.name for peer in peers) or 'no kit peer'}", flush=True)
     sizes = cell_sizes(report, run / "report.json", cells, row)

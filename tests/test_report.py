@@ -52,7 +52,7 @@ AREA_LINES = [
     "Cells with no kit peer in the library manifest: ipv_tap.",
 ]
 
-# Rows of the pair, which the case's run does not hold, as figure, unit, typical and slow value
+# Rows of the pair, which the case adds to the run's values, as figure, unit, typical and slow value
 PAIR = [
     ("fo4_load_x", "fF", 12.011, 11.611), ("fo4_load_xb", "fF", 12.021, 11.621),
     ("fo4_delay_rise_x", "ps", 70.111, 110.211), ("fo4_delay_fall_x", "ps", 71.121, 111.221),
@@ -83,6 +83,7 @@ class Case:
                                (CASE / "kit.lef", self.lef)):
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(source, target)
+        self.add_pair()
 
     def edit(self, path, old, new):
         text = path.read_text()
@@ -94,10 +95,9 @@ class Case:
         change(data)
         self.report.write_text(json.dumps(data))
 
-    def add_pair(self, leave_out=None):
+    def add_pair(self):
         lines = [f"sg13g2_buf_2_pair_{figure},{corner},{value},{unit},layout"
-                 for figure, unit, typical, slow in PAIR for corner, value in ((TYP, typical), (SLOW, slow))
-                 if (figure, corner) != leave_out]
+                 for figure, unit, typical, slow in PAIR for corner, value in ((TYP, typical), (SLOW, slow))]
         with self.values.open("a") as stream:
             stream.write("\n".join(lines) + "\n")
 
@@ -123,10 +123,8 @@ def test_tables_of_the_case_run(case):
     status, written = case.write()
     print(written.get("fo4.md", ""), written.get("area.md", ""), sep="\n")
     assert status == 0
-    assert lines_missing(written["fo4.md"], FO4_LINES) == []
+    assert lines_missing(written["fo4.md"], FO4_LINES + PAIR_LINES) == []
     assert lines_missing(written["area.md"], AREA_LINES) == []
-    assert "This run holds no rows of sg13g2_buf_2_pair" in written["fo4.md"]
-    assert "sg13g2_buf_2_pair X" not in written["fo4.md"]
     for name, text in written.items():
         print(f"header of {name}")
         assert text.startswith("# ")
@@ -135,15 +133,6 @@ def test_tables_of_the_case_run(case):
                          r"from the run folder of `signoff run signoff/ipvane\.toml`\. "
                          r"The run ended with `SIGNOFF OPEN`\.", text)
         assert "Of the 1 input files that the run lists, the 0 that git tracks" in text
-
-
-def test_pair_stands_beside_where_the_run_holds_its_rows(case):
-    case.add_pair()
-    status, written = case.write()
-    print(written["fo4.md"])
-    assert status == 0
-    assert lines_missing(written["fo4.md"], FO4_LINES + PAIR_LINES) == []
-    assert "This run holds no rows" not in written["fo4.md"]
 
 
 def test_inputs_that_git_tracks_are_compared(case):
@@ -195,8 +184,11 @@ GARBLED = {
                                                            "energy_total", "energy_internal")
                                             for corner in (TYP, SLOW)],
                               "no FO4 rows of sg13g2_buf_2"),
-    "pair row missing at slow": (lambda case: case.add_pair(leave_out=("energy_total", SLOW)),
+    "pair row missing at slow": (lambda case: drop(case, "sg13g2_buf_2_pair_energy_total", SLOW),
                                  f"no row sg13g2_buf_2_pair_energy_total at {SLOW}"),
+    "all pair rows missing": (lambda case: [drop(case, f"sg13g2_buf_2_pair_{figure}", corner)
+                                            for figure, _, _, _ in PAIR for corner in (TYP, SLOW)],
+                              "no FO4 rows of sg13g2_buf_2_pair"),
     "output rows and a row without output": (
         lambda case: case.edit(case.values, "ipv_dbuf_2_fo4_load_qb,typ", "ipv_dbuf_2_fo4_load,typ"),
         "both with and without an output suffix"),
