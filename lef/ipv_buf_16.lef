@@ -14,7 +14,8 @@ MACRO ipv_buf_16
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.4508 ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 1.4508 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         POLYGON 0.77 1.73 0.77 2.415 0.26 2.415 0.26 3.03 0.52 3.03 0.52 2.625 1.03 2.625 1.03 1.73 ;
@@ -23,7 +24,7 @@ MACRO ipv_buf_16
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 5.8338 ;
+    ANTENNADIFFAREA 5.8338 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         POLYGON 5.285 0.55 5.285 2.18 7.31 2.18 7.31 2.81 4.52 2.81 4.52 4.59 4.78 4.59 4.78 3.06 5.54 3.06 5.54 4.59 5.8 4.59 5.8 3.06 6.56 3.06 6.56 4.59 6.82 4.59 6.82 3.06 7.58 3.06 7.58 4.59 7.84 4.59 7.84 3.06 8.6 3.06 8.6 4.59 8.86 4.59 8.86 3.06 9.62 3.06 9.62 4.59 9.88 4.59 9.88 2.81 7.57 2.81 7.57 2.18 9.625 2.18 9.625 0.55 9.365 0.55 9.365 1.92 8.605 1.92 8.605 0.55 8.345 0.55 8.345 1.92 7.585 1.92 7.585 0.55 7.325 0.55 7.325 1.92 6.565 1.92 6.565 0.55 6.305 0.55 6.305 1.92 5.545 1.92 5.545 0.55 ;

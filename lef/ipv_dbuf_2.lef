@@ -18,7 +18,8 @@ MACRO ipv_dbuf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.1924 ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         POLYGON 1.095 1.33 1.095 1.825 1.305 1.825 1.305 1.59 1.6 1.59 1.6 1.33 ;
@@ -28,7 +29,8 @@ MACRO ipv_dbuf_2
   PIN AB
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.1924 ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         POLYGON 3.2 1.33 3.2 1.59 3.495 1.59 3.495 1.825 3.705 1.825 3.705 1.33 ;
@@ -38,7 +40,7 @@ MACRO ipv_dbuf_2
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.7068 ;
+    ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         POLYGON 0.74 0.55 0.74 1.535 0.615 1.535 0.615 1.825 0.74 1.825 0.74 3.405 0.64 3.405 0.64 4.385 0.9 4.385 0.9 1.15 1 1.15 1 0.55 ;
@@ -48,7 +50,7 @@ MACRO ipv_dbuf_2
   PIN QB
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.7068 ;
+    ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         POLYGON 3.8 0.55 3.8 1.15 3.9 1.15 3.9 4.385 4.16 4.385 4.16 3.405 4.06 3.405 4.06 1.825 4.185 1.825 4.185 1.535 4.06 1.535 4.06 0.55 ;

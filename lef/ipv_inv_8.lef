@@ -14,7 +14,8 @@ MACRO ipv_inv_8
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.9292 ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 1.9292 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         POLYGON 0.755 1.8 0.755 2.415 0.5 2.415 0.5 3.03 0.76 3.03 0.76 2.625 1.015 2.625 1.015 1.8 ;
@@ -23,7 +24,7 @@ MACRO ipv_inv_8
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 2.9966 ;
+    ANTENNADIFFAREA 2.9966 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         POLYGON 1.265 0.55 1.265 2.05 2.03 2.05 2.03 2.81 1.01 2.81 1.01 4.59 1.27 4.59 1.27 3.06 2.03 3.06 2.03 4.59 2.29 4.59 2.29 3.06 3.05 3.06 3.05 4.59 3.31 4.59 3.31 2.81 2.29 2.81 2.29 2.05 3.565 2.05 3.565 0.55 3.305 0.55 3.305 1.79 2.545 1.79 2.545 0.55 2.285 0.55 2.285 1.79 1.525 1.79 1.525 0.55 ;
