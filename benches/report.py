@@ -213,16 +213,26 @@ def compare_inputs(report, run):
 
 
 def cross_check(report, values_path, values):
-    """The run's figures at the typical corner must be the values file's, or the two come from different runs."""
-    typical = LIBERTY_CORNERS[0]
+    """Each spec figure of the run must be one of its row's values, or the two files come from different runs.
+
+    A stretch row's figure is its value at the typical corner, and a bounded row's its worst corner's. A row
+    without a typical value is left to the checks of missing rows, which name it.
+    """
+    by_row = {}
     for (row, corner), (value, _) in values.items():
-        key = f"spec.{row}"
-        if corner != typical or key not in report["figures"]:
+        by_row.setdefault(row, []).append((corner, value))
+    for key, figure in sorted(report["figures"].items()):
+        if not key.startswith("spec."):
             continue
-        figure = number(report["figures"][key], f"report.json: {key}")
-        if not math.isclose(figure, value, rel_tol=1e-9, abs_tol=1e-12):
-            raise ReportError(f"{shown(values_path)}: row {row} at {corner} is {value}, "
-                              f"report.json holds {figure}; the two come from different runs")
+        row = key[len("spec."):]
+        figure = number(figure, f"report.json: {key}")
+        found = by_row.get(row, [])
+        if LIBERTY_CORNERS[0] not in (corner for corner, _ in found):
+            continue
+        if not any(math.isclose(figure, value, rel_tol=1e-9, abs_tol=1e-12) for _, value in found):
+            listed = ", ".join(f"{value} at {corner}" for corner, value in found) or "no value"
+            raise ReportError(f"{shown(values_path)}: row {row} holds {listed}, report.json holds {figure}; "
+                              "the two come from different runs")
 
 
 def header(title, context):

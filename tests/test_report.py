@@ -219,3 +219,15 @@ def test_missing_or_garbled_input_fails(case, monkeypatch, capsys, garble):
     assert status == 1
     assert message in error
     assert written == {}
+
+
+@pytest.mark.parametrize("figure, passes", [(3.67795, True), (3.67796, False)], ids=["worst_corner", "no_corner"])
+def test_bounded_row_figure_is_one_of_its_corners(case, capsys, figure, passes):
+    print(f"a bounded row whose run figure is {figure}")
+    with case.values.open("a") as stream:
+        stream.write(f"dbuf_2_tree_load_ratio,{TYP},3.94711,,layout\ndbuf_2_tree_load_ratio,{SLOW},3.67795,,layout\n")
+    case.edit_report(lambda data: data["figures"].update({"spec.dbuf_2_tree_load_ratio": figure}))
+    status, _ = case.write()
+    assert status == (0 if passes else 1)
+    if not passes:
+        assert "the two come from different runs" in capsys.readouterr().err
