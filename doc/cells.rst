@@ -1,18 +1,17 @@
 Cell library
 ============
 
-The Ipvane library is a tall-row cell library for IHP SG13G2. It exists to
-prove the Ipvane decks: its clean cells must give no findings, and seeded
-copies of them must be caught. Besides inverters and buffers it holds
-differential Cascode Voltage Switch Logic (CVSL) cells, which follow the
-circuits of "Cascode Voltage Switch Logic: A Differential CMOS Logic Family"
-(Heller, Griffin, Davis and Thoma, ISSCC 1984, paper WAM 1.3), Figures 1, 5
-and 6.
+The Ipvane library is a tall-row cell library for IHP SG13G2. It proves the
+Ipvane decks: its clean cells must give no findings, and seeded copies of them
+must be caught. Besides inverters and buffers it holds differential Cascode
+Voltage Switch Logic (CVSL) cells, which follow the circuits of "Cascode
+Voltage Switch Logic: A Differential CMOS Logic Family" (Heller, Griffin,
+Davis and Thoma, ISSCC 1984, paper WAM 1.3), Figures 1, 5 and 6.
 
 The library holds ``ipv_tap``, ``ipv_inv_8``, ``ipv_buf_16`` and the CVSL
-buffer ``ipv_dbuf_2``, with their LEF and Liberty views. Every other cell and
-the constraint bench of ``ipv_dxor4_1`` are not built yet. Each part below
-names the step of the plan that builds it.
+buffer ``ipv_dbuf_2``, with their LEF, Liberty and Verilog views. The other
+cells of the specification are not built yet, and each stands as a row in
+``signoff/pending``.
 
 The row
 -------
@@ -72,11 +71,100 @@ the wells, because the NWell overhangs of the two cells beside it meet.
 A cell whose NMOS driver group (the fingers that share one gate net and one
 drain net) reaches the template's ring width lies in a closed P+ substrate-tie
 ring. No poly crosses the ring, so each input reaches its NMOS and PMOS gates
-through separate poly, joined on Metal1 over the ring. ``ipv_inv_8`` is the
-first cell drawn this way.
+through separate poly, joined on Metal1 over the ring.
+
+Cells
+-----
+
+Every cell has the supply ports VDD and VSS. A complement signal ends in
+``B``, so a differential pair reads A/AB or Q/QB. Each pair is declared in the
+CDL (``*.DIFFPAIR``), the LEF (``PROPERTY DIFFPAIR``) and the Liberty view
+(``complementary_pin``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 30 18 14
+
+   * - Cell
+     - Signal ports
+     - Function
+     - Nearest kit cell
+     - State
+   * - ``ipv_tap``
+     - none
+     - NWell and substrate ties, two sites wide. It also fills gaps until
+       the fill cells exist.
+     - none
+     - Built
+   * - ``ipv_inv_8``
+     - A, Y
+     - Y = !A, with a guard ring
+     - ``sg13g2_inv_8``
+     - Built
+   * - ``ipv_buf_16``
+     - A, X
+     - X = A, two ringed stages
+     - ``sg13g2_buf_16``
+     - Built
+   * - ``ipv_dbuf_2``
+     - A, AB, Q, QB
+     - CVSL differential buffer: one-high tree, cross-coupled PMOS load,
+       output inverters
+     - ``sg13g2_buf_2``
+     - Built
+   * - ``ipv_dxor4_1``
+     - A, AB, B, BB, C, CB, D, DB, PC, Q, QB
+     - Clocked CVSL 4-way XOR with precharge on PC and feedback devices T1
+       and T2
+     - three ``sg13g2_xor2_1``
+     - Not built yet
+   * - ``ipv_inv_2``, ``ipv_inv_16``
+     - A, Y
+     - Y = !A
+     - ``sg13g2_inv_2``, ``sg13g2_inv_16``
+     - Not built yet
+   * - ``ipv_buf_4``
+     - A, X
+     - X = A
+     - ``sg13g2_buf_4``
+     - Not built yet
+   * - ``ipv_clkbuf_8``
+     - A, X
+     - X = A, with balanced rise and fall
+     - ``sg13g2_buf_8``
+     - Not built yet
+   * - ``ipv_dxor2_1``
+     - A, AB, B, BB, Q, QB
+     - Static CVSL XOR2 and XNOR2
+     - ``sg13g2_xor2_1``
+     - Not built yet
+   * - ``ipv_tie``
+     - HI, LO
+     - Constant high and low
+     - ``sg13g2_tiehi``, ``sg13g2_tielo``
+     - Not built yet
+   * - ``ipv_fill_1``, ``ipv_fill_2``
+     - none
+     - Fill
+     - ``sg13g2_fill_1``, ``sg13g2_fill_2``
+     - Not built yet
+
+Drive both rails of every input pair of a CVSL cell, switching together with
+complementary levels. An input state with both rails low is not legal. With
+both rails high, both trees of ``ipv_dbuf_2`` conduct and both outputs are
+high, which its Liberty functions ``Q = A | !AB`` and ``QB = AB | !A`` state.
+
+Drawing the cells
+-----------------
+
+Each cell family has one generator in ``cells/``. It asks Magic for each
+distinct transistor once and places it with ``klayout.db``. Every coordinate
+follows from the template and the kit's rules, which ``cells/rules.py``
+names. Magic's generators round a finger to 10 nm, so the generators refuse a
+finger width off that grid.
 
 The tap cell
-------------
+~~~~~~~~~~~~
 
 ``cells/tap.py`` draws ``ipv_tap``. The substrate tie runs under VSS as in
 every cell. The NWell tie is N+ Activ at the template's height, inset from
@@ -87,15 +175,14 @@ cannot hold both pSD strips and a contacted tie Activ between them, so the tap
 is two sites wide. The generator refuses a template whose tie would break
 pSD.a, pSD.d1 or NW.e.
 
-Drawing a ringed stage
-----------------------
+A ringed stage
+~~~~~~~~~~~~~~
 
-``cells/stage.py`` draws one ringed inverter stage. It places the NMOS and
-PMOS fingers that Magic's generators draw, and adds the ring, the poly bars,
-the contacts and the Metal1 of the stage. Every coordinate follows from the
-template and the kit's rules, which ``cells/rules.py`` names.
-
-From the bottom of the row upwards, a stage holds these parts.
+``cells/stage.py`` draws one ringed inverter stage. ``ipv_inv_8`` is one
+stage, and ``ipv_buf_16`` two stages side by side, each NMOS group in a ring
+of its own. The first stage's output column joins the second stage's input jog
+on Metal1, and only A and X are pins. From the bottom of the row upwards, a
+stage holds these parts.
 
 .. list-table::
    :header-rows: 1
@@ -128,11 +215,31 @@ output column joins both buses on the pin track nearest their middle.
 The row fixes the tallest finger. An NMOS finger may be up to 1.31 um, so that
 its poly bar fits under the ring. A PMOS finger may be up to 1.54 um, so that
 its drain Metal1 keeps M1.b to the VDD rail. The stage refuses a taller
-finger. Magic's generators round a finger to 10 nm, so the generator also
-refuses a finger width off that grid.
+finger. With PMOS fingers this tall, the ring around the NMOS sets the width
+of a ringed cell.
 
-Drawing ipv_dbuf_2
-------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Stage
+     - NMOS
+     - PMOS
+   * - ``ipv_inv_8``
+     - 5 fingers of 1.18 um
+     - 6 fingers of 1.49 um
+   * - ``ipv_buf_16``, first stage
+     - 4 fingers of 1.11 um
+     - 6 fingers of 1.12 um
+   * - ``ipv_buf_16``, output stage
+     - 9 fingers of 1.31 um
+     - 12 fingers of 1.49 um
+
+Each stage has its kit cell's widths, rounded down to the finger grid where
+they do not divide evenly.
+
+ipv_dbuf_2
+~~~~~~~~~~
 
 ``cells/dbuf.py`` draws the circuit of the paper's Figure 1 with a one-high
 tree. The left half holds MN1, the load MP1 and the inverter that drives Q.
@@ -182,89 +289,218 @@ Metal1 block, and only the contacts differ between the halves.
 The mirrored pieces that have no contact to the other node are short stubs of
 their own node. Each signal pin holds one Via1 landing on a track crossing,
 all on the track at y = 1.68 um.
+``ipv_dbuf_2`` has two tree NMOS of 1.48 um in two fingers, two load PMOS of
+0.74 um, and on each node an output inverter with the widths of the kit
+buffer's output stage (NMOS 1.48 um, PMOS 2.24 um).
 
-Cells
+Views
 -----
 
-Every cell has the supply ports VDD and VSS. A complement signal ends in
-``B``, so a differential pair reads A/AB or Q/QB. Each pair is declared in the
-CDL, the LEF and the Liberty view, as the rule reference describes under
-``cvsl.pairs``.
+You build every view from source with ``make``. The build writes flat GDS to
+``build/gds/``, LEF to ``build/lef/`` and Liberty to ``build/lib/``. After you
+have read a difference, ``make views`` copies the rebuilt LEF and Liberty over
+the committed files in ``lef/`` and ``lib/`` and writes the Verilog delays
+from the typical Liberty. Sign-off holds the committed views equal to the
+rebuilt ones.
+
+LEF
+~~~
+
+``python -m cells.lef`` writes one macro per cell from its built GDS and the
+``*.PININFO`` and ``*.DIFFPAIR`` cards of its CDL, and the site
+``IpvaneSite``. Each pin is its Metal1 pin shapes, and all other Metal1 is
+``OBS``. Every input carries ``ANTENNAGATEAREA``, the gate area that its net
+reaches, and every output ``ANTENNADIFFAREA``, the source and drain area that
+its net reaches. Both are taken from the built layout and written on Metal1 in
+the kit's form. ``tests/test_antenna.py`` compares the figures of
+``ipv_inv_8`` with a hand calculation.
+
+Liberty
+~~~~~~~
+
+``python -m char`` characterises every cell at the two Liberty corners, and
+``python -m char.liberty`` writes ``lib/ipvane_typ_1p20V_25C.lib`` and
+``lib/ipvane_slow_1p08V_125C.lib`` through the ``liberty-parser`` package.
+``make lib`` runs both, and ``make lib JOBS=2`` holds the characteriser to two
+ngspice processes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 22 30 18 14
+   :widths: 40 20 20 20
 
-   * - Cell
-     - Signal ports
-     - Function
-     - Nearest kit cell
-     - State
-   * - ``ipv_tap``
-     - none
-     - NWell and substrate ties, two sites wide. It also fills gaps until
-       the fill cells exist.
-     - none
-     - Built in step 1
-   * - ``ipv_inv_8``
-     - A, Y
-     - Y = !A, with a guard ring
-     - ``sg13g2_inv_8``
-     - Built in step 2
-   * - ``ipv_buf_16``
-     - A, X
-     - X = A
-     - ``sg13g2_buf_16``
-     - Built in step 3
-   * - ``ipv_dbuf_2``
-     - A, AB, Q, QB
-     - CVSL differential buffer: one-high tree, cross-coupled PMOS load,
-       output inverters
-     - ``sg13g2_buf_2``
-     - Built in step 3
-   * - ``ipv_dxor4_1``
-     - A, AB, B, BB, C, CB, D, DB, PC, Q, QB
-     - Clocked CVSL 4-way XOR with precharge on PC and feedback devices T1
-       and T2
-     - three ``sg13g2_xor2_1``
-     - Not built yet (step 5)
-   * - ``ipv_inv_2``, ``ipv_inv_16``
-     - A, Y
-     - Y = !A
-     - ``sg13g2_inv_2``, ``sg13g2_inv_16``
-     - Not built yet (step 12)
-   * - ``ipv_buf_4``
-     - A, X
-     - X = A
-     - ``sg13g2_buf_4``
-     - Not built yet (step 12)
-   * - ``ipv_clkbuf_8``
-     - A, X
-     - X = A, with balanced rise and fall
-     - ``sg13g2_buf_8``
-     - Not built yet (step 12)
-   * - ``ipv_dxor2_1``
-     - A, AB, B, BB, Q, QB
-     - Static CVSL XOR2 and XNOR2
-     - ``sg13g2_xor2_1``
-     - Not built yet (step 12)
-   * - ``ipv_tie``
-     - HI, LO
-     - Constant high and low
-     - ``sg13g2_tiehi``, ``sg13g2_tielo``
-     - Not built yet (step 12)
-   * - ``ipv_fill_1``, ``ipv_fill_2``
-     - none
-     - Fill
-     - ``sg13g2_fill_1``, ``sg13g2_fill_2``
-     - Not built yet (step 12)
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+   * - ``typ_1p20V_25C``
+     - tt
+     - 1.20 V
+     - 25 C
+   * - ``slow_1p08V_125C``
+     - ss
+     - 1.08 V
+     - 125 C
 
-Drive both rails of every input pair of a CVSL cell, switching together with
-complementary levels. An input state with both rails high or both low is not
-legal.
+The characteriser simulates the netlist that ``signoff extract`` writes for
+each cell, with the device-model header that ``signoff`` uses. Ports, pairs,
+functions and areas come from the CDL, the Verilog model and the LEF. Each
+cell at each corner is one ngspice process with one thread, in its own folder
+under ``build/char``, and a pool runs one process per free core. Each process
+sweeps the whole table in one ``.control`` loop. Every point applies a rising
+and then a falling input as a straight ramp, so one point gives both output
+edges of every arc. The inputs of a pair switch together, with complementary
+ramps.
 
-ipv_inv_8 beside sg13g2_inv_8
------------------------------
+Every table of the library uses one input-slew axis, at both corners, from
+10 ps to 1.28 ns in seven equal ratios. Its last point is every input's
+``max_transition`` and the library's ``default_max_transition``, so one cell
+of the library can drive another up to its ``max_capacitance`` without a
+false slew violation. The Liberty writer refuses a library whose tables use
+two axes, or whose slowest output transition at ``max_capacitance`` passes
+the inputs' ``max_transition``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - Load index
+     - Seven loads in equal ratios from one input of the same cell (FO1) to
+       FO32, so that the loads scale with the cell's drive. A short pre-run
+       measures FO1, and every load is rounded to three significant figures,
+       so a rebuild gives the same index. ``max_capacitance`` is the last
+       load.
+   * - Delay and transition
+     - 50% of the supply on input and output, and 20% to 80% for
+       transitions, as in the kit's Liberty. The input slew is the 20% to 80%
+       time of the ramp.
+   * - Internal power
+     - Energy from VDD during the output edge, less leakage, and for a rising
+       output less the load's C V^2. The tables are in pJ. Where one input
+       event switches several arcs, they share its energy equally, so that a
+       power tool that adds up the arcs of one event counts it once.
+   * - Pin capacitance
+     - The charge into the pin during its rise and its fall, over the swing,
+       as the mean over the table points.
+   * - Leakage
+     - The power from every source, supply and inputs held high, in each legal
+       static input state. Where two runs hold a state, the greater figure
+       stands. The cell's leakage is the mean of its states.
+
+Each output of ``ipv_dbuf_2`` has arcs from both rails of its input pair. A
+to Q is positive unate and AB to Q negative unate, and the reverse holds for
+QB. Q falls only when AB rises, so a late AB delays Q's fall, and STA sees
+this only through the AB arcs. Each output edge is measured once, with the
+pair switching together as ``signoff`` switches it, and that table serves the
+arcs from both rails. ``tests/test_sta.py`` gives OpenSTA a pair whose AB
+arrives 200 ps late, and the worst fall and rise of Q start at AB.
+
+The falling-output energy of ``ipv_inv_8`` is slightly negative at most table
+points. The likely cause is charge that the rising input couples through the
+PMOS gate capacitance into VDD, more than the short-circuit current draws.
+``signoff``'s arcs check measures the same energy from its own runs and agrees
+with the tables.
+
+Verilog
+~~~~~~~
+
+Each Verilog model in ``cells/verilog/`` gives the cell's function with gate
+primitives. ``python -m char.specify`` writes its ``specify`` block from the
+typical Liberty. Each delay is the ``cell_rise`` and ``cell_fall`` at the
+middle index point of its tables, which the block's comment states.
+
+Benches and figures
+-------------------
+
+``signoff`` runs the benches in ``benches/`` on the extracted netlists at
+every corner of the specification, and ``signoff/ipvane.limits.toml`` holds
+their rows and goals. After a sign-off run, ``make reports`` writes the FO4
+tables of every cell beside its kit peer in ``reports/fo4.md`` and the areas
+in ``reports/area.md``. Each table names the commit and the run that made it.
+Read the library's figures there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Bench
+     - What it measures
+   * - ``fo4_inv_8.sp``, ``fo4_buf_16.sp``
+     - The cell and its kit peer, each on its own VDD source, each driving
+       four copies of itself through a zero-volt ammeter. A copy of the same
+       cell, fed by a 40 ps ramp, drives the input together with three more
+       copies, so that the input edge is an FO4 edge too.
+       ``benches/energy.py`` reads the waveforms and prints the load (the
+       charge into the load inputs in the output's rise, over VDD), the
+       delays at 50%, and the energy per input event less leakage. The
+       internal figure also leaves out the load's C V^2 once per rise and
+       fall pair.
+   * - ``fo4_dbuf_2.sp``
+     - ``ipv_dbuf_2`` driven on A and AB by a copy of itself, with four
+       copies on each output rail, beside one ``sg13g2_buf_2`` and beside a
+       pair of ``sg13g2_buf_2``, one per rail, on one supply. The delays
+       start where the input rails cross, because the driving copy moves one
+       rail well before the other. Energy is counted per input edge, less the
+       C V^2 of the one rail that rises.
+   * - ``ratio_dbuf_2.sp``
+     - The margin of the ratioed latch of ``ipv_dbuf_2``. The fight level is
+       the node level, on the extracted cell with both inputs high, where a
+       conducting tree holds a fully-on load. The output inverter's threshold
+       (input and output joined) and its low input level (the input at which
+       it still gives 90% of the supply) come from devices of the schematic's
+       sizes. The ratio is the tree current over the load current with N1 held
+       at that threshold.
+   * - ``tap.sp``
+     - The supply current through ``ipv_tap``, which must be none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Row or goal
+     - Bound
+     - Reason
+   * - ``dbuf_2_tree_load_ratio``
+     - at least 1, at all eight corners
+     - Below 1 the tree cannot pull the node past the output inverter's
+       threshold against a load that is still fully on, so the latch stalls.
+   * - ``dbuf_2_fight_margin``
+     - at least 0, at all eight corners
+     - The low input level less the fight level. Below 0 the output of a
+       flipped latch is no valid high.
+   * - Energy goals
+     - at most 1
+     - Each cell's FO4 energy per input event at the typical corner over its
+       kit peer's. ``ipv_dbuf_2`` is set beside the pair of
+       ``sg13g2_buf_2``, because a dual-rail signal always has one rail
+       rising per event.
+   * - Area goals
+     - the kit cell's area
+     - ``ipv_inv_8`` and ``ipv_buf_16`` against ``sg13g2_inv_8`` and
+       ``sg13g2_buf_16``.
+
+A goal that is not met stands in ``signoff/pending`` with its figure and what
+sets it. ``tests/test_energy.py`` compares ``benches/energy.py`` with a hand
+calculation on ideal switches that charge plain capacitors, single-ended and
+on complementary rails.
+
+A CVSL output rises fast, when its tree pulls the node low, and falls slowly,
+when the small load PMOS pulls the node up, so ``ipv_dbuf_2`` is fast to rise
+and slow to fall beside the kit buffer. Each tree pulls its node low against a
+load that stays on until the other node has risen, which costs energy inside
+the cell.
+
+The widened PMOS band
+---------------------
+
+The first row template stopped the PMOS pSD band below the VDD rail, where
+the tap's NWell tie lay, and held a PMOS finger to 1.22 um. The tables below
+set the ringed cells of that narrow band beside the present ones and the kit
+cells.
+
+ipv_inv_8
+~~~~~~~~~
 
 ``ipv_inv_8`` has the kit cell's NMOS and PMOS widths, each rounded down to
 the 10 nm finger grid. The ring around its five NMOS fingers sets the cell's
@@ -299,13 +535,8 @@ was 10 sites wide.
      - 21.77 um2
      - 18.14 um2
 
-The FO4 bench ``benches/fo4_inv_8.sp`` runs both cells on their extracted
-netlists. A copy of the cell drives the input together with three more copies,
-and the cell drives four copies. ``benches/energy.py`` prints the load, the
-delays at 50% and the energy per input event. It removes leakage and, for the
-internal figure, the load's C V^2 once per rise and fall pair. The load is
-four copies of the cell itself, so the narrower cell with shorter poly bars
-also loads itself less.
+The load is four copies of the cell itself, so the narrower cell, with
+shorter poly bars, also loads itself less.
 
 .. list-table::
    :header-rows: 1
@@ -370,19 +601,15 @@ The typical corner is ``typ_1p20V_25C`` and the slow corner
 ``bash .ci/run`` on two fresh clones. The narrow-band cells are those of
 commit ef51fe5, before the PMOS band was widened, and the present cells those
 of commit a56088e, which widened it. The kit cells gave the same figures in
-both runs. ``tests/test_energy.py`` compares ``benches/energy.py`` once with a
-hand calculation, on ideal switches that charge plain capacitors.
+both runs.
 
-ipv_buf_16 beside sg13g2_buf_16
--------------------------------
+ipv_buf_16
+~~~~~~~~~~
 
-``ipv_buf_16`` is two ringed stages side by side. The first stage's output
-column joins the second stage's input jog on Metal1, and only A and X are
-pins. Both NMOS driver groups reach the ring width, so each lies in a ring of
-its own. The output stage uses the tallest NMOS fingers that fit under its
-ring, and its 14 sites hold both that ring and its twelve PMOS fingers. The
-cell is narrower than the kit's, but the taller row gives it more area, and
-the area goal at the kit cell's area stands open in ``signoff/pending``.
+The output stage of ``ipv_buf_16`` moved from ten NMOS fingers of 1.18 um and
+fifteen PMOS fingers of 1.19 um to nine of 1.31 um and twelve of 1.49 um. The
+cell is narrower than the kit's, but the taller row still gives it more area,
+and the area goal stands open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -475,97 +702,50 @@ the area goal at the kit cell's area stands open in ``signoff/pending``.
      - 51.52
      - 51.28
 
-These figures come from ``benches/fo4_buf_16.sp`` in the same two runs as
-those of ``ipv_inv_8``.
+These figures come from the same two runs as those of ``ipv_inv_8``.
 
-ipv_dbuf_2 beside sg13g2_buf_2
-------------------------------
+Corners of the ratioed cells
+----------------------------
 
-``ipv_dbuf_2`` has two tree NMOS of 1.48 um in two fingers, two load PMOS of
-0.74 um, and on each node an output inverter with the widths of the kit
-buffer's output stage (NMOS 1.48 um, PMOS 2.24 um). It is 10 sites wide,
-4.80 um, for an area of 24.19 um2. The kit's ``sg13g2_buf_2`` is 2.40 um wide
-at 3.78 um height, 9.07 um2. The NMOS row holds eight fingers side by side, and
-the PMOS row six, with Activ space between each load and its output PMOS.
+The CVSL cells are ratioed. In ``ipv_dbuf_2`` and ``ipv_dxor2_1`` the NMOS
+tree must overpower a PMOS load that is still on, and in ``ipv_dxor4_1`` the
+tree fights T1 or T2. At tt and ss both device types move together, so these
+corners do not show the worst ratio. Slow NMOS with fast PMOS weakens the tree
+against its load, and fast NMOS with slow PMOS is the worst case for T1 and T2
+holding a precharged node.
 
-``benches/fo4_dbuf_2.sp`` drives the pair A, AB from a copy of the same cell
-and loads Q and QB with the pairs of four copies. A CVSL output rises fast,
-when its tree pulls the node low, and falls slowly, when the load PMOS pulls
-the node up. The driving copy therefore moves one input rail well before the
-other, and the delays of ``ipv_dbuf_2`` start where its input rails cross.
-Energy is counted per input edge, less the C V^2 of the one rail that rises.
+The sign-off configuration therefore lists six more corners, the sf, fs and ff
+models of the kit at both supply and temperature extremes. These corners have
+no Liberty, and the FO4 figures stay at the two Liberty corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 40 20 20 20
 
-   * - Figure
-     - ``ipv_dbuf_2`` typical
-     - kit typical
-     - ``ipv_dbuf_2`` slow
-     - kit slow
-   * - Load on Q, or the kit's X (fF)
-     - 12.36
-     - 12.14
-     - 11.89
-     - 11.72
-   * - Load on QB (fF)
-     - 12.54
-     -
-     - 12.07
-     -
-   * - Q, or X, rise delay (ps)
-     - 13.35
-     - 77.72
-     - 24.11
-     - 124.80
-   * - Q, or X, fall delay (ps)
-     - 117.28
-     - 78.10
-     - 184.06
-     - 124.37
-   * - QB rise delay (ps)
-     - 14.36
-     -
-     - 25.80
-     -
-   * - QB fall delay (ps)
-     - 118.35
-     -
-     - 185.77
-     -
-   * - Energy per input edge or event (fJ)
-     - 57.36
-     - 18.42
-     - 45.02
-     - 14.60
-   * - Internal energy (fJ)
-     - 39.43
-     - 9.68
-     - 31.04
-     - 7.76
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+   * - ``sf_1p08V_125C``, ``fs_1p08V_125C``, ``ff_1p08V_125C``
+     - sf, fs, ff
+     - 1.08 V
+     - 125 C
+   * - ``sf_1p32V_m40C``, ``fs_1p32V_m40C``, ``ff_1p32V_m40C``
+     - sf, fs, ff
+     - 1.32 V
+     - -40 C
 
-The internal energy lies in the cell itself, not in the slow input rail. A
-``signoff sim`` run of a variant of the deck with ideal, simultaneous ramps on
-A and AB, made in step 3 and not kept, gave 37.35 fJ at the typical corner. In
-the circuit, each tree pulls its node low against a load that stays on until
-the other node has risen, and that node rises only through the small load
-PMOS.
+``signoff`` runs its logic check at every corner, on the extracted netlists,
+and drives each input pair of a CVSL cell with complementary levels only.
+Each cell must switch through every legal input vector at each corner, and
+the two ratio rows of ``ipv_dbuf_2`` hold at each. The kit's diode models
+have no sf or fs section, so those corners take the typical diodes.
 
-``benches/ratio_dbuf_2.sp`` shows the margin of the ratioed latch at all eight
-corners. Its current ratio is the tree current over the load current with N1
-held at half the supply, on devices of the schematic's sizes. Its fight level
-is the node level, on the extracted cell, where a conducting tree holds a
-fully-on load (both inputs high). The least ratio is 2.84, at
-``sf_1p08V_125C``, and the highest fight level is 7.92% of the supply, at
-``ff_1p08V_125C``. All these figures come from the ``signoff run`` in
-``bash .ci/run`` on a fresh clone of commit a56088e.
-
-Timing views of ipv_dxor4_1
+Timing rules of ipv_dxor4_1
 ---------------------------
 
-The views described here are not built yet. Step 5 builds them, with the
-cell's own constraint bench.
+``ipv_dxor4_1`` is not built yet. This part states the timing rules that its
+views will follow.
 
 While PC is low, the cell precharges and both outputs are low. When PC rises,
 the cell evaluates and one output rises. The Liberty function is
@@ -605,120 +785,3 @@ a cell without storage. Its arcs check, by its description, works a cell at
 each pulse width and disturbs it 30% short of it.
 
 In a design, launch the data so that it changes only while PC is low.
-
-Corners
--------
-
-The Liberty files are characterised at two corners. Step 4 built them for
-``ipv_tap``, ``ipv_inv_8``, ``ipv_buf_16`` and ``ipv_dbuf_2``. Step 5 adds
-``ipv_dxor4_1``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Corner
-     - Process
-     - Supply
-     - Temperature
-   * - ``typ_1p20V_25C``
-     - tt
-     - 1.20 V
-     - 25 C
-   * - ``slow_1p08V_125C``
-     - ss
-     - 1.08 V
-     - 125 C
-
-The CVSL cells are ratioed. In ``ipv_dbuf_2`` and ``ipv_dxor2_1`` the NMOS
-tree must overpower a PMOS load that is still on, and in ``ipv_dxor4_1`` the
-tree fights T1 or T2. At tt and ss both device types move together, so these
-corners do not show the worst ratio. Slow NMOS with fast PMOS weakens the tree
-against its load, and fast NMOS with slow PMOS is the worst case for T1 and T2
-holding a precharged node.
-
-The sign-off configuration therefore lists six more corners, the sf, fs and ff
-models of the kit at both supply and temperature extremes.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Corner
-     - Process
-     - Supply
-     - Temperature
-   * - ``sf_1p08V_125C``, ``fs_1p08V_125C``, ``ff_1p08V_125C``
-     - sf, fs, ff
-     - 1.08 V
-     - 125 C
-   * - ``sf_1p32V_m40C``, ``fs_1p32V_m40C``, ``ff_1p32V_m40C``
-     - sf, fs, ff
-     - 1.32 V
-     - -40 C
-
-``signoff`` runs its logic check at every corner, on the extracted netlists,
-and drives each input pair of a CVSL cell with complementary levels only. Each
-cell must switch through every legal input vector at each corner. These
-corners have no Liberty, and the FO4 figures stay at the two Liberty corners.
-``ipv_dbuf_2`` passes at all eight corners in the ``signoff run`` of
-``bash .ci/run`` on a fresh clone of commit a56088e.
-``ipv_dxor4_1`` (step 5) and ``ipv_dxor2_1`` (step 12) are not built yet.
-
-Characterisation
-----------------
-
-``python -m char`` characterises every cell of the sign-off configuration at
-the two Liberty corners, and ``python -m char.liberty`` writes
-``lib/ipvane_typ_1p20V_25C.lib`` and ``lib/ipvane_slow_1p08V_125C.lib``
-through the ``liberty-parser`` package. ``make lib`` runs both into
-``build/``, and ``make views`` copies the rebuilt files over the committed
-ones. ``signoff`` holds the committed files equal to the rebuilt ones.
-
-The characteriser simulates the netlist that ``signoff extract`` writes for
-each cell, with the device-model header that ``signoff`` uses. Ports, pairs,
-functions and areas come from the CDL, the Verilog model and the LEF. Each
-cell at each corner is one ngspice process with one thread, in its own folder
-under ``build/char``, and a pool runs one process per free core
-(``make lib JOBS=2`` holds it to two). Each process sweeps the whole table in
-one ``.control`` loop. Every point applies a rising and then a falling input
-as a straight ramp, so one point gives both output edges of every arc. The
-inputs of a pair switch together, with complementary ramps.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Figure
-     - Definition
-   * - Index values
-     - Seven loads in equal ratios from one input of the same cell (FO1) to
-       FO32, and seven input slews in equal ratios from half the fastest
-       output transition at FO1 to 1.5 times the slowest at FO32. Two short
-       pre-runs measure these, and every value is rounded to three significant
-       figures, so a rebuild gives the same index.
-   * - Delay and transition
-     - 50% of the supply on input and output, and 20% to 80% for transitions,
-       as in the kit's Liberty. The input slew is the 20% to 80% time of the
-       ramp.
-   * - Internal power
-     - Energy from VDD during the output edge, less leakage, and for a rising
-       output less the load's C V^2. The tables are in pJ. A differential
-       cell's input edge switches both rails, so its two arcs share the
-       edge's energy equally.
-   * - Pin capacitance
-     - The charge into the pin during its rise and its fall, over the swing,
-       as the mean over the table points.
-   * - Leakage
-     - The power from every source, supply and inputs held high, in each legal
-       static input state. The cell's leakage is the mean of its states.
-
-The falling-output energy of ``ipv_inv_8`` is slightly negative at most table
-points. The likely cause is charge that the rising input couples through the
-PMOS gate capacitance into VDD, more than the short-circuit current draws.
-``signoff``'s arcs check measures the same energy from its own runs and agrees
-with the tables.
-
-``python -m char.specify`` writes the ``specify`` block of each Verilog model
-from the typical Liberty. Each delay is the cell_rise and cell_fall at the
-middle index point of its tables, which the block's comment states.
