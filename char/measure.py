@@ -23,7 +23,8 @@ INDEX_POINTS = 7
 # One input-slew axis for every cell at both Liberty corners, in ns, from 10 ps to 1.28 ns in equal ratios.
 # Its last point is every input's max_transition and the library's default_max_transition, so it must lie
 # beyond every output's slowest transition at its max_capacitance; the Liberty writer refuses a library
-# where it does not. The slowest is ipv_inv_8 at FO32 at the slow corner, about 0.6 ns.
+# where it does not. The slowest is that of ipv_inv_8 at FO32 at the slow corner, 0.69 ns in the
+# characterisation at commit b865008.
 SLEW_FIRST_NS = 0.01
 SLEW_LAST_NS = 1.28
 
