@@ -304,16 +304,21 @@ def test_command_writes_found_corners_and_fails_on_a_missing_one(tmp_path, capsy
     assert sorted(path.name for path in out.iterdir()) == [f"ipvane_{CORNER}.lib"]
 
 
-def test_corners_on_different_slew_axes_write_nothing(tmp_path, capsys):
-    folder = copy_cases(tmp_path)
+def slow_copy(folder, slews=None):
+    """The cases copied to the slow corner's folder, on other slews where given."""
     slow = folder.parent / "slow_1p08V_125C"
     slow.mkdir()
     for path in folder.glob("*.json"):
         data = json.loads(path.read_text())
         data["corner"] = {"name": "slow_1p08V_125C", "process": "ss", "vdd": 1.08, "temp": 125}
-        for arc in data["arcs"]:
-            arc["index_1"] = [0.01, 1.1]
+        for arc in data["arcs"] if slews else []:
+            arc["index_1"] = slews
         (slow / path.name).write_text(json.dumps(data))
+
+
+def test_corners_on_different_slew_axes_write_nothing(tmp_path, capsys):
+    folder = copy_cases(tmp_path)
+    slow_copy(folder, [0.01, 1.1])
     out = tmp_path / "lib"
     status = liberty.main(["--char", str(folder.parent), "--out", str(out)])
     printed = capsys.readouterr().out
@@ -324,12 +329,7 @@ def test_corners_on_different_slew_axes_write_nothing(tmp_path, capsys):
 
 def test_command_writes_both_corners(tmp_path):
     folder = copy_cases(tmp_path)
-    slow = folder.parent / "slow_1p08V_125C"
-    slow.mkdir()
-    for path in folder.glob("*.json"):
-        data = json.loads(path.read_text())
-        data["corner"] = {"name": "slow_1p08V_125C", "process": "ss", "vdd": 1.08, "temp": 125}
-        (slow / path.name).write_text(json.dumps(data))
+    slow_copy(folder)
     out = tmp_path / "lib"
     assert liberty.main(["--char", str(folder.parent), "--out", str(out)]) == 0
     library = parse_liberty((out / "ipvane_slow_1p08V_125C.lib").read_text())
