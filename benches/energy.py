@@ -24,6 +24,8 @@ class Trace:
     supply is ngspice's branch current of the cell's own VDD source, negative while the source delivers.
     outputs holds each output's voltage by port name, loads the current into that output's load inputs.
     complement is the complement input rail of a differential cell, or None.
+    clock is the branch current of the source that drives the clock of a clocked cell, whose voltage is then
+    the input, or None.
     """
 
     time: list
@@ -32,6 +34,7 @@ class Trace:
     outputs: dict
     loads: dict
     complement: list = None
+    clock: list = None
 
 
 @dataclass
@@ -51,7 +54,8 @@ class Edge:
 def read(path):
     """Read a wrdata file with vector names: time, input, supply, and out_PORT with load_PORT per output.
 
-    A differential cell's file adds input_b, its complement input rail.
+    A differential cell's file adds input_b, its complement input rail. A clocked cell's file adds
+    clock_supply, the current of the source that drives its clock, and its input is the clock.
     """
     path = Path(path)
     if not path.is_file():
@@ -66,9 +70,9 @@ def read(path):
         raise MeasureError(f"{path}: repeated column in {names}")
     ports = [name[4:] for name in names if name.startswith("out_")]
     expected = {"time", "input", "supply"} | {f"out_{port}" for port in ports} | {f"load_{port}" for port in ports}
-    if not ports or set(names) - {"input_b"} != expected:
-        raise MeasureError(f"{path}: columns {names} are not time, input, optional input_b, supply "
-                           "and out_PORT with load_PORT")
+    if not ports or set(names) - {"input_b", "clock_supply"} != expected or {"input_b", "clock_supply"} <= set(names):
+        raise MeasureError(f"{path}: columns {names} are not time, input, one of input_b and clock_supply or "
+                           "neither, supply and out_PORT with load_PORT")
 
     # Parse the rows
     columns = {name: [] for name in names}
@@ -90,7 +94,7 @@ def read(path):
     return Trace(time=time, input=columns["input"], supply=columns["supply"],
                  outputs={port: columns[f"out_{port}"] for port in ports},
                  loads={port: columns[f"load_{port}"] for port in ports},
-                 complement=columns.get("input_b"))
+                 complement=columns.get("input_b"), clock=columns.get("clock_supply"))
 
 
 def value_at(time, values, moment):
@@ -196,12 +200,102 @@ def edges(trace, vdd):
     return result
 
 
+@dataclass
+class Cycle:
+    """One clock cycle of a clocked cell: its evaluation and precharge, and the energy they draw."""
+
+    start: float
+    end: float
+    rise: float
+    fall: float
+    energy: float
+    clock_energy: float
+    internal: float
+    rising: str
+    output_rise: float
+    output_fall: float
+    load_charge: float
+
+
+def cycles(trace, vdd):
+    """Split a clocked run into cycles, each one rise and one fall of the clock, and measure each.
+
+    A cycle runs from midway between the last clock fall and its rise to midway between its fall and the
+    next rise. In it exactly one output rises in evaluation and falls in precharge. Its energy is the charge
+    drawn from the cell's supply, less leakage, plus the charge that the clock's source delivers while the
+    clock rises, each times VDD. The precharged state leaks as at the cycle's bounds, the evaluated state as
+    just before the clock falls. The internal figure removes the C V^2 of the load of the output that rises.
+    """
+    clock = crossings(trace.time, trace.input, vdd / 2)
+    if len(clock) < 2 or len(clock) % 2 or any(rises != (index % 2 == 0) for index, (_, rises) in enumerate(clock)):
+        raise MeasureError(f"the clock crosses {vdd / 2} V {len(clock)} times; expected rises and falls in turn, "
+                           "starting with a rise")
+    rises, falls = [moment for moment, _ in clock[0::2]], [moment for moment, _ in clock[1::2]]
+    bounds = [trace.time[0]] + [(fall + rise) / 2 for fall, rise in zip(falls, rises[1:])] + [trace.time[-1]]
+
+    result = []
+    for number, (start, end, rise, fall) in enumerate(zip(bounds, bounds[1:], rises, falls)):
+        for moment in (start, end):
+            check_settled("clock", trace, trace.input, moment, vdd)
+            for port, values in trace.outputs.items():
+                check_settled(f"output {port}", trace, values, moment, vdd)
+        evaluated = fall - (fall - rise) / 10
+        for port, values in trace.outputs.items():
+            check_settled(f"output {port}", trace, values, evaluated, vdd)
+
+        # Supply charge less leakage, and the clock's charge while it rises
+        drawn = -integral(trace.time, trace.supply, start, end)
+        leak_quiet = (-value_at(trace.time, trace.supply, start) - value_at(trace.time, trace.supply, end)) / 2
+        leak_evaluated = -value_at(trace.time, trace.supply, evaluated)
+        leakage = leak_quiet * ((rise - start) + (end - fall)) + leak_evaluated * (fall - rise)
+        clock_energy = -vdd * integral(trace.time, trace.clock, start, (rise + fall) / 2)
+        energy = vdd * (drawn - leakage) + clock_energy
+
+        # The one output that rises in evaluation and falls in precharge
+        found = {}
+        for port, values in trace.outputs.items():
+            moments = crossings(trace.time, values, vdd / 2, start, end)
+            if moments:
+                found[port] = moments
+        if len(found) != 1:
+            raise MeasureError(f"cycle {number}: {len(found)} outputs switch, expected one")
+        port, moments = next(iter(found.items()))
+        if [rises_ for _, rises_ in moments] != [True, False] or not rise < moments[0][0] < fall < moments[1][0]:
+            raise MeasureError(f"cycle {number}: output {port} does not rise after the clock rises and fall "
+                               "after it falls")
+        load_charge = integral(trace.time, trace.loads[port], start, (rise + fall) / 2)
+        result.append(Cycle(start=start, end=end, rise=rise, fall=fall, energy=energy, clock_energy=clock_energy,
+                            internal=energy - vdd * load_charge, rising=port, output_rise=moments[0][0],
+                            output_fall=moments[1][0], load_charge=load_charge))
+    return result
+
+
+def clocked_figures(cell, trace, vdd):
+    """Load, evaluation and precharge delays of each output and energy per cycle of a clocked cell."""
+    measured = cycles(trace, vdd)
+    result = {}
+    for port in trace.outputs:
+        cycle = next((cycle for cycle in measured if cycle.rising == port), None)
+        if cycle is None:
+            raise MeasureError(f"output {port} rises in no cycle")
+        result[f"load_ff_{port}_{cell}"] = cycle.load_charge / vdd * FF
+        result[f"delay_evaluate_ps_{port}_{cell}"] = (cycle.output_rise - cycle.rise) * PS
+        result[f"delay_precharge_ps_{port}_{cell}"] = (cycle.output_fall - cycle.fall) * PS
+    result[f"energy_total_fj_{cell}"] = sum(cycle.energy for cycle in measured) / len(measured) * FJ
+    result[f"energy_internal_fj_{cell}"] = sum(cycle.internal for cycle in measured) / len(measured) * FJ
+    result[f"energy_clock_fj_{cell}"] = sum(cycle.clock_energy for cycle in measured) / len(measured) * FJ
+    return result
+
+
 def figures(cell, trace, vdd):
     """Load, delays and energy per input event of one cell, as name and value in the bench's units.
 
     Energy is the mean over the input events. The internal figure removes the C V^2 of each output's load in
-    the event where that output rises, which is once per rise and fall pair for a single-ended cell.
+    the event where that output rises, which is once per rise and fall pair for a single-ended cell. A
+    clocked cell's figures are per cycle instead.
     """
+    if trace.clock is not None:
+        return clocked_figures(cell, trace, vdd)
     measured = edges(trace, vdd)
     several = len(trace.outputs) > 1
     result = {}

@@ -192,6 +192,61 @@ def test_planted_bug_misses_pair_hand_calculation(pair_run, tmp_path, planted):
         assert "energy_total_fj_pair" in missed and "energy_internal_fj_pair" in missed
 
 
+# Values of the clocked switch deck, by rail: own, load and node capacitors, and the clock's capacitor
+CLOCKED_DECK = CASES / "energy_switch_clocked.sp"
+CLOCKED_OWN = {"q": 10e-15, "qb": 15e-15}
+CLOCKED_LOAD = {"q": 30e-15, "qb": 20e-15}
+CLOCKED_NODE = {"q": 6e-15, "qb": 4e-15}
+CLOCKED_CLOCK = 8e-15
+CLOCKED_UP_R, CLOCKED_DOWN_R = 1e3, 1.5e3
+
+# Planted bugs on the clocked run; each must spoil both energy figures
+CLOCKED_PLANTED = ["energy_clocked_no_clock.patch", "energy_clocked_no_precharge.patch", "energy_clocked_sum_not_mean.patch"]
+
+
+def clocked_hand_figures():
+    """The clocked switch deck's figures per cycle, calculated by hand.
+
+    In each cycle the rail that rises draws C V^2 for its own and its load capacitor in evaluation, its node
+    draws C V^2 again in precharge, and the clock's source draws C V^2 for the clock's capacitor. Q rises in
+    the first cycle and QB in the second. The internal figure leaves out the rising rail's load.
+    """
+    totals, internals, result = [], [], {}
+    for rail in ("q", "qb"):
+        supply = VDD ** 2 * (CLOCKED_OWN[rail] + CLOCKED_LOAD[rail] + CLOCKED_NODE[rail])
+        total = supply + VDD ** 2 * CLOCKED_CLOCK
+        totals.append(total)
+        internals.append(total - VDD ** 2 * CLOCKED_LOAD[rail])
+        output = CLOCKED_OWN[rail] + CLOCKED_LOAD[rail]
+        result[f"load_ff_{rail}_clocked"] = CLOCKED_LOAD[rail] * 1e15
+        result[f"delay_evaluate_ps_{rail}_clocked"] = CLOCKED_UP_R * output * math.log(2) * 1e12
+        result[f"delay_precharge_ps_{rail}_clocked"] = CLOCKED_DOWN_R * output * math.log(2) * 1e12
+    result["energy_total_fj_clocked"] = sum(totals) / 2 * 1e15
+    result["energy_internal_fj_clocked"] = sum(internals) / 2 * 1e15
+    result["energy_clock_fj_clocked"] = VDD ** 2 * CLOCKED_CLOCK * 1e15
+    return result
+
+
+@pytest.fixture(scope="module")
+def clocked_run(tmp_path_factory):
+    return run_deck(tmp_path_factory, CLOCKED_DECK, "energy_switch_clocked.data")
+
+
+def clocked_mismatches(module, path):
+    return compared(module.figures("clocked", module.read(path), VDD), clocked_hand_figures(), {})
+
+
+def test_clocked_run_matches_hand_calculation(clocked_run):
+    print("benches/energy.py against the hand calculation, clocked cell")
+    assert clocked_mismatches(energy, clocked_run) == {}
+
+
+@pytest.mark.parametrize("planted", CLOCKED_PLANTED)
+def test_planted_bug_misses_clocked_hand_calculation(clocked_run, tmp_path, planted):
+    missed = clocked_mismatches(patched(tmp_path, planted), clocked_run)
+    assert "energy_total_fj_clocked" in missed and "energy_internal_fj_clocked" in missed
+
+
 # Synthetic waveforms on a 1 ps grid, with every corner on the grid so that the trapezoids are exact
 PS = 1e-12
 STEP = 10
@@ -472,3 +527,46 @@ def test_script_fails_without_input(tmp_path, arguments, vdd):
     print(done.stderr)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+def clocked_edit(source, folder, change):
+    """A copy of the clocked run's waveforms with each row passed through change(names, values)."""
+    lines = source.read_text().splitlines()
+    names = lines[0].split()
+    rows = [change(names, [float(field) for field in line.split()]) for line in lines[1:] if line.strip()]
+    path = folder / "edited.data"
+    path.write_text("\n".join([" ".join(names)] + [" ".join(f"{value:.9e}" for value in row)
+                                                   for row in rows if row is not None]) + "\n")
+    return path
+
+
+def column(names, name):
+    return names.index(name)
+
+
+CLOCKED_GARBLED = {
+    "clock_cut_after_a_rise": (lambda names, row: row if row[0] < 3.5e-9 else None,
+                               "expected rises and falls in turn"),
+    "output_never_rises": (lambda names, row: row[:column(names, "out_q")] + [0.0] + row[column(names, "out_q") + 1:],
+                           "cycle 0: 0 outputs switch"),
+    "both_outputs_rise": (lambda names, row: [row[column(names, "out_q")] if name == "out_qb" else value
+                                              for name, value in zip(names, row)], "cycle 0: 2 outputs switch"),
+}
+
+
+@pytest.mark.parametrize("case", list(CLOCKED_GARBLED))
+def test_garbled_clocked_run_fails(clocked_run, tmp_path, case):
+    change, message = CLOCKED_GARBLED[case]
+    print(f"clocked run: {case}")
+    trace = energy.read(clocked_edit(clocked_run, tmp_path, change))
+    with pytest.raises(energy.MeasureError, match=message):
+        energy.figures("clocked", trace, VDD)
+
+
+def test_clock_and_complement_together_fail(clocked_run, tmp_path):
+    print("a file with both clock_supply and input_b")
+    path = clocked_edit(clocked_run, tmp_path, lambda names, row: row + [0.0])
+    text = path.read_text().splitlines()
+    path.write_text("\n".join([text[0] + " input_b"] + text[1:]) + "\n")
+    with pytest.raises(energy.MeasureError, match="one of input_b and clock_supply or neither"):
+        energy.read(path)
