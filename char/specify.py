@@ -7,6 +7,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from cells import manifest
+
 BEGIN = "// Begin of the specify block written by python -m char.specify"
 END = "// End of the specify block written by python -m char.specify"
 INDENT = " " * 4
@@ -122,8 +124,11 @@ def updated(path, text, lines):
     return "\n".join(rows[:begins[0]] + lines + rows[ends[0] + 1:]) + "\n"
 
 
-def plan(liberty_path, verilog_folder):
-    """New text of every model that changes, or an error before anything is written."""
+def plan(liberty_path, verilog_folder, planned=()):
+    """New text of every model that changes, or an error before anything is written.
+
+    A model of a planned cell, which has no Liberty yet, is left as it is and listed with no arc count.
+    """
     try:
         library = parse_liberty(Path(liberty_path).read_text())
     except OSError as error:
@@ -140,6 +145,9 @@ def plan(liberty_path, verilog_folder):
 
     changes = []
     for model in models:
+        if model.stem in planned and model.stem not in cells:
+            changes.append((model, model.read_text(), None, False))
+            continue
         if model.stem not in cells:
             raise SpecifyError(f"{liberty_path}: no cell {model.stem}, which {model} models")
         text = model.read_text()
@@ -156,16 +164,24 @@ def main(argv=None):
                                      description="Write the specify blocks of the Verilog models from a Liberty file.")
     parser.add_argument("--liberty", default="lib/ipvane_typ_1p20V_25C.lib")
     parser.add_argument("--verilog", default="cells/verilog")
+    parser.add_argument("--manifest", default=str(manifest.DEFAULT), help="library manifest, for the planned cells")
     args = parser.parse_args(argv)
 
     try:
-        changes = plan(args.liberty, args.verilog)
+        planned = [entry.name for entry in manifest.load(args.manifest) if entry.state == "planned"]
+        changes = plan(args.liberty, args.verilog, planned)
+    except manifest.ManifestError as error:
+        print(f"specify: {error}; no model written", flush=True)
+        return 1
     except SpecifyError as error:
         print(f"specify: {error}; no model written", flush=True)
         return 1
 
     # Write the models
     for model, new, count, changed in changes:
+        if count is None:
+            print(f"specify: {model}: a planned cell with no Liberty yet, unchanged", flush=True)
+            continue
         if changed:
             model.write_text(new)
         arcs_text = "1 arc" if count == 1 else f"{count} arcs"

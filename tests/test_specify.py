@@ -228,3 +228,27 @@ def test_committed_models_equal_their_generation(tmp_path, monkeypatch):
     assert status == 0
     committed = {path.name: path.read_text() for path in sorted((ROOT / "cells" / "verilog").glob("*.v"))}
     assert written == committed, "run make views after characterising"
+
+
+def test_model_of_a_planned_cell_is_left_alone(models, tmp_path, capsys):
+    liberty_path, folder = models
+    text = (folder / "ipv_test_inv.v").read_text().replace("ipv_test_inv", "ipv_test_nand")
+    (folder / "ipv_test_nand.v").write_text(text)
+    manifest = tmp_path / "cells.toml"
+    manifest.write_text('[[cell]]\nname = "ipv_test_nand"\nclass = "static"\ncentral = false\nkit_peer = ""\n'
+                        'state = "planned"\n')
+    status = specify.main(["--liberty", str(liberty_path), "--verilog", str(folder), "--manifest", str(manifest)])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 0
+    assert "ipv_test_nand.v: a planned cell with no Liberty yet, unchanged" in printed
+    assert (folder / "ipv_test_nand.v").read_text() == text
+
+
+def test_garbled_manifest_is_refused(models, tmp_path):
+    liberty_path, folder = models
+    manifest = tmp_path / "cells.toml"
+    manifest.write_text("[[cell]\n")
+    before = unchanged(folder)
+    assert specify.main(["--liberty", str(liberty_path), "--verilog", str(folder), "--manifest", str(manifest)]) == 1
+    assert unchanged(folder) == before
