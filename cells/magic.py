@@ -50,10 +50,14 @@ def rcfile():
 
 def script(devices):
     """Tcl that draws each device and writes it as GDS, stopping at the first error."""
+    # Magic names a generated cell by a short hash of its parameters, and a second
+    # device whose hash collides is drawn into the first one's cell. Each cell takes
+    # its device's own name once written, so that no later device meets it.
     lines = ["proc ipvane_device {generator name parameters} {",
              "    set cell [magic::gencell_makecell sg13g2::$generator {*}$parameters]",
              "    load $cell",
              "    gds write $name.gds",
+             "    cellname rename $cell ipvane_$name",
              "}"]
     for device in devices:
         lines.append(f"if {{[catch {{ipvane_device {KINDS[device.kind]} {device.name} "

@@ -64,6 +64,17 @@ def test_each_distinct_device_once(drawn):
     assert sorted(drawn) == [NMOS, PMOS]
 
 
+def test_devices_whose_magic_names_collide_stay_apart(tmp_path):
+    # Magic gives both of these the generated cell name sg13_lv_pmos_KD6RST.
+    first, second = magic.Device("pmos", 1.12, 0.13, 1), magic.Device("pmos", 1.52, 0.13, 2)
+    print(f"Magic draws {first.name} and {second.name} in {tmp_path}")
+    drawn = magic.generate([first, second], tmp_path)
+    for device in (first, second):
+        strips = region(read(drawn[device]), layers.METAL1).count()
+        print(f"{device.name}: {strips} Metal1 strips")
+        assert strips == device.nf + 1
+
+
 def test_unknown_kind_is_refused(tmp_path):
     with pytest.raises(magic.MagicError, match="unknown device kind"):
         magic.generate([magic.Device("npn", 1.0, 0.13)], tmp_path)
