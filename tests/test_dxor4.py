@@ -1,0 +1,155 @@
+"""ipv_dxor4_1 drawing tests."""
+
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from cells import dxor4, magic, rules
+from ipvane import layers
+from ipvane import template as row_template
+from tests.drawn import labels, region, track_crossings
+from tests.paths import TALL
+
+TEMPLATE = row_template.load(TALL)
+NAME = "ipv_dxor4_1"
+FAR = 10 * TEMPLATE.height
+SIGNALS = ["A", "AB", "B", "BB", "C", "CB", "D", "DB", "PC", "Q", "QB"]
+
+# Gates of each row of the size table: MNQ and MNQB share out_n, MPQ and MPQB
+# out_p, MT1 and MT2 keeper; the precharge row is MPC1 and MPC2 in one device.
+GATES = {"level_a": 4, "level_b": 4, "level_c": 4, "level_d": 2, "footer": 2, "out_n": 2, "out_p": 2,
+         "precharge": 2, "keeper": 2}
+TREE = ("level_a", "level_b", "level_c", "level_d")
+
+
+def draw(tmp_path, size):
+    """Draw the cell with the given devices and read it back."""
+    paths = magic.generate(size.devices(), tmp_path / "magic")
+    saved = dxor4.SIZES[NAME]
+    dxor4.SIZES[NAME] = size
+    try:
+        path = dxor4.draw(TEMPLATE, paths, NAME).write(tmp_path / "gds")
+    finally:
+        dxor4.SIZES[NAME] = saved
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("dxor4")
+    print(f"{NAME} drawn in {folder}")
+    return draw(folder, dxor4.SIZES[NAME])
+
+
+def width(layout):
+    return region(layout, layers.PR_BOUNDARY).bbox().width()
+
+
+def test_width_in_sites(layout):
+    box = region(layout, layers.PR_BOUNDARY).bbox()
+    assert (box.left, box.bottom, box.top) == (0, 0, TEMPLATE.height)
+    assert box.width() % TEMPLATE.site_width == 0
+    print(f"{NAME} is {box.width() // TEMPLATE.site_width} sites, {box.width() / 1000:.2f} um wide")
+
+
+def test_every_port_is_labelled(layout):
+    assert sorted(labels(layout)) == sorted(SIGNALS + ["VDD", "VSS"])
+
+
+@pytest.mark.parametrize("net", SIGNALS)
+def test_pin_holds_a_track_crossing_with_via_landing(layout, net):
+    found = track_crossings(TEMPLATE, layout, net)
+    print(f"{net} track crossings: {found}")
+    assert found
+
+
+def test_no_via1_or_metal2(layout):
+    for spec in (layers.VIA1, layers.METAL2):
+        assert region(layout, spec).is_empty(), spec
+
+
+def test_keeps_to_the_template(layout):
+    right = width(layout)
+    activ = region(layout, layers.ACTIV)
+    psd, nwell = region(layout, layers.PSD), region(layout, layers.NWELL)
+    substrate, pmos_band = TEMPLATE.psd_bands
+    nmos = (activ - psd - nwell).bbox()
+    pmos = (activ & psd & nwell).bbox()
+    print(f"NMOS Activ {nmos}, PMOS Activ {pmos}")
+    assert nmos.bottom >= substrate[1] + rules.PSD_GATE
+    assert nmos.top + rules.NWELL_SPACE_NACTIV <= TEMPLATE.nwell_bottom
+    assert pmos.bottom >= pmos_band[0] + rules.PSD_GATE and pmos.top <= pmos_band[1] - rules.PSD_GATE
+    devices = activ - db.Region(db.Box(-FAR, TEMPLATE.substrate_tie[0], FAR, TEMPLATE.substrate_tie[1]))
+    assert devices.bbox().left >= rules.ACTIV_SPACE // 2 and devices.bbox().right <= right - rules.ACTIV_SPACE // 2
+    half = TEMPLATE.rail_width // 2
+    wiring = region(layout, layers.METAL1) - db.Region(db.Box(-FAR, TEMPLATE.vss_y - half, FAR, TEMPLATE.vss_y + half))
+    wiring -= db.Region(db.Box(-FAR, TEMPLATE.vdd_y - half, FAR, TEMPLATE.vdd_y + half))
+    inset = rules.METAL1_SPACE // 2
+    assert wiring.bbox().left >= inset and wiring.bbox().right <= right - inset
+    for x in (0, right):
+        edge = psd & db.Region(db.Box(x - 1, -FAR, x + 1, FAR))
+        assert sorted((p.bbox().bottom, p.bbox().top) for p in edge.each()) == list(TEMPLATE.psd_bands)
+        wells = nwell & db.Region(db.Box(x - 1, -FAR, x + 1, FAR))
+        assert [(p.bbox().bottom, p.bbox().top) for p in wells.each()] == [(TEMPLATE.nwell_bottom, TEMPLATE.nwell_top)]
+
+
+def test_device_widths_and_counts_follow_the_size_table(layout):
+    size = dxor4.SIZES[NAME]
+    expected = {"nmos": [], "pmos": []}
+    for role, count in GATES.items():
+        device = getattr(size, role)
+        expected[device.kind] += [round(device.w_um * 1000)] * count
+    gates = region(layout, layers.ACTIV) & region(layout, layers.GATPOLY)
+    nwell = region(layout, layers.NWELL)
+    fingers = {"nmos": [], "pmos": []}
+    for gate in gates.each():
+        box = gate.bbox()
+        kind = "pmos" if (db.Region(box) - nwell).is_empty() else "nmos"
+        assert box.width() == round(size.level_a.l_um * 1000)
+        fingers[kind].append(box.height())
+    print(f"NMOS fingers {sorted(fingers['nmos'])}, PMOS fingers {sorted(fingers['pmos'])}")
+    assert sorted(fingers["nmos"]) == sorted(expected["nmos"])
+    assert sorted(fingers["pmos"]) == sorted(expected["pmos"])
+
+
+def test_metal1_keeps_its_space(layout):
+    assert region(layout, layers.METAL1).space_check(rules.METAL1_SPACE).is_empty()
+
+
+def widen(roles, finger):
+    size = dxor4.SIZES[NAME]
+    return dataclasses.replace(size, **{role: dataclasses.replace(getattr(size, role), w_um=finger) for role in roles})
+
+
+# Finger widths at each limit that the generator enforces and one 10 nm step
+# past it. The PMOS drains must keep M1.b to the VDD rail; the output NMOS and
+# the footer must keep Cnt.e to the gate contacts over them; wider tree
+# fingers raise the wires under the output PMOS.
+LIMITS = {
+    "output_pmos": (("out_p",), 1.54, "output PMOS finger 1.55 um brings its drain Metal1 within M1.b"),
+    "keeper": (("keeper",), 1.54, "keeper PMOS finger 1.55 um brings its drain Metal1 within M1.b"),
+    "precharge": (("precharge",), 1.54, "precharge PMOS finger 1.55 um brings its drain Metal1 within M1.b"),
+    "output_nmos": (("out_n",), 1.68, "output NMOS finger 1.69 um leaves no room for the gate contacts"),
+    "footer": (("footer",), 1.68, "footer finger 1.69 um leaves no room for the gate contacts"),
+    "tree": (TREE, 1.16, "tree fingers of 1.17, 1.17, 1.17, 1.17 um raise the wires under the output PMOS"),
+}
+
+
+@pytest.mark.parametrize("case", list(LIMITS))
+def test_finger_limits(tmp_path, case):
+    roles, limit, refusal = LIMITS[case]
+    print(f"{case}: {', '.join(roles)} at {limit} um")
+    assert not region(draw(tmp_path / "at", widen(roles, limit)), layers.ACTIV).is_empty()
+    past = round(limit + 0.01, 2)
+    print(f"{case}: {', '.join(roles)} at {past} um")
+    with pytest.raises(dxor4.Dxor4Error, match=refusal):
+        draw(tmp_path / "past", widen(roles, past))
+
+
+def test_wrong_finger_count_is_refused(tmp_path):
+    size = dataclasses.replace(dxor4.SIZES[NAME], level_a=magic.Device("nmos", 0.74, 0.13, 2))
+    with pytest.raises(dxor4.Dxor4Error, match="level_a must be nmos with 4 fingers"):
+        draw(tmp_path, size)
