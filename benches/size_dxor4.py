@@ -312,8 +312,9 @@ def main(argv=None):
             for size in candidates:
                 index = sizes.index(size)
                 found = list(pool.map(cell_task, [(index, size, corner) for corner in others]))
-                failures = [f"{corner} {figures}" for _, corner, figures in found if not isinstance(figures, dict)]
-                print(f"size: {size.label()}: {'works' if not failures else failures[0]} at the skewed corners",
+                failures = [f"{corner}, where {figures.removeprefix('fails: ')}" for _, corner, figures in found
+                            if not isinstance(figures, dict)]
+                print(f"size: {size.label()}: {'works at the skewed corners' if not failures else 'fails at ' + failures[0]}",
                       flush=True)
                 if not failures:
                     chosen = size

@@ -52,9 +52,9 @@ SIZES = {
     "ipv_dxor4_1": Dxor4Size(
         level_a=Device("nmos", 0.74, 0.13, 4), level_b=Device("nmos", 0.74, 0.13, 4),
         level_c=Device("nmos", 0.74, 0.13, 4), level_d=Device("nmos", 0.74, 0.13, 2),
-        footer=Device("nmos", 0.74, 0.13, 2), out_n=Device("nmos", 0.74, 0.13, 1),
-        out_p=Device("pmos", 1.12, 0.13, 1), precharge=Device("pmos", 0.5, 0.13, 2),
-        keeper=Device("pmos", 0.3, 0.13, 1)),
+        footer=Device("nmos", 0.37, 0.13, 2), out_n=Device("nmos", 0.5, 0.13, 1),
+        out_p=Device("pmos", 0.74, 0.13, 1), precharge=Device("pmos", 0.3, 0.13, 2),
+        keeper=Device("pmos", 0.15, 0.13, 1)),
 }
 
 # Kind and finger count that the floorplan draws for each row

@@ -11,6 +11,11 @@
 * under gates A AB A AB, level B R0 P1 R1 P0 R0 under B BB B BB, level C
 * S1 R0 S0 R1 S1 under C CB C CB, and level D S1 F S0 under D DB. P, R and S
 * carry the parity of B ^ C ^ D, C ^ D and D.
+*
+* The sizes are those that the sizing sweep of benches/size_dxor4.py chose:
+* the least energy per cycle within the delay of an XOR4 tree of three
+* sg13g2_xor2_1, switching at every skewed corner. The footer's 0.74 um is
+* drawn as two fingers.
 
 .SUBCKT ipv_dxor4_1 A AB B BB C CB D DB PC Q QB VDD VSS
 *.PININFO A:I AB:I B:I BB:I C:I CB:I D:I DB:I PC:I Q:O QB:O VDD:B VSS:B
@@ -33,13 +38,13 @@ MNC3 R1 C S0 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MNC4 R1 CB S1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MND1 S1 D F VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MND2 S0 DB F VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MNF F PC VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
-MPC1 N1 PC VDD VDD sg13_lv_pmos m=1 w=0.5u l=0.13u ng=1
-MPC2 N2 PC VDD VDD sg13_lv_pmos m=1 w=0.5u l=0.13u ng=1
-MT1 N1 Q VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MT2 N2 QB VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MNQ Q N1 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MPQ Q N1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MNQB QB N2 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MPQB QB N2 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MNF F PC VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=2
+MPC1 N1 PC VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MPC2 N2 PC VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MT1 N1 Q VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
+MT2 N2 QB VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
+MNQ Q N1 VSS VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1
+MPQ Q N1 VDD VDD sg13_lv_pmos m=1 w=0.74u l=0.13u ng=1
+MNQB QB N2 VSS VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1
+MPQB QB N2 VDD VDD sg13_lv_pmos m=1 w=0.74u l=0.13u ng=1
 .ENDS
