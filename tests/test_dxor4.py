@@ -134,7 +134,7 @@ LIMITS = {
     "precharge": (("precharge",), 1.54, "precharge PMOS finger 1.55 um brings its drain Metal1 within M1.b"),
     "output_nmos": (("out_n",), 1.68, "output NMOS finger 1.69 um leaves no room for the gate contacts"),
     "footer": (("footer",), 1.68, "footer finger 1.69 um leaves no room for the gate contacts"),
-    "tree": (TREE, 1.16, "tree fingers of 1.17, 1.17, 1.17, 1.17 um raise the wires under the output PMOS"),
+    "tree": (TREE, 1.54, "tree fingers of 1.55, 1.55, 1.55, 1.55 um raise the wires under the output PMOS"),
 }
 
 
