@@ -117,7 +117,7 @@ CDL (``*.DIFFPAIR``), the LEF (``PROPERTY DIFFPAIR``) and the Liberty view
      - Clocked CVSL 4-way XOR with precharge on PC and feedback devices T1
        and T2
      - three ``sg13g2_xor2_1``
-     - Not built yet
+     - Drawn and sized, not characterised yet
    * - ``ipv_inv_2``, ``ipv_inv_16``
      - A, Y
      - Y = !A
@@ -741,11 +741,102 @@ Each cell must switch through every legal input vector at each corner, and
 the two ratio rows of ``ipv_dbuf_2`` hold at each. The kit's diode models
 have no sf or fs section, so those corners take the typical diodes.
 
-Timing rules of ipv_dxor4_1
----------------------------
+ipv_dxor4_1
+-----------
 
-``ipv_dxor4_1`` is not built yet. This part states the timing rules that its
-views will follow.
+``ipv_dxor4_1`` is the clocked circuit of the paper's Figures 5 and 6. While
+PC is low, two precharge PMOS hold the nodes N1 and N2 high and the footer is
+off, so Q and QB are low. When PC rises, the four-high tree pulls N1 low where
+A ^ B ^ C ^ D is 1 and N2 low otherwise, and the output inverters give Q = !N1
+and QB = !N2. The feedback PMOS T1 and T2 hold the other node high, each gated
+from its own node's output. With the footer the stack is five high.
+
+The cell has its schematic, its Verilog model and its layout. It is not
+characterised yet, because the characteriser does not yet time a clocked
+cell, so it is not in the library's build or its sign-off configuration, and
+it stands as a row in ``signoff/pending``.
+
+Sizing
+~~~~~~
+
+``benches/size_dxor4.py`` sweeps the tree, footer, precharge, keeper and
+output widths at schematic level, 144 sizes at both Liberty corners, with the
+kit's models. Each size runs three clock cycles with four copies of the cell
+on each output, PC rising in a 40 ps ramp and A moving while PC is low. The
+evaluation delay runs from PC at 50% to the rising output at 50%, and the
+energy per cycle is that of evaluation and precharge from the cell's supply,
+less leakage, plus the charge that PC draws from its source.
+``benches/energy.py`` measures both, and ``tests/test_energy.py`` compares it
+with a hand calculation on ideal switches and plain capacitors.
+
+The peer is an XOR4 tree of three ``sg13g2_xor2_1`` in two levels, one input
+moving per cycle, at a fanout of 4 with an FO4 input edge. A size fits where
+its evaluation delay lies within the peer's delay at both corners. Of the
+sizes that fit, the sweep takes the one with the least energy per cycle at the
+typical corner that also switches at the six skewed corners. The five
+cheapest sizes that fit have a tree of 0.5 um and stall at sf, 1.08 V, 125 C,
+where the slow tree cannot pull its node down against the fast keeper.
+``reports/size_dxor4.md`` holds the whole table and the run that made it.
+The fight with T1 and T2 shows there too: with the other widths chosen,
+feedback PMOS of 0.30 um instead of 0.15 um cost 7.28 fJ more per cycle and
+89 ps more delay at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Device
+     - Width
+     - Devices
+   * - Tree, levels A to D
+     - 0.74 um
+     - 14 NMOS
+   * - Footer
+     - 0.74 um in two fingers
+     - 1 NMOS
+   * - Precharge
+     - 0.30 um
+     - 2 PMOS
+   * - Feedback T1, T2
+     - 0.15 um
+     - 2 PMOS
+   * - Output inverters
+     - NMOS 0.50 um, PMOS 0.74 um
+     - 2 each
+
+At schematic level this size evaluates in about two thirds of the peer's delay
+and spends 2% more energy per cycle than the peer spends per input event at
+the typical corner. The figures are in the report. None is taken on the
+extracted cell yet.
+
+Layout
+~~~~~~
+
+``cells/dxor4.py`` draws the cell 32 sites wide. All NMOS sit in one row, from
+left to right the Q output NMOS, the tree levels A to D, the footer and the QB
+output NMOS. The output PMOS stand over the output NMOS, the two precharge
+PMOS are one device of two fingers over level A, and T1 and T2 sit at the two
+ends of the PMOS row.
+
+Each tree level is one row of shared diffusion, as the schematic's header
+states, and its gates alternate between the two rails of its input pair. The
+fingers of one rail join on a poly bar above the Activ, and those of the other
+rail on a bar below it. The two end strips of a level carry the same node and
+join on a poly bar with a contact at each end, so these nodes carry a short
+run of poly. The other nodes join the next level on Metal1 under or over the
+tree. Each input pin sits in the gap between two levels on a track crossing.
+
+The generator refuses a finger past the row's limits and tests draw each
+limit. A copy of the library with ``ipv_dxor4_1`` at its chosen sizes passed
+``signoff run --only drc,abutment,lvs,lef,original,pex`` on a configuration
+that adds the cell, and one with its tree at its 1.54 um limit passed drc and
+abutment. Neither configuration is committed.
+
+Timing rules
+~~~~~~~~~~~~
+
+This part states the timing rules that the views of ``ipv_dxor4_1`` will
+follow.
 
 While PC is low, the cell precharges and both outputs are low. When PC rises,
 the cell evaluates and one output rises. The Liberty function is
@@ -777,6 +868,9 @@ well, nothing recharges it before PC falls, and Q and QB are then both high.
        gives Q = QB = 1 with setup and hold met.
    * - Verilog model
      - Both outputs go to X when data moves while PC is high.
+       ``tests/test_dxor4_model.py`` shows this, and the sign-off fault
+       ``dxor4_1_swap_in_evaluation`` plants a model without it, which the
+       test must catch.
 
 The constraint bench measures setup, hold and both pulse widths at both
 corners, tests a pulse just below each width, and shows the disturbance from a

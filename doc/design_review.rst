@@ -49,9 +49,12 @@ First review
        data held through the high phase (finding 12), a Verilog model that
        gives X when data moves while PC is high, the cell's own constraint
        bench at both corners and a ``[[fault]]`` entry.
-     - The constraint bench, a run with a swap during evaluation, and the
-       fault entry.
-     - Not built yet.
+     - ``tests/test_dxor4_model.py`` shows X on both outputs after a swap
+       during evaluation until PC falls, and the sign-off fault
+       ``dxor4_1_swap_in_evaluation`` plants a model without the X, which
+       the test must catch. The constraint bench will cover the rest.
+     - Model and fault built. The Liberty and the constraint bench are not
+       built yet.
    * - 3
      - CI cannot fit its 60-minute limit on two cores as first budgeted.
      - high
@@ -219,7 +222,10 @@ Second reading
      - The ``signoff run`` at commit 9be0402 passes the logic check of
        ``ipv_dbuf_2`` on its extracted netlist at all eight corners, and its
        two ratio rows.
-     - Built for ``ipv_dbuf_2``. The XOR cells are not built yet.
+     - Built for ``ipv_dbuf_2``. The sizing sweep of ``ipv_dxor4_1`` takes
+       only a size that switches at all six skewed corners at schematic
+       level, and its five cheapest fitting sizes stall at sf, 1.08 V,
+       125 C. The XOR cells are not signed off yet.
    * - 14
      - PC has no minimum pulse width.
      - high
@@ -295,8 +301,13 @@ Review of the repaired plan
        not have, and T1 and T2 fight the five-high stack until Q rises.
      - The figure per cycle adds C_PC V^2, and the T1 and T2 fight is
        reported and sized.
-     - The energy bench of ``ipv_dxor4_1``.
-     - Not built yet.
+     - ``benches/energy.py`` measures a clocked cycle with the charge that
+       the clock's source delivers, and ``tests/test_energy.py`` checks it
+       against a hand calculation on plain capacitors, with planted bugs that
+       drop the clock or the precharge. The sizing sweep reports the clock's
+       share. The energy bench of the extracted cell and the share of the
+       T1 and T2 fight are not built yet.
+     - Definition built. The bench is not built yet.
    * - 20
      - OpenROAD's tap checkerboard puts an odd row's first tap at twice the
        argument.

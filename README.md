@@ -42,6 +42,7 @@ The row template `templates/ipvane_tall.toml` is the specification of the row. E
 | `ipv_inv_8` | Y = !A, NMOS in a guard ring, drive of `sg13g2_inv_8` | A, Y, VDD, VSS | built |
 | `ipv_buf_16` | X = A, two ringed stages, drive of `sg13g2_buf_16` | A, X, VDD, VSS | built |
 | `ipv_dbuf_2` | CVSL differential buffer, Q = A and QB = AB on legal inputs | A, AB, Q, QB, VDD, VSS | built |
+| `ipv_dxor4_1` | Clocked CVSL 4-way XOR, Q = PC & (A ^ B ^ C ^ D) | A, AB, B, BB, C, CB, D, DB, PC, Q, QB, VDD, VSS | drawn and sized, not characterised yet |
 
 `doc/cells.rst` describes the row, the cells, their views and benches. `reports/fo4.md` and `reports/area.md` hold the figures of the last recorded sign-off run beside the kit's cells.
 
