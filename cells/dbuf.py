@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from cells import rules
-from cells.draw import RowCell
+from cells.draw import RowCell, centre_x, moved_device, read_device
 from cells.magic import Device
 from ipvane import layers
 
@@ -38,47 +38,16 @@ SIZES = {
 }
 
 
-@dataclass
-class Placed:
-    """A device's shapes after placement, with its Activ, gate poly and Metal1 strips."""
-
-    shapes: dict
-    activ: db.Box
-    poly: list
-    strips: list
-
 
 def devices(template, name):
     return SIZES[name].devices()
 
 
-def _read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    shapes = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        region = db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
-        if not region.is_empty():
-            shapes[(info.layer, info.datatype)] = region
-    return shapes
-
-
-def _place(shapes, x, y):
-    """Shapes moved by (x, y), with the boxes the drawing needs."""
-    moved = {spec: region.moved(x, y) for spec, region in shapes.items()}
-    def boxes(spec):
-        return sorted((polygon.bbox() for polygon in moved[spec].each()), key=lambda box: box.left)
-    return Placed(shapes=moved, activ=moved[layers.ACTIV].bbox(),
-                  poly=boxes(layers.GATPOLY), strips=boxes(layers.METAL1))
 
 
 def _box(left, bottom, right, top):
     return db.Region(db.Box(left, bottom, right, top))
 
-
-def _centre(box):
-    return (box.left + box.right) // 2
 
 
 def _contact(x, y):
@@ -101,7 +70,7 @@ def draw(template, device_paths, name):
     """
     size = SIZES[name]
     t = template
-    raw = {device: _read(device_paths[device]) for device in size.devices()}
+    raw = {device: read_device(device_paths[device]) for device in size.devices()}
     for device in size.devices():
         if layers.GATPOLY not in raw[device] or layers.METAL1 not in raw[device]:
             raise DbufError(f"{device.name}: device GDS has no gate poly or no Metal1")
@@ -111,15 +80,15 @@ def draw(template, device_paths, name):
 
     def at(device, bottom, x_strip=None, x_activ=None):
         """A device with its Activ at bottom, and its last strip centred on x_strip or its Activ from x_activ."""
-        origin = _place(raw[device], 0, 0)
+        origin = moved_device(raw[device], 0, 0)
         y = bottom - origin.activ.bottom
         if x_strip is not None:
-            return _place(raw[device], x_strip - _centre(origin.strips[-1]), y)
-        return _place(raw[device], x_activ - origin.activ.left, y)
+            return moved_device(raw[device], x_strip - centre_x(origin.strips[-1]), y)
+        return moved_device(raw[device], x_activ - origin.activ.left, y)
 
     # NMOS: the tree shares its inner source with the other half, the output device its outer one
     tree = at(size.tree, n_bottom, x_strip=0)
-    out_n = at(size.out_n, n_bottom, x_strip=_centre(tree.strips[0]))
+    out_n = at(size.out_n, n_bottom, x_strip=centre_x(tree.strips[0]))
     n_top = tree.activ.top
     n_strip_top = tree.strips[0].top
 
@@ -166,7 +135,7 @@ def draw(template, device_paths, name):
     crossing = (z_contact[0] - rules.METAL1_ENDCAP, g_contact[1] + rules.METAL1_ENDCAP)
 
     # Metal1 inside out: the crossing block M over the load gates, then the N1 column
-    gate_x = _centre(load.poly[0])
+    gate_x = centre_x(load.poly[0])
     if gate_x + PAD // 2 > -rules.GATPOLY_SPACE // 2:
         raise DbufError("load gate pads of the two halves are too close")
     block_left = gate_x - CONT_HALF

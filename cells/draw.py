@@ -1,5 +1,6 @@
 """Row cell drawing helpers."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -11,6 +12,44 @@ from ipvane.template import DBU_PER_UM
 def nm(um):
     """A length in um as integer nm."""
     return round(um * DBU_PER_UM)
+
+
+def centre_x(box):
+    return (box.left + box.right) // 2
+
+
+@dataclass
+class Placed:
+    """A device's shapes after placement, with its Activ, and its gate poly and Metal1 strips left to right."""
+
+    shapes: dict
+    activ: db.Box
+    poly: list
+    strips: list
+
+
+def read_device(path):
+    """Every layer of a device GDS that holds shapes, merged, by (layer, datatype)."""
+    layout = db.Layout()
+    layout.read(str(path))
+    shapes = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+        if not region.is_empty():
+            shapes[(info.layer, info.datatype)] = region
+    return shapes
+
+
+def moved_device(shapes, x, y):
+    """A device's shapes moved by (x, y), with the boxes the drawing needs."""
+    moved = {spec: region.moved(x, y) for spec, region in shapes.items()}
+
+    def boxes(spec):
+        return sorted((polygon.bbox() for polygon in moved[spec].each()), key=lambda box: box.left)
+
+    return Placed(shapes=moved, activ=moved[layers.ACTIV].bbox(), poly=boxes(layers.GATPOLY),
+                  strips=boxes(layers.METAL1))
 
 
 class RowCell:

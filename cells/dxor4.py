@@ -5,7 +5,7 @@ from dataclasses import dataclass, fields
 import klayout.db as db
 
 from cells import rules
-from cells.draw import RowCell
+from cells.draw import RowCell, centre_x, moved_device, read_device
 from cells.magic import Device
 from ipvane import layers
 
@@ -82,50 +82,18 @@ HIGH_WIRES = {"P0": (("level_a", 4), ("level_b", 3)), "R0": (("level_b", 4), ("l
 JOINED_ENDS = ("level_a", "level_b", "level_c")
 
 
-@dataclass
-class Placed:
-    """A device's shapes after placement, with its Activ, gate poly and Metal1 strips."""
-
-    shapes: dict
-    activ: db.Box
-    gates: list
-    strips: list
-
 
 def devices(template, name):
     return SIZES[name].devices()
 
 
-def _read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    shapes = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        region = db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
-        if not region.is_empty():
-            shapes[(info.layer, info.datatype)] = region
-    return shapes
-
-
-def _moved(shapes, x, y):
-    moved = {spec: region.moved(x, y) for spec, region in shapes.items()}
-
-    def boxes(spec):
-        return sorted((polygon.bbox() for polygon in moved[spec].each()), key=lambda box: box.left)
-
-    return Placed(shapes=moved, activ=moved[layers.ACTIV].bbox(), gates=boxes(layers.GATPOLY),
-                  strips=boxes(layers.METAL1))
 
 
 def _place(shapes, left, bottom):
     """The device with its Activ's lower left corner at (left, bottom)."""
-    origin = _moved(shapes, 0, 0)
-    return _moved(shapes, left - origin.activ.left, bottom - origin.activ.bottom)
+    origin = moved_device(shapes, 0, 0)
+    return moved_device(shapes, left - origin.activ.left, bottom - origin.activ.bottom)
 
-
-def _centre(box):
-    return (box.left + box.right) // 2
 
 
 def _span(low, size):
@@ -289,7 +257,7 @@ def draw(template, device_paths, name):
         device = getattr(size, role)
         if (device.kind, device.nf) != (kind, fingers):
             raise Dxor4Error(f"{role} must be {kind} with {fingers} fingers, not {device.kind} with {device.nf}")
-    raw = {role: _read(device_paths[getattr(size, role)]) for role in ROLES}
+    raw = {role: read_device(device_paths[getattr(size, role)]) for role in ROLES}
     for role, shapes in raw.items():
         if layers.GATPOLY not in shapes or layers.METAL1 not in shapes:
             raise Dxor4Error(f"{getattr(size, role).name}: device GDS has no gate poly or no Metal1")
@@ -320,10 +288,10 @@ def draw(template, device_paths, name):
     assert gap_half >= max(PAD_HALF + rules.GATPOLY_SPACE_ACTIV, CONT_HALF + rules.POLY_CONT_SPACE_ACTIV)
 
     def gate_x(placed, index=0):
-        return _centre(placed.gates[index])
+        return centre_x(placed.poly[index])
 
     def strip_x(placed, index):
-        return _centre(placed.strips[index])
+        return centre_x(placed.strips[index])
 
     def aligned(role, x, index, bottom, by="gate"):
         """A device whose gate or strip of the given index is centred on x."""
@@ -427,15 +395,15 @@ def draw(template, device_paths, name):
             if strip.width() < rules.CONT_SIZE + 2 * rules.METAL1_ENDCAP:
                 raise Dxor4Error(f"{role} strips are too narrow to hold the end contact")
             column(TREE[role][0][0], strip, strip.bottom, rows.end_contact[1])
-            contacts.insert(_contact(_centre(strip), end_y))
-        poly.insert(db.Box(_centre(first) - PAD_HALF, rows.end_pad[0], _centre(last) + PAD_HALF, rows.end_pad[1]))
+            contacts.insert(_contact(centre_x(strip), end_y))
+        poly.insert(db.Box(centre_x(first) - PAD_HALF, rows.end_pad[0], centre_x(last) + PAD_HALF, rows.end_pad[1]))
 
     # Gate bars: fingers 1 and 3 over the Activ out to the left gap, 2 and 4 under it out to the right gap
     gate_pins = []
     for number, role in enumerate(TREE):
         level = tree[role]
-        upper = level.gates[0::2] if len(level.gates) == 4 else level.gates[:1]
-        lower = level.gates[1::2] if len(level.gates) == 4 else level.gates[1:]
+        upper = level.poly[0::2] if len(level.poly) == 4 else level.poly[:1]
+        lower = level.poly[1::2] if len(level.poly) == 4 else level.poly[1:]
         left_gap, right_gap = gaps[number], gaps[number + 1]
         for gate in upper:
             poly.insert(db.Box(gate.left, gate.top, gate.right, rows.upper_bar[1]))
@@ -478,8 +446,8 @@ def draw(template, device_paths, name):
 
     # Output gates: straight poly from NMOS to PMOS, a branch to the contact over the NMOS source
     for n_dev, p_dev, x, y in ((mnq, mpq, n1_x, middle_y), (mnqb, mpqb, n2_x, high_y)):
-        gate = n_dev.gates[0]
-        poly.insert(db.Box(gate.left, gate.top, gate.right, p_dev.gates[0].bottom))
+        gate = n_dev.poly[0]
+        poly.insert(db.Box(gate.left, gate.top, gate.right, p_dev.poly[0].bottom))
         poly.insert(db.Box(min(gate.left, x - PAD_HALF), y - PAD_HALF, max(gate.right, x + PAD_HALF), y + PAD_HALF))
 
     # Q and QB: drain columns, and wires to the keeper gates, Q on the high row and QB under N2
@@ -488,7 +456,7 @@ def draw(template, device_paths, name):
     column("QB", qb_column, qb_column.bottom, mpqb.strips[1].top)
     for keeper, pad_index, y in ((mt1, 0, high_y), (mt2, 1, middle_y)):
         x = strip_x(keeper, pad_index)
-        gate = keeper.gates[0]
+        gate = keeper.poly[0]
         poly.insert(db.Box(gate.left, y - PAD_HALF, gate.right, gate.bottom))
         poly.insert(db.Box(min(gate.left, x - PAD_HALF), y - PAD_HALF, max(gate.right, x + PAD_HALF), y + PAD_HALF))
         contacts.insert(_contact(x, y))
@@ -497,9 +465,9 @@ def draw(template, device_paths, name):
 
     # PC: footer bar and column, precharge bar and pad, joined on a wire along a pin track
     footer_top = footer.activ.top
-    poly.insert(db.Box(footer.gates[0].left, footer_top + rules.GATPOLY_SPACE_ACTIV, footer.gates[-1].right,
+    poly.insert(db.Box(footer.poly[0].left, footer_top + rules.GATPOLY_SPACE_ACTIV, footer.poly[-1].right,
                        footer_top + rules.GATPOLY_SPACE_ACTIV + rules.GATPOLY_WIDTH))
-    poly.insert(db.Box(pc_column - POLY_HALF, footer_top + rules.GATPOLY_SPACE_ACTIV, footer.gates[0].left,
+    poly.insert(db.Box(pc_column - POLY_HALF, footer_top + rules.GATPOLY_SPACE_ACTIV, footer.poly[0].left,
                        footer_top + rules.GATPOLY_SPACE_ACTIV + rules.GATPOLY_WIDTH))
     poly.insert(db.Box(pc_column - POLY_HALF, footer_top + rules.GATPOLY_SPACE_ACTIV, pc_column + POLY_HALF, rows.pc_y))
     poly.insert(db.Box(pc_column - PAD_HALF, rows.pc_y - PAD_HALF, pc_column + PAD_HALF, rows.pc_y + PAD_HALF))
@@ -507,9 +475,9 @@ def draw(template, device_paths, name):
     pc_x = pre.strips[2].right + rules.METAL1_SPACE + WIRE_END
     pre_bar = (pre.activ.bottom - rules.GATPOLY_SPACE_ACTIV - rules.GATPOLY_WIDTH,
                pre.activ.bottom - rules.GATPOLY_SPACE_ACTIV)
-    for gate in pre.gates:
+    for gate in pre.poly:
         poly.insert(db.Box(gate.left, pre_bar[0], gate.right, gate.bottom))
-    poly.insert(db.Box(pre.gates[0].left, pre_bar[0], pc_x + PAD_HALF, pre_bar[1]))
+    poly.insert(db.Box(pre.poly[0].left, pre_bar[0], pc_x + PAD_HALF, pre_bar[1]))
     poly.insert(db.Box(pc_x - PAD_HALF, min(pre_bar[0], rows.pc_y - PAD_HALF),
                        pc_x + PAD_HALF, max(pre_bar[1], rows.pc_y + PAD_HALF)))
     contacts.insert(_contact(pc_x, rows.pc_y))
@@ -538,7 +506,7 @@ def draw(template, device_paths, name):
     for net, strip, low, high in (("Q", q_column, q_column.bottom, rows.high[0]),
                                   ("QB", qb_column, qb_column.bottom, rows.high[0])):
         x = min(range(_track_at_or_after(t, strip.left - t.x_track_pitch), strip.right + t.x_track_pitch,
-                      t.x_track_pitch), key=lambda track: abs(track - _centre(strip)))
+                      t.x_track_pitch), key=lambda track: abs(track - centre_x(strip)))
         ys = [y for y in t.pin_track_ys() if y - LONG >= low and y + LONG <= high]
         if not ys:
             raise Dxor4Error(f"no pin track on the {net} column")

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from cells import rules
+from cells import magic, rules
 from ipvane import layers
 
 
@@ -10,6 +10,21 @@ def read(path):
     layout = db.Layout()
     layout.read(str(path))
     return layout
+
+
+def draw_sized(generator, template, name, size, devices, folder):
+    """Draw one cell of a generator with a size in place of its table's entry, and read it back."""
+    paths = magic.generate(devices, folder / "magic")
+    saved = generator.SIZES.get(name)
+    generator.SIZES[name] = size
+    try:
+        path = generator.draw(template, paths, name).write(folder / "gds")
+    finally:
+        if saved is None:
+            del generator.SIZES[name]
+        else:
+            generator.SIZES[name] = saved
+    return read(path)
 
 
 def region(layout, spec):

@@ -8,7 +8,7 @@ import pytest
 from cells import dbuf, magic, rules
 from ipvane import layers
 from ipvane import template as row_template
-from tests.drawn import labels, region, track_crossings
+from tests.drawn import draw_sized, labels, region, track_crossings
 from tests.paths import TALL
 
 TEMPLATE = row_template.load(TALL)
@@ -18,16 +18,7 @@ FAR = 10 * TEMPLATE.height
 
 def draw(tmp_path, size):
     """Draw the buffer with the given devices and read it back."""
-    paths = magic.generate(size.devices(), tmp_path / "magic")
-    saved = dbuf.SIZES[NAME]
-    dbuf.SIZES[NAME] = size
-    try:
-        path = dbuf.draw(TEMPLATE, paths, NAME).write(tmp_path / "gds")
-    finally:
-        dbuf.SIZES[NAME] = saved
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
+    return draw_sized(dbuf, TEMPLATE, NAME, size, size.devices(), tmp_path)
 
 
 @pytest.fixture(scope="module")

@@ -8,7 +8,7 @@ import pytest
 from cells import dxor4, magic, rules
 from ipvane import layers
 from ipvane import template as row_template
-from tests.drawn import labels, region, track_crossings
+from tests.drawn import draw_sized, labels, region, track_crossings
 from tests.paths import TALL
 
 TEMPLATE = row_template.load(TALL)
@@ -25,16 +25,7 @@ TREE = ("level_a", "level_b", "level_c", "level_d")
 
 def draw(tmp_path, size):
     """Draw the cell with the given devices and read it back."""
-    paths = magic.generate(size.devices(), tmp_path / "magic")
-    saved = dxor4.SIZES[NAME]
-    dxor4.SIZES[NAME] = size
-    try:
-        path = dxor4.draw(TEMPLATE, paths, NAME).write(tmp_path / "gds")
-    finally:
-        dxor4.SIZES[NAME] = saved
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
+    return draw_sized(dxor4, TEMPLATE, NAME, size, size.devices(), tmp_path)
 
 
 @pytest.fixture(scope="module")

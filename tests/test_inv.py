@@ -6,7 +6,7 @@ import pytest
 from cells import inv, magic, stage
 from ipvane import layers
 from ipvane import template as row_template
-from tests.drawn import labels, nmos_groups, point, read, region, ring_holes, rings, track_crossings
+from tests.drawn import draw_sized, labels, nmos_groups, point, region, ring_holes, rings, track_crossings
 from tests.paths import TALL
 
 TEMPLATE = row_template.load(TALL)
@@ -14,17 +14,7 @@ TEMPLATE = row_template.load(TALL)
 
 def draw(tmp_path, size, name="ipv_inv_8"):
     """Draw one inverter of the given size and read it back."""
-    paths = magic.generate([size.nmos, size.pmos], tmp_path / "magic")
-    saved = inv.SIZES.get(name)
-    inv.SIZES[name] = size
-    try:
-        path = inv.draw(TEMPLATE, paths, name).write(tmp_path / "gds")
-    finally:
-        if saved is None:
-            del inv.SIZES[name]
-        else:
-            inv.SIZES[name] = saved
-    return read(path)
+    return draw_sized(inv, TEMPLATE, name, size, [size.nmos, size.pmos], tmp_path)
 
 
 @pytest.fixture(scope="module")
