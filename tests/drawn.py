@@ -77,3 +77,36 @@ def track_crossings(template, layout, net):
                 if (db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y)) - pin).is_empty():
                     found.add((x, y))
     return sorted(found)
+
+
+def check_row_margins(template, layout):
+    """Devices, wiring and bands that let any two cells abut, and nothing above Metal1."""
+    far = 10 * template.height
+    right = region(layout, layers.PR_BOUNDARY).bbox().width()
+    activ = region(layout, layers.ACTIV)
+    psd, nwell = region(layout, layers.PSD), region(layout, layers.NWELL)
+    substrate, pmos_band = template.psd_bands
+    nmos = (activ - psd - nwell).bbox()
+    pmos = (activ & psd & nwell).bbox()
+    print(f"NMOS Activ {nmos}, PMOS Activ {pmos}")
+    assert nmos.bottom >= substrate[1] + rules.PSD_GATE
+    assert nmos.top + rules.NWELL_SPACE_NACTIV <= template.nwell_bottom
+    assert pmos.bottom >= pmos_band[0] + rules.PSD_GATE and pmos.top <= pmos_band[1] - rules.PSD_GATE
+
+    # Margins to the side edges
+    devices = activ - db.Region(db.Box(-far, template.substrate_tie[0], far, template.substrate_tie[1]))
+    assert devices.bbox().left >= rules.ACTIV_SPACE // 2 and devices.bbox().right <= right - rules.ACTIV_SPACE // 2
+    half = template.rail_width // 2
+    wiring = region(layout, layers.METAL1) - db.Region(db.Box(-far, template.vss_y - half, far, template.vss_y + half))
+    wiring -= db.Region(db.Box(-far, template.vdd_y - half, far, template.vdd_y + half))
+    inset = rules.METAL1_SPACE // 2
+    assert wiring.bbox().left >= inset and wiring.bbox().right <= right - inset
+
+    # Bands at both side edges
+    for x in (0, right):
+        edge = psd & db.Region(db.Box(x - 1, -far, x + 1, far))
+        assert sorted((p.bbox().bottom, p.bbox().top) for p in edge.each()) == list(template.psd_bands)
+        wells = nwell & db.Region(db.Box(x - 1, -far, x + 1, far))
+        assert [(p.bbox().bottom, p.bbox().top) for p in wells.each()] == [(template.nwell_bottom, template.nwell_top)]
+    for spec in (layers.VIA1, layers.METAL2):
+        assert region(layout, spec).is_empty(), spec

@@ -1,5 +1,6 @@
 """Test paths."""
 
+import importlib.util
 import os
 from pathlib import Path
 
@@ -15,3 +16,11 @@ def pdk_root():
     if not root:
         pytest.fail("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
     return Path(root)
+
+
+def load_script(path):
+    """A script of the project, such as a bench's measurement, loaded as a module."""
+    spec = importlib.util.spec_from_file_location(Path(path).stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

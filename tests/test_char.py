@@ -1,6 +1,5 @@
 """Characteriser tests."""
 
-import importlib.util
 import os
 import re
 import subprocess
@@ -10,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from char import deck, measure, runner, views
-from tests.paths import ROOT, pdk_root
+from tests.paths import ROOT, load_script, pdk_root
 
 CONFIG = "signoff/ipvane.toml"
 VDD = 1.2
@@ -494,13 +493,6 @@ def test_leakage_matches_operating_point(inv_run):
     assert abs(expected["A"] - expected["!A"]) > 0.1 * expected["!A"]
 
 
-def load_energy_module():
-    spec = importlib.util.spec_from_file_location("energy", ROOT / "benches" / "energy.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_energy_matches_bench_measurement(inv_run):
     """The first point's energies against benches/energy.py on a waveform run of the same stimulus."""
     task, check = inv_run["task"], inv_run["check"]
@@ -521,7 +513,7 @@ def test_energy_matches_bench_measurement(inv_run):
     print(f"ngspice runs energy.sp in {task.folder}")
     done = subprocess.run(["ngspice", "-b", "energy.sp"], cwd=task.folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    energy = load_energy_module()
+    energy = load_script(ROOT / "benches" / "energy.py")
     edges = energy.edges(energy.read(task.folder / "energy.data"), VDD)
     bench = {("rise" if edge.output_rises["y"] else "fall"): edge.internal * 1e12 for edge in edges}
     ours = {"rise": tables["rise_power"][0][0], "fall": tables["fall_power"][0][0]}

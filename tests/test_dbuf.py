@@ -8,7 +8,7 @@ import pytest
 from cells import dbuf, magic, rules
 from ipvane import layers
 from ipvane import template as row_template
-from tests.drawn import draw_sized, labels, region, track_crossings
+from tests.drawn import check_row_margins, draw_sized, labels, region, track_crossings
 from tests.paths import TALL
 
 TEMPLATE = row_template.load(TALL)
@@ -95,26 +95,7 @@ def test_device_widths(layout):
 
 
 def test_keeps_to_the_template(layout):
-    right = width(layout)
-    activ = region(layout, layers.ACTIV)
-    psd, nwell = region(layout, layers.PSD), region(layout, layers.NWELL)
-    substrate, pmos_band = TEMPLATE.psd_bands
-    nmos = (activ - psd - nwell).bbox()
-    pmos = (activ & psd & nwell).bbox()
-    assert nmos.bottom >= substrate[1] + rules.PSD_GATE
-    assert pmos.bottom >= pmos_band[0] + rules.PSD_GATE and pmos.top <= pmos_band[1] - rules.PSD_GATE
-    devices = activ - db.Region(db.Box(-FAR, TEMPLATE.substrate_tie[0], FAR, TEMPLATE.substrate_tie[1]))
-    assert devices.bbox().left >= rules.ACTIV_SPACE // 2 and devices.bbox().right <= right - rules.ACTIV_SPACE // 2
-    half = TEMPLATE.rail_width // 2
-    wiring = region(layout, layers.METAL1) - db.Region(db.Box(-FAR, TEMPLATE.vss_y - half, FAR, TEMPLATE.vss_y + half))
-    wiring -= db.Region(db.Box(-FAR, TEMPLATE.vdd_y - half, FAR, TEMPLATE.vdd_y + half))
-    inset = rules.METAL1_SPACE // 2
-    assert wiring.bbox().left >= inset and wiring.bbox().right <= right - inset
-    for x in (0, right):
-        edge = psd & db.Region(db.Box(x - 1, -FAR, x + 1, FAR))
-        assert sorted((p.bbox().bottom, p.bbox().top) for p in edge.each()) == list(TEMPLATE.psd_bands)
-    for spec in (layers.VIA1, layers.METAL2):
-        assert region(layout, spec).is_empty(), spec
+    check_row_margins(TEMPLATE, layout)
 
 
 def test_every_port_is_labelled(layout):

@@ -1,6 +1,5 @@
 """Energy measurement tests."""
 
-import importlib.util
 import math
 import os
 import shutil
@@ -9,7 +8,7 @@ import sys
 
 import pytest
 
-from tests.paths import ROOT
+from tests.paths import ROOT, load_script
 
 MEASURE = ROOT / "benches" / "energy.py"
 CASES = ROOT / "tests" / "cases"
@@ -22,14 +21,8 @@ PLANTED = {
 }
 
 
-def load(path):
-    spec = importlib.util.spec_from_file_location("energy", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
-
-energy = load(MEASURE)
+energy = load_script(MEASURE)
 
 # Values of the switch deck
 VDD = 1.2
@@ -73,7 +66,7 @@ def patched(folder, planted):
     shutil.copy(MEASURE, copy)
     print(f"patch {planted} into a copy in {folder}")
     subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(CASES / planted)], check=True, timeout=60)
-    return load(copy)
+    return load_script(copy)
 
 
 def mismatches(module, path):

@@ -1,14 +1,13 @@
 """Report table tests."""
 
 import hashlib
-import importlib.util
 import json
 import re
 import shutil
 
 import pytest
 
-from tests.paths import ROOT
+from tests.paths import ROOT, load_script
 
 SCRIPT = ROOT / "benches" / "report.py"
 CASE = ROOT / "tests" / "cases" / "report"
@@ -16,14 +15,8 @@ KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 
 
-def load(path):
-    spec = importlib.util.spec_from_file_location("report", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
-
-report = load(SCRIPT)
+report = load_script(SCRIPT)
 
 # Lines that the case's run must give, from the values in its files
 FO4_LINES = [

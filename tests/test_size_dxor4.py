@@ -1,25 +1,18 @@
 """ipv_dxor4_1 sizing sweep tests."""
 
-import importlib.util
 import re
 import subprocess
 
 import pytest
 
-from tests.paths import ROOT
+from tests.paths import ROOT, load_script
 
 SCRIPT = ROOT / "benches" / "size_dxor4.py"
 CLOCKED_DECK = ROOT / "tests" / "cases" / "energy_switch_clocked.sp"
 
 
-def load(path):
-    spec = importlib.util.spec_from_file_location("size_dxor4", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
-
-size_dxor4 = load(SCRIPT)
+size_dxor4 = load_script(SCRIPT)
 SIZE = size_dxor4.Size(tree=1.0, footer=2, precharge=0.3, keeper=0.15, out_n=0.5, out_p=0.74)
 
 
