@@ -13,6 +13,12 @@ BEGIN = "// Begin of the specify block written by python -m char.specify"
 END = "// End of the specify block written by python -m char.specify"
 INDENT = " " * 4
 
+# Timing checks of a clocked cell, and the variables of their table templates
+CHECKS = ("setup_rising", "min_pulse_width")
+CONSTRAINTS = ("rise_constraint", "fall_constraint")
+SETUP_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+WIDTH_VARIABLES = ("constrained_pin_transition", None)
+
 
 class SpecifyError(Exception):
     """A Liberty file or Verilog model that can't take a generated specify block."""
@@ -28,21 +34,35 @@ def index_values(table, key, where):
     return [float(value) for value in table.get_array(key).flatten()]
 
 
-def middle(timing, key, where):
-    """A table's value at its middle index point, the point's slew and load, and the table's range."""
+def table_middle(timing, key, where, dimensions):
+    """A table's value at its middle index point, the point, and the table's range and template."""
     tables = timing.get_groups(key)
     if len(tables) != 1:
         raise SpecifyError(f"{where}: expected one {key} table, found {len(tables)}")
-    slews = index_values(tables[0], "index_1", f"{where}: {key}")
-    loads = index_values(tables[0], "index_2", f"{where}: {key}")
-    if "values" not in tables[0]:
+    table = tables[0]
+    if f"index_{dimensions + 1}" in table:
+        raise SpecifyError(f"{where}: {key} has index_{dimensions + 1}, expected {dimensions} index")
+    indexes = [index_values(table, f"index_{number_ + 1}", f"{where}: {key}") for number_ in range(dimensions)]
+    if "values" not in table:
         raise SpecifyError(f"{where}: {key}: no values")
-    values = tables[0].get_array("values")
-    if values.shape != (len(slews), len(loads)):
-        raise SpecifyError(f"{where}: {key} values are {values.shape[0]} x {values.shape[1]}, "
-                           f"its index {len(slews)} x {len(loads)}")
-    row, column = (len(slews) - 1) // 2, (len(loads) - 1) // 2
-    return float(values[row][column]), slews[row], loads[column], (float(values.min()), float(values.max()))
+    values = table.get_array("values")
+    shape = tuple(len(index) for index in indexes)
+    if dimensions == 1:
+        shape = (1,) + shape
+    if values.shape != shape:
+        raise SpecifyError(f"{where}: {key} values are {' x '.join(map(str, values.shape))}, "
+                           f"its index {' x '.join(map(str, shape))}")
+    point = [(len(index) - 1) // 2 for index in indexes]
+    value = values[point[0]][point[1]] if dimensions == 2 else values[0][point[0]]
+    template = table.args[0] if table.args else ""
+    return (float(value), tuple(index[at] for index, at in zip(indexes, point)),
+            (float(values.min()), float(values.max())), template)
+
+
+def middle(timing, key, where):
+    """A delay table's value at its middle index point, the point's slew and load, and the table's range."""
+    value, (slew, load), value_range, _ = table_middle(timing, key, where, 2)
+    return value, slew, load, value_range
 
 
 def number(value):
@@ -51,8 +71,15 @@ def number(value):
     return "0" if text in ("-0", "") else text
 
 
+def in_range(value, value_range, where, what):
+    """Refuse a written value that lies outside its table's range after rounding."""
+    least, greatest = value_range
+    if not least <= float(number(value)) <= greatest:
+        raise SpecifyError(f"{where}: {what} {number(value)} outside its table's range")
+
+
 def arcs(cell):
-    """Each timing arc of a combinational cell as (related pin, pin, rise, fall, slew, load)."""
+    """Each delay arc of a cell as (related pin, pin, rise, fall, slew, load)."""
     name = cell.args[0]
     found = []
     for pin in cell.get_groups("pin"):
@@ -61,8 +88,11 @@ def arcs(cell):
             related = unquoted(timing.get("related_pin"))
             where = f"cell {name}, arc {related} -> {pin.args[0]}"
             kind = timing.get("timing_type", "combinational")
+            if kind in CHECKS:
+                continue
             if kind != "combinational":
-                raise SpecifyError(f"{where}: timing_type {kind}; only combinational arcs are written")
+                raise SpecifyError(f"{where}: timing_type {kind}; only combinational arcs, "
+                                   f"{' and '.join(CHECKS)} are written")
             if related in related_pins:
                 raise SpecifyError(f"{where}: a second timing group; conditional arcs are not written")
             related_pins.append(related)
@@ -72,21 +102,115 @@ def arcs(cell):
                 raise SpecifyError(f"{where}: cell_rise and cell_fall have different index points")
 
             # The written delay must lie in its table's range after rounding.
-            for value, (least, greatest), key in ((rise, rise_range, "cell_rise"), (fall, fall_range, "cell_fall")):
-                if not least <= float(number(value)) <= greatest:
-                    raise SpecifyError(f"{where}: {key} delay {number(value)} outside its table's range")
+            in_range(rise, rise_range, where, "cell_rise delay")
+            in_range(fall, fall_range, where, "cell_fall delay")
             found.append((related, pin.args[0], rise, fall, slew, load))
     return found
 
 
-def block(found, liberty_path):
+def templates(library):
+    """The variables of each table template of a library, by name."""
+    return {group.args[0]: tuple(group.get(f"variable_{number_}") for number_ in (1, 2))
+            for group in library.get_groups("lu_table_template") if group.args}
+
+
+def check_tables(timing, dimensions, variables, where, known):
+    """The middle points of a check's rise_constraint and fall_constraint, on the expected template variables."""
+    found = {}
+    for key in CONSTRAINTS:
+        value, point, value_range, template = table_middle(timing, key, where, dimensions)
+        if known.get(template) != variables:
+            raise SpecifyError(f"{where}: {key} template {template or 'none'} has variables "
+                               f"{known.get(template)}, expected {variables}")
+        found[key] = (value, point, value_range)
+    if found[CONSTRAINTS[0]][1] != found[CONSTRAINTS[1]][1]:
+        raise SpecifyError(f"{where}: rise_constraint and fall_constraint have different index points")
+    return found
+
+
+def checks(cell, known):
+    """Each timing check of a clocked cell as (kind, pin, clock, value, key, point).
+
+    A setup is the larger of rise_constraint and fall_constraint of the pin's setup_rising group, a width
+    the rise_constraint (high phase) or fall_constraint (low phase) of the clock's min_pulse_width group.
+    """
+    name = cell.args[0]
+    pins = cell.get_groups("pin")
+    clocks = [pin.args[0] for pin in pins if unquoted(pin.get("clock")) == "true"]
+    groups = {kind: [] for kind in CHECKS}
+    for pin in pins:
+        for timing in pin.get_groups("timing"):
+            kind = timing.get("timing_type", "combinational")
+            if kind in CHECKS:
+                groups[kind].append((pin, timing))
+    if not clocks:
+        if any(groups.values()):
+            pin, timing = next(found for found in groups["setup_rising"] + groups["min_pulse_width"])
+            raise SpecifyError(f"cell {name}, pin {pin.args[0]}: {timing.get('timing_type')} in a cell "
+                               f"without a clock pin")
+        return []
+    if len(clocks) > 1:
+        raise SpecifyError(f"cell {name}: clock pins {', '.join(clocks)}; one clock is written")
+    clock = clocks[0]
+
+    # Related pins and places of the groups
+    for kind, found in groups.items():
+        for pin, timing in found:
+            related = unquoted(timing.get("related_pin"))
+            where = f"cell {name}, pin {pin.args[0]}, {kind}"
+            if related != clock:
+                raise SpecifyError(f"{where}: related to {related}, not to the clock {clock}")
+            if (pin.args[0] == clock) != (kind == "min_pulse_width"):
+                raise SpecifyError(f"{where}: on the wrong pin; min_pulse_width belongs on the clock, "
+                                   f"setup_rising on a data pin")
+
+    # One setup per data pin
+    written = []
+    data_pins = [pin.args[0] for pin in pins if pin.get("direction") == "input" and pin.args[0] != clock]
+    for data_pin in data_pins:
+        found = [timing for pin, timing in groups["setup_rising"] if pin.args[0] == data_pin]
+        where = f"cell {name}, pin {data_pin}, setup_rising"
+        if len(found) != 1:
+            raise SpecifyError(f"{where}: expected one group against {clock}, found {len(found)}")
+        tables = check_tables(found[0], 2, SETUP_VARIABLES, where, known)
+        key = max(CONSTRAINTS, key=lambda key: tables[key][0])
+        value, point, value_range = tables[key]
+        in_range(value, value_range, where, f"{key} setup")
+        written.append(("setup", data_pin, clock, value, key, point))
+
+    # Widths of both phases of the clock
+    where = f"cell {name}, pin {clock}, min_pulse_width"
+    if len(groups["min_pulse_width"]) != 1:
+        raise SpecifyError(f"{where}: expected one group, found {len(groups['min_pulse_width'])}")
+    tables = check_tables(groups["min_pulse_width"][0][1], 1, WIDTH_VARIABLES, where, known)
+    for key, edge in zip(CONSTRAINTS, ("posedge", "negedge")):
+        value, point, value_range = tables[key]
+        in_range(value, value_range, where, f"{key} width")
+        written.append(("width", edge, clock, value, key, point))
+    return written
+
+
+def block(found, written, liberty_path):
     lines = [f"{INDENT}{BEGIN} from {liberty_path}; do not edit.",
              f"{INDENT}// Delays (rise, fall) in ns are cell_rise and cell_fall at the middle index point",
-             f"{INDENT}// of each arc's tables, at the input slew and load stated beside it.",
-             f"{INDENT}specify"]
+             f"{INDENT}// of each arc's tables, at the input slew and load stated beside it."]
+    if written:
+        lines += [f"{INDENT}// Each setup in ns is the larger of the setup_rising rise_constraint and",
+                  f"{INDENT}// fall_constraint, each width the min_pulse_width rise_constraint (high) or",
+                  f"{INDENT}// fall_constraint (low), at the middle index point of its tables, at the",
+                  f"{INDENT}// slews stated beside it."]
+    lines.append(f"{INDENT}specify")
     for related, pin, rise, fall, slew, load in found:
         lines.append(f"{INDENT * 2}({related} => {pin}) = ({number(rise)}, {number(fall)});"
                      f"  // slew {number(slew)} ns, load {number(load)} pF")
+    for kind, pin, clock, value, key, point in written:
+        if kind == "setup":
+            data_slew, clock_slew = point
+            lines.append(f"{INDENT * 2}$setup({pin}, posedge {clock}, {number(value)});  // {key}, "
+                         f"data slew {number(data_slew)} ns, {clock} slew {number(clock_slew)} ns")
+        else:
+            lines.append(f"{INDENT * 2}$width({pin} {clock}, {number(value)});  // {key}, "
+                         f"{clock} slew {number(point[0])} ns")
     lines += [f"{INDENT}endspecify", f"{INDENT}{END}; do not edit."]
     return lines
 
@@ -120,7 +244,8 @@ def updated(path, text, lines):
             before.append("")
         return "\n".join(before + lines + rows[endmodules[0]:]) + "\n"
     if not lines:
-        raise SpecifyError(f"{path}: holds a generated specify block, but the Liberty cell has no arcs")
+        raise SpecifyError(f"{path}: holds a generated specify block, but the Liberty cell has no arcs "
+                           f"and no checks")
     return "\n".join(rows[:begins[0]] + lines + rows[ends[0] + 1:]) + "\n"
 
 
@@ -136,6 +261,7 @@ def plan(liberty_path, verilog_folder, planned=()):
     except Exception as error:
         raise SpecifyError(f"{liberty_path}: not a Liberty file: {error}") from error
     cells = {cell.args[0]: cell for cell in library.get_groups("cell")}
+    known = templates(library)
     models = sorted(Path(verilog_folder).glob("*.v"))
     if not models:
         raise SpecifyError(f"{verilog_folder}: no Verilog models")
@@ -146,7 +272,7 @@ def plan(liberty_path, verilog_folder, planned=()):
     changes = []
     for model in models:
         if model.stem in planned and model.stem not in cells:
-            changes.append((model, model.read_text(), None, False))
+            changes.append((model, model.read_text(), None, None, False))
             continue
         if model.stem not in cells:
             raise SpecifyError(f"{liberty_path}: no cell {model.stem}, which {model} models")
@@ -154,8 +280,9 @@ def plan(liberty_path, verilog_folder, planned=()):
         if not re.search(rf"^\s*module\s+{re.escape(model.stem)}\b", text, re.MULTILINE):
             raise SpecifyError(f"{model}: no module {model.stem}")
         found = arcs(cells[model.stem])
-        new = updated(model, text, block(found, liberty_path) if found else [])
-        changes.append((model, new, len(found), new != text))
+        written = checks(cells[model.stem], known)
+        new = updated(model, text, block(found, written, liberty_path) if found or written else [])
+        changes.append((model, new, len(found), len(written), new != text))
     return changes
 
 
@@ -178,14 +305,16 @@ def main(argv=None):
         return 1
 
     # Write the models
-    for model, new, count, changed in changes:
+    for model, new, count, check_count, changed in changes:
         if count is None:
             print(f"specify: {model}: a planned cell with no Liberty yet, unchanged", flush=True)
             continue
         if changed:
             model.write_text(new)
-        arcs_text = "1 arc" if count == 1 else f"{count} arcs"
-        print(f"specify: {model}: {arcs_text}, {'written' if changed else 'unchanged'}", flush=True)
+        counted = "1 arc" if count == 1 else f"{count} arcs"
+        if check_count:
+            counted += f" and {check_count} checks"
+        print(f"specify: {model}: {counted}, {'written' if changed else 'unchanged'}", flush=True)
     return 0
 
 

@@ -410,6 +410,16 @@ primitives. ``python -m char.specify`` writes its ``specify`` block from the
 typical Liberty. Each delay is the ``cell_rise`` and ``cell_fall`` at the
 middle index point of its tables, which the block's comment states.
 
+The block of a clocked cell also holds timing checks at the middle index
+point of their tables. Each data pin gets a ``$setup`` against the rising
+edge of the clock, the larger of its ``setup_rising`` rise and fall
+constraints. The clock gets a ``$width`` for its high phase and one for its
+low phase, from its ``min_pulse_width`` rise and fall constraints. The checks
+have no notifier. Icarus Verilog compiled with ``-gspecify`` skips them with a
+warning each. Yosys has no ``$width`` in a ``specify`` block, so it reads
+such a model only with the block skipped. The X of ``ipv_dxor4_1`` after a
+data change while PC is high comes from the model's own logic.
+
 Benches and figures
 -------------------
 
@@ -854,12 +864,16 @@ well, nothing recharges it before PC falls, and Q and QB are then both high.
    * - View
      - Rule
    * - Liberty, data pins
-     - Each data pin is timed as a clock-gating check on PC: a setup before
-       the rising edge of PC, and a hold after the falling edge that ends the
-       same high phase. An ordinary hold arc against the falling edge would be
-       timed by STA against the falling edge of the cycle before, so data
-       launched by the rising edge of PC would pass. A test with data launched
-       by the rising edge of PC must report a violation.
+     - Each data pin has a ``setup_rising`` check against PC. OpenSTA times no
+       nochange check, and it infers no clock-gating check on a cell whose
+       arcs all start at PC, so the Liberty holds no hold check.
+   * - Block constraints
+     - The data must stay unchanged from PC rising to PC falling. The block's
+       SDC calls ``ipvane_dxor4_nochange`` from ``lib/ipvane_constraints.tcl``,
+       described below. An ordinary hold against the falling edge would be
+       timed against the falling edge of the cycle before, so data launched
+       by the rising edge of PC would pass. A test with data launched by the
+       rising edge of PC must report a violation.
    * - Liberty, PC
      - ``min_pulse_width`` for the high and the low phase of PC, measured at
        both corners with worst-case data and load. A low phase that is too
@@ -879,3 +893,41 @@ a cell without storage. Its arcs check, by its description, works a cell at
 each pulse width and disturbs it 30% short of it.
 
 In a design, launch the data so that it changes only while PC is low.
+
+Constraints in a block
+~~~~~~~~~~~~~~~~~~~~~~
+
+Source ``lib/ipvane_constraints.tcl`` in the block's SDC after
+``create_clock``, and call ``ipvane_dxor4_nochange`` with the name of the
+clock on PC. For each data pin of every ``ipv_dxor4_1`` in the design it sets
+three constraints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Command
+     - Effect
+   * - ``set_data_check -rise_from PC -to`` pin ``-hold`` high phase
+     - The pin must not change until the high phase of the clock has passed
+       after PC rises.
+   * - ``set_multicycle_path 1 -setup -through`` pin
+     - The setup stays on the next rising edge of PC.
+   * - ``set_multicycle_path -1 -hold -through`` pin
+     - The hold moves from the rising edge one period before the launch to
+       the launching edge itself.
+
+Data launched by the rising edge of PC then arrives inside the high phase and
+violates the hold, and data launched by the falling edge meets it. The
+procedure reads the high phase from the clock's waveform, so PC must carry the
+clock in its own sense, through buffers only. It stops with an error when the
+clock does not exist, when the design holds no ``ipv_dxor4_1``, when an
+instance has no Liberty cell, or when PC does not carry the clock.
+
+``tests/test_sta.py`` feeds one ``ipv_dxor4_1`` from flops of the kit on the
+rising edge of PC and another from flops on the falling edge, with a high
+phase of 1.5 ns in a 4 ns period. The first must violate the hold on every
+data pin and the second must meet it. The setup of data launched one period
+earlier must meet the Liberty's ``setup_rising``, and a period 10 ps shorter
+than the least that meets it must violate. These tests need the Liberty of
+``ipv_dxor4_1`` and fail until it is committed.

@@ -204,11 +204,15 @@ Second reading
        most of a cycle, while in the circuit it changes during evaluation and
        gives Q = QB = 1.
      - The data pins are timed so that data stays stable through the high
-       phase of PC that it entered, as a non-change check or as a
-       clock-gating check in the block's constraints.
-     - A timing test that launches data on PC rising and must report a
-       violation.
-     - Not built yet.
+       phase of PC that it entered. OpenSTA times no non-change check and
+       infers no clock-gating check on this cell, so the block's constraints
+       set a data check from PC rising with a multicycle pair, through
+       ``ipvane_dxor4_nochange`` in ``lib/ipvane_constraints.tcl``.
+     - ``tests/test_sta.py`` launches data from the kit's flops on PC rising,
+       which must report a violated hold, and on PC falling, which must meet
+       it.
+     - Constraints and test built. The test needs the Liberty of
+       ``ipv_dxor4_1``, which is not committed yet, and fails until then.
    * - 13
      - The ratioed CVSL cells are never simulated with skewed devices.
      - high

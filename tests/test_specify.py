@@ -252,3 +252,125 @@ def test_garbled_manifest_is_refused(models, tmp_path):
     before = unchanged(folder)
     assert specify.main(["--liberty", str(liberty_path), "--verilog", str(folder), "--manifest", str(manifest)]) == 1
     assert unchanged(folder) == before
+
+
+@pytest.fixture
+def clocked(tmp_path):
+    """A copy of the clocked case model and the Liberty it is written from."""
+    folder = tmp_path / "verilog_clocked"
+    shutil.copytree(CASES / "verilog_clocked", folder)
+    return CASES / "specify" / "clocked.lib", folder
+
+
+def timing_checks(text):
+    setups = {pin: float(value) for pin, value in re.findall(r"\$setup\((\w+), posedge PC, ([-\d.]+)\);", text)}
+    widths = {edge: float(value) for edge, value in re.findall(r"\$width\((\w+) PC, ([-\d.]+)\);", text)}
+    return setups, widths
+
+
+def test_clocked_cell_gets_middle_point_checks_and_delays(clocked):
+    status, texts = run(*clocked)
+    text = texts["ipv_test_clocked.v"]
+    print(text)
+    assert status == 0
+    assert delays(text) == {("PC", "Q"): (0.085, 0.062), ("PC", "QB"): (0.088, 0.064)}
+
+    # A's setup is larger on its rise, AB's on its fall, and AB's is negative.
+    assert timing_checks(text) == ({"A": 0.071, "AB": -0.012}, {"posedge": 0.171, "negedge": 0.123})
+    assert "$setup(A, posedge PC, 0.071);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns" in text
+    assert "$setup(AB, posedge PC, -0.012);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns" in text
+    assert "$width(posedge PC, 0.171);  // rise_constraint, PC slew 0.113 ns" in text
+    assert "$width(negedge PC, 0.123);  // fall_constraint, PC slew 0.113 ns" in text
+
+
+def test_combinational_cells_get_no_checks(models):
+    _, texts = run(*models)
+    for name, text in texts.items():
+        print(f"{name}: {timing_checks(text)}")
+        assert timing_checks(text) == ({}, {}) and "setup_rising" not in text
+
+
+def test_icarus_and_yosys_read_the_clocked_model(clocked):
+    run(*clocked)
+    path = clocked[1] / "ipv_test_clocked.v"
+
+    # Icarus Verilog skips the specify block, or with -gspecify each timing check with a warning.
+    for options, count in (([], 0), (["-gspecify"], 4)):
+        icarus = subprocess.run(["iverilog", "-g2012", *options, "-o", "/dev/null", str(path)], capture_output=True,
+                                text=True, timeout=60)
+        print(f"iverilog {' '.join(options)}: {icarus.returncode} {icarus.stderr}")
+        warnings = icarus.stderr.splitlines()
+        assert icarus.returncode == 0 and len(warnings) == count
+        assert all(line.endswith("warning: Timing checks are not supported.") for line in warnings)
+
+    # Yosys reads no $width in a specify block, so it reads the model with the block skipped.
+    yosys = subprocess.run(["yosys", "-p", f"read_verilog {path}; hierarchy -top ipv_test_clocked"],
+                           capture_output=True, text=True, timeout=60)
+    print(f"yosys: {yosys.returncode}")
+    assert yosys.returncode == 0 and "ERROR" not in yosys.stdout
+
+
+def test_clocked_edges_take_their_own_delay(clocked, tmp_path):
+    run(*clocked)
+    bench = tmp_path / "bench.v"
+    bench.write_text("`timescale 1ns/1ps\n"
+                     "module bench;\n"
+                     "    reg A, PC;\n"
+                     "    wire Q, QB;\n"
+                     "    ipv_test_clocked dut (.A(A), .AB(~A), .PC(PC), .Q(Q), .QB(QB));\n"
+                     "    always @(Q) $display(\"Q %b %0.3f\", Q, $realtime);\n"
+                     "    always @(QB) $display(\"QB %b %0.3f\", QB, $realtime);\n"
+                     "    initial begin\n"
+                     "        A = 1; PC = 0; #1 PC = 1; #1 PC = 0; #1 A = 0; #1 PC = 1; #1 $finish;\n"
+                     "    end\n"
+                     "endmodule\n")
+    binary = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(binary), str(bench),
+                    str(clocked[1] / "ipv_test_clocked.v")], check=True, timeout=60)
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
+    print(done.stdout)
+    events = re.findall(r"^(QB?) ([01]) ([\d.]+)$", done.stdout, re.MULTILINE)
+    assert ("Q", "1", "1.085") in events and ("Q", "0", "2.062") in events and ("QB", "1", "4.088") in events
+
+
+def variant(tmp_path, old, new):
+    """The clocked case Liberty with one piece of text replaced."""
+    text = (CASES / "specify" / "clocked.lib").read_text()
+    assert old in text
+    path = tmp_path / "variant.lib"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("case, message", [
+    ("setup_missing.lib", r"pin AB, setup_rising: expected one fall_constraint table, found 0"),
+    ("setup_garbled.lib", r"pin A, setup_rising: rise_constraint values are 2 x 3, its index 3 x 3")])
+def test_broken_setup_tables_are_refused(clocked, case, message):
+    refused(CASES / "specify" / case, clocked[1], message)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("      clock : true;\n", "", "pin A: setup_rising in a cell without a clock pin"),
+    ("timing_type : setup_rising;", "timing_type : hold_rising;", "timing_type hold_rising"),
+    ("    pin (PC) {", "    pin (B) {\n      direction : input;\n    }\n    pin (PC) {",
+     "pin B, setup_rising: expected one group against PC, found 0"),
+    ("variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;",
+     "variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;",
+     "template constraint_3x3 has variables"),
+    ('related_pin : "PC";\n        timing_type : min_pulse_width;',
+     'related_pin : "A";\n        timing_type : min_pulse_width;', "related to A, not to the clock PC")])
+def test_broken_clocked_cells_are_refused(clocked, tmp_path, old, new, message):
+    refused(variant(tmp_path, old, new), clocked[1], re.escape(message))
+
+
+@pytest.mark.parametrize("value, accepted", [("0.071", True), ("0.0710004", False)])
+def test_setup_rounded_out_of_its_table_is_refused(clocked, tmp_path, value, accepted):
+    row = ", ".join([value] * 3)
+    path = variant(tmp_path, '''values ("0.052000, 0.047000, 0.031000", "0.078000, 0.071000, 0.055000", \\
+                  "0.121000, 0.113000, 0.096000");''', f'values ("{row}", "{row}", "{row}");')
+    print(f"A's rise_constraint all {value}")
+    if accepted:
+        status, texts = run(path, clocked[1])
+        assert status == 0 and timing_checks(texts["ipv_test_clocked.v"])[0]["A"] == 0.071
+    else:
+        refused(path, clocked[1], r"pin A, setup_rising: rise_constraint setup 0.071 outside its table's range")

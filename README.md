@@ -55,7 +55,7 @@ The row template `templates/ipvane_tall.toml` is the specification of the row. E
 | `cells/` | Generators, the ringed stage, Magic wrapper, LEF writer, manifest, CDL and Verilog |
 | `char/` | Characteriser, Liberty writer and the Verilog delay writer |
 | `lef/` | Committed LEF, written by `python -m cells.lef` |
-| `lib/` | Committed Liberty at both Liberty corners, written by `python -m char.liberty` |
+| `lib/` | Committed Liberty at both Liberty corners, written by `python -m char.liberty`, and the timing constraints that a block's SDC sources |
 | `benches/` | ngspice decks that `signoff` runs at every corner, the energy measurement that reads their waveforms, and the report script |
 | `reports/` | FO4 and area tables of a sign-off run, written by `benches/report.py` |
 | `signoff/` | Sign-off configuration, specification and the pending list |
