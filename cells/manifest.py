@@ -22,6 +22,8 @@ class Entry:
     state: str
     generator: str
     step: int
+    clock: str = ""
+    functions: tuple = ()
 
 
 def load(path=DEFAULT):
@@ -39,9 +41,16 @@ def load(path=DEFAULT):
         try:
             entry = Entry(name=row["name"], cell_class=row["class"], central=row["central"],
                           kit_peer=row["kit_peer"], state=row["state"],
-                          generator=row.get("generator", ""), step=row.get("step", 1))
+                          generator=row.get("generator", ""), step=row.get("step", 1),
+                          clock=row.get("clock", ""), functions=tuple(sorted(row.get("functions", {}).items())))
         except KeyError as error:
             raise ManifestError(f"{where}: missing key {error}") from error
+        except AttributeError:
+            raise ManifestError(f"{where}: functions must be a table of output = expression") from None
+        if entry.clock and not entry.functions:
+            raise ManifestError(f"{where}: clocked cell '{entry.name}' states no functions")
+        if any(not isinstance(value, str) for _, value in entry.functions):
+            raise ManifestError(f"{where}: functions must be a table of output = expression")
         if not entry.name.startswith("ipv_"):
             raise ManifestError(f"{where}: name '{entry.name}' does not start with ipv_")
         if entry.cell_class not in CLASSES:

@@ -16,6 +16,7 @@ DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 SUPPLY_TYPES = ("primary_power", "primary_ground")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 # Thresholds of the kit's Liberty, in percent of the supply
 THRESHOLDS = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
@@ -113,6 +114,8 @@ def check_pins(data, where):
         if direction == "input":
             for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition"):
                 finite(need(pin, key, place), f"{place}: {key}", above=0)
+            if pin.get("clock", False) is not False and pin["clock"] is not True:
+                raise LibertyError(f"{place}: clock must be true or absent")
         elif direction == "output":
             expression(need(pin, "function", place), inputs, f"{place}: function")
             finite(need(pin, "max_capacitance", place), f"{place}: max_capacitance", above=0)
@@ -146,6 +149,38 @@ def check_arc(arc, position, inputs, outputs, where):
         table(need(arc, key, place), len(slews), len(loads), f"{place}: {key}",
               above=0 if key.endswith("transition") else None)
     return related, pin
+
+
+def check_constraint(entry, position, pins, where):
+    """A setup of a data pin against a clock's rising edge, or a clock's minimum pulse widths."""
+    place = f"{where}: constraint {position}"
+    pin, related = need(entry, "pin", place), need(entry, "related_pin", place)
+    kind = need(entry, "type", place)
+    if related not in pins or pins[related]["direction"] != "input" or pins[related].get("clock") is not True:
+        raise LibertyError(f"{place}: related_pin '{related}' is no clock input")
+    if pin not in pins or pins[pin]["direction"] != "input":
+        raise LibertyError(f"{place}: pin '{pin}' is no input pin")
+    place = f"{where}: {kind} of {pin} on {related}"
+    if kind == "setup_rising":
+        if pin == related:
+            raise LibertyError(f"{place}: a clock has no setup against itself")
+        data = index(need(entry, "index_1", place), f"{place}: index_1", above=0)
+        clock = index(need(entry, "index_2", place), f"{place}: index_2", above=0)
+        for key in CONSTRAINT_TABLES:
+            table(need(entry, key, place), len(data), len(clock), f"{place}: {key}")
+    elif kind == "min_pulse_width":
+        if pin != related:
+            raise LibertyError(f"{place}: a pulse width belongs to the clock pin itself")
+        clock = index(need(entry, "index_1", place), f"{place}: index_1", above=0)
+        for key in CONSTRAINT_TABLES:
+            values = need(entry, key, place)
+            if not isinstance(values, list) or len(values) != len(clock):
+                raise LibertyError(f"{place}: {key}: expected {len(clock)} values, one per index_1 entry")
+            for number, value in enumerate(values):
+                finite(value, f"{place}: {key}[{number}]", above=0)
+    else:
+        raise LibertyError(f"{place}: type '{kind}' is neither setup_rising nor min_pulse_width")
+    return pin, related, kind
 
 
 def check(data, path, corner):
@@ -192,9 +227,20 @@ def check(data, path, corner):
     for pin in outputs:
         if pin not in {output for _, output in pairs}:
             raise LibertyError(f"{where}: output {pin} has no arc")
+    constraints = data.get("constraints", [])
+    if not isinstance(constraints, list):
+        raise LibertyError(f"{where}: constraints: expected a list")
+    checks = [check_constraint(entry, position, data["pins"], where) for position, entry in enumerate(constraints)]
+    if len(set(checks)) != len(checks):
+        raise LibertyError(f"{where}: constraints: a constraint is listed twice")
+    clocks = [name for name in inputs if data["pins"][name].get("clock")]
+    for clock in clocks:
+        if (clock, clock, "min_pulse_width") not in checks:
+            raise LibertyError(f"{where}: clock {clock} has no min_pulse_width")
     for pin in inputs:
-        if pin not in {related for related, _ in pairs}:
-            raise LibertyError(f"{where}: input {pin} is related to no arc")
+        constrained = any(own == pin and kind == "setup_rising" for own, _, kind in checks)
+        if pin not in {related for related, _ in pairs} and not constrained:
+            raise LibertyError(f"{where}: input {pin} is related to no arc and has no setup")
     return data
 
 
@@ -262,9 +308,28 @@ def lookup(name, template, arc, key):
     return group
 
 
+def constraint_group(entry):
+    """The timing group of a setup or a minimum pulse width."""
+    related = Attribute("related_pin", EscapedString(entry["related_pin"]))
+    timing = Group("timing", attributes=[related, Attribute("timing_type", entry["type"])])
+    for key in CONSTRAINT_TABLES:
+        if entry["type"] == "setup_rising":
+            group = Group(key, args=[f"constraint_{len(entry['index_1'])}x{len(entry['index_2'])}"])
+            group.set_array("index_1", table_array(entry["index_1"]))
+            group.set_array("index_2", table_array(entry["index_2"]))
+        else:
+            group = Group(key, args=[f"width_{len(entry['index_1'])}"])
+            group.set_array("index_1", table_array(entry["index_1"]))
+        group.set_array("values", table_array(entry[key]))
+        timing.groups.append(group)
+    return timing
+
+
 def pin_group(name, pin, cell):
     supplies = {kind: supply for supply, kind in cell["supplies"].items()}
     attributes = [Attribute("direction", pin["direction"])]
+    if pin.get("clock"):
+        attributes.append(Attribute("clock", "true"))
     if pin["direction"] == "input":
         for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition"):
             attributes.append(Attribute(key, number(pin[key])))
@@ -276,6 +341,11 @@ def pin_group(name, pin, cell):
     attributes.append(Attribute("related_power_pin", supplies["primary_power"]))
     attributes.append(Attribute("related_ground_pin", supplies["primary_ground"]))
     group = Group("pin", args=[name], attributes=attributes)
+
+    # Setup and pulse widths held by this pin
+    for entry in cell.get("constraints", []):
+        if entry["pin"] == name:
+            group.groups.append(constraint_group(entry))
 
     # Arcs ending on this pin
     for arc in sorted((arc for arc in cell["arcs"] if arc["pin"] == name), key=lambda arc: arc["related_pin"]):
@@ -316,6 +386,17 @@ def templates(cells):
             groups.append(Group(family, args=[f"{kind}_{rows}x{columns}"],
                                 attributes=[Attribute("variable_1", variable),
                                             Attribute("variable_2", "total_output_net_capacitance")]))
+
+    # Constraint templates, ordered as the kit's
+    entries = [entry for cell in cells for entry in cell.get("constraints", [])]
+    for rows, columns in sorted({(len(entry["index_1"]), len(entry["index_2"])) for entry in entries
+                                 if entry["type"] == "setup_rising"}):
+        groups.append(Group("lu_table_template", args=[f"constraint_{rows}x{columns}"],
+                            attributes=[Attribute("variable_1", "constrained_pin_transition"),
+                                        Attribute("variable_2", "related_pin_transition")]))
+    for points in sorted({len(entry["index_1"]) for entry in entries if entry["type"] == "min_pulse_width"}):
+        groups.append(Group("lu_table_template", args=[f"width_{points}"],
+                            attributes=[Attribute("variable_1", "constrained_pin_transition")]))
     return groups
 
 

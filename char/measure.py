@@ -129,17 +129,25 @@ def check_settled(cell, group, vdd, points, function_of):
                                        f"{want:g} V")
 
 
-def supply_leakage(cell, points):
-    """Settled supply current drawn in the state after each edge, at the table's first point."""
+def supply_leakage(cell, points, creeping=False):
+    """Settled supply current drawn in the state after each edge, at the table's first point.
+
+    Where the group creeps, both states take the current at the run's start, where the operating point of
+    the state after the second edge holds. That figure serves only to take leakage out of the edges' energy,
+    where it is a small term; the states' own leakage comes from runs long enough to settle.
+    """
     values, supply = points[(0, 0)], cell.power.lower()
     drawn = {}
     for bound in (1, 2):
-        final, earlier = -values[f"current{bound}_{supply}"], -values[f"settle{bound}_{supply}"]
+        read = 0 if creeping else bound
+        final = -values[f"current{read}_{supply}"]
         if final <= 0:
-            raise MeasureError(f"{cell.power} draws {final:.4g} A at the end of window {bound}, no leakage")
-        if abs(final - earlier) > LEAKAGE_SETTLED_SHARE * final:
-            raise MeasureError(f"{cell.power} current is not settled at the end of window {bound}: "
-                               f"{earlier:.4g} A a quarter hold earlier, {final:.4g} A at the end")
+            raise MeasureError(f"{cell.power} draws {final:.4g} A at the end of window {read}, no leakage")
+        if not creeping:
+            earlier = -values[f"settle{bound}_{supply}"]
+            if abs(final - earlier) > LEAKAGE_SETTLED_SHARE * final:
+                raise MeasureError(f"{cell.power} current is not settled at the end of window {bound}: "
+                                   f"{earlier:.4g} A a quarter hold earlier, {final:.4g} A at the end")
         drawn[bound] = final
     return drawn
 
@@ -174,7 +182,12 @@ def figures(cell, group, vdd, plan, points, function_of):
     """
     check_applied(points, plan)
     check_settled(cell, group, vdd, points, function_of)
-    leakage = supply_leakage(cell, points)
+    if group.settling:
+        leakage = supply_leakage(cell, points, group.creeping)
+    elif group.arcs:
+        raise MeasureError(f"a run of {'/'.join(group.pins)} with arcs must settle")
+    else:
+        leakage = {1: 0.0, 2: 0.0}
     leak_after = {1: leakage[1], 2: leakage[2]}
     leak_before = {1: leakage[2], 2: leakage[1]}
     supply = cell.power.lower()
@@ -223,7 +236,7 @@ def figures(cell, group, vdd, plan, points, function_of):
 
     # Leakage of the state after each edge, from the supply and the inputs held high
     states = []
-    for bound in (1, 2):
+    for bound in ((1, 2) if group.settling and not group.creeping else ()):
         levels = group.state(bound)
         total = vdd * leakage[bound]
         total -= sum(vdd * levels[pin] * points[(0, 0)][f"pincurrent{bound}_{pin.lower()}"] for pin in cell.inputs)

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 from concurrent.futures import CancelledError, ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -12,11 +13,11 @@ from pathlib import Path
 
 from char import deck, measure, views
 
-# Pre-runs: a fast 5 ps edge. The settling time holds the slowest edge of the present cells (0.57 ns, ipv_inv_8
-# at FO32 at the slow corner) five times over.
+# Pre-runs: a fast 5 ps edge. The settling time holds the slowest edge of the present cells (ipv_dxor4_1 at
+# FO32 at the slow corner, whose output slew is near 2 ns) several times over.
 PRE_SLEW = 5e-12
 PRE_STEP = 2e-12
-PRE_SETTLE = 3e-9
+PRE_SETTLE = 12e-9
 
 # Table runs: settle for six of the slowest output transitions; eight steps in the fastest one. Halving the
 # step moved no delay, transition or energy of ipv_inv_8 at typ by more than 1% at the table points tried.
@@ -24,6 +25,10 @@ SETTLE_TRANSITIONS = 6
 STEPS_PER_EDGE = 8
 
 NGSPICE = "ngspice"
+
+# Workers of the pool, and the ngspice processes that may run at once, whichever task starts them.
+JOBS = 1
+SLOTS = threading.BoundedSemaphore(JOBS)
 
 
 class CharError(Exception):
@@ -87,8 +92,9 @@ def run_ngspice(folder, name, text):
     path.write_text(text)
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run([NGSPICE, "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              env=environment)
+        with SLOTS:
+            done = subprocess.run([NGSPICE, "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                  env=environment)
     except FileNotFoundError:
         raise CharError(f"{NGSPICE} is not on PATH") from None
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
@@ -153,6 +159,23 @@ def choose_plan(task, groups):
     return slews, loads, plan
 
 
+def max_capacitance(loads, arcs, limit):
+    """The largest load at which every arc's slowest output transition keeps within limit (ns).
+
+    loads in pF; arcs are the output's arcs as JSON entries, whose tables hold one column per load.
+    """
+    best = None
+    for column, load in enumerate(loads):
+        slowest = max(row[column] for arc in arcs for key in ("rise_transition", "fall_transition") for row in arc[key])
+        if slowest <= limit:
+            best = load
+        else:
+            break
+    if best is None:
+        raise CharError(f"every load gives an output transition beyond {limit} ns")
+    return best
+
+
 def tidy(value):
     return float(f"{value:.6g}")
 
@@ -184,6 +207,62 @@ def leakage_by_state(cell, runs):
     return measured
 
 
+def characterise_static(task, data):
+    """Fill a static cell's pins, leakage and arcs into its JSON data."""
+    cell, corner = task.cell, task.corner
+    try:
+        groups = views.groups(cell)
+    except views.ViewError as error:
+        raise CharError(str(error)) from None
+
+    # Index values, then the tables
+    slews, loads, plan = choose_plan(task, groups)
+    log(f"{cell.name} at {corner.name}: slews {slews} ns, loads {loads} pF")
+    runs = [(group, run_group(task, group, plan, "table")) for group in groups]
+
+    # Pins in port order
+    capacitance = {pin: values for _, found in runs for pin, values in found.capacitance.items()}
+    for port in cell.ports:
+        if port in cell.inputs:
+            data["pins"][port] = {"direction": "input",
+                                  **{key: tidy(value) for key, value in capacitance[port].items()},
+                                  "max_transition": slews[-1], "complementary": cell.partners.get(port)}
+        elif port in cell.outputs:
+            data["pins"][port] = {"direction": "output",
+                                  "function": views.liberty_text(cell.functions[port]),
+                                  "max_capacitance": loads[-1], "complementary": cell.partners.get(port)}
+
+    # Leakage of every legal state
+    measured = leakage_by_state(cell, [found.leakage for _, found in runs])
+    for levels in views.legal_states(cell):
+        when = views.when_text(levels, cell.inputs)
+        if when not in measured:
+            raise CharError(f"{cell.name} at {corner.name}: no run holds the legal state {when}")
+        data["leakage"].append({"when": when, "value": tidy(measured[when])})
+
+    # Arcs
+    for group, found in runs:
+        for arc in group.arcs:
+            tables = found.tables[(arc.related_pin, arc.pin)]
+            entry = {"related_pin": arc.related_pin, "pin": arc.pin, "sense": arc.sense,
+                     "index_1": slews, "index_2": loads}
+            for key in measure.TABLES:
+                entry[key] = tidy_table(tables[key])
+            data["arcs"].append(entry)
+    limit_capacitance(data, slews[-1])
+
+
+def limit_capacitance(data, limit):
+    """Each output's max_capacitance, the largest load whose transitions keep within the last input slew."""
+    for name, pin in data["pins"].items():
+        if pin["direction"] == "output":
+            arcs = [arc for arc in data["arcs"] if arc["pin"] == name]
+            try:
+                pin["max_capacitance"] = max_capacitance(arcs[0]["index_2"], arcs, limit)
+            except CharError as error:
+                raise CharError(f"{data['cell']} output {name}: {error}") from None
+
+
 def characterise(task):
     """Characterise one cell at one corner and write its JSON file."""
     cell, corner = task.cell, task.corner
@@ -197,45 +276,12 @@ def characterise(task):
             shutil.rmtree(task.folder)
         task.folder.mkdir(parents=True)
         (task.folder / ".spiceinit").write_text(deck.spiceinit(task.pdk_root, task.spice))
-        try:
-            groups = views.groups(cell)
-        except views.ViewError as error:
-            raise CharError(str(error)) from None
-
-        # Index values, then the tables
-        slews, loads, plan = choose_plan(task, groups)
-        log(f"{cell.name} at {corner.name}: slews {slews} ns, loads {loads} pF")
-        runs = [(group, run_group(task, group, plan, "table")) for group in groups]
-
-        # Pins in port order
-        capacitance = {pin: values for _, found in runs for pin, values in found.capacitance.items()}
-        for port in cell.ports:
-            if port in cell.inputs:
-                data["pins"][port] = {"direction": "input",
-                                      **{key: tidy(value) for key, value in capacitance[port].items()},
-                                      "max_transition": slews[-1], "complementary": cell.partners.get(port)}
-            elif port in cell.outputs:
-                data["pins"][port] = {"direction": "output",
-                                      "function": views.liberty_text(cell.functions[port]),
-                                      "max_capacitance": loads[-1], "complementary": cell.partners.get(port)}
-
-        # Leakage of every legal state
-        measured = leakage_by_state(cell, [found.leakage for _, found in runs])
-        for levels in views.legal_states(cell):
-            when = views.when_text(levels, cell.inputs)
-            if when not in measured:
-                raise CharError(f"{cell.name} at {corner.name}: no run holds the legal state {when}")
-            data["leakage"].append({"when": when, "value": tidy(measured[when])})
-
-        # Arcs
-        for group, found in runs:
-            for arc in group.arcs:
-                tables = found.tables[(arc.related_pin, arc.pin)]
-                entry = {"related_pin": arc.related_pin, "pin": arc.pin, "sense": arc.sense,
-                         "index_1": slews, "index_2": loads}
-                for key in measure.TABLES:
-                    entry[key] = tidy_table(tables[key])
-                data["arcs"].append(entry)
+        if cell.clock:
+            # Imported here: the clocked flow uses this module's runs.
+            from char import clocked
+            clocked.characterise(task, data)
+        else:
+            characterise_static(task, data)
 
     # Written whole or not at all
     task.output.parent.mkdir(parents=True, exist_ok=True)
@@ -247,6 +293,8 @@ def characterise(task):
 
 def characterise_all(tasks, jobs):
     """Run the tasks in a pool of jobs workers; returns the failures' messages."""
+    global JOBS, SLOTS
+    JOBS, SLOTS = jobs, threading.BoundedSemaphore(jobs)
     failures = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(characterise, task): task for task in tasks}

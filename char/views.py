@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from cells import manifest
 from cells.lef import LefError, read_pininfo
 
 # The corners that get Liberty. The other corners of the specification serve the logic check only.
@@ -59,11 +60,19 @@ class Group:
     """Inputs that switch together in one run: one pin, or a differential pair.
 
     The first pin rises in the run's first edge and its partner falls. side holds the other inputs' levels.
+    Where creeping is set, the states approach their operating points far more slowly than a run lasts (a
+    clocked cell's tree nodes, charged through devices that barely conduct), so the run gives no leakage
+    figures, and the current at the run's start, where the operating point holds, is taken out of the
+    edges' energy.
+    A group with settling unset gives pin capacitance only: a clocked cell's data pins, switched while
+    the clock holds the tree precharged, move its supply current for far longer than a run.
     """
 
     pins: list
     side: dict
     arcs: list
+    creeping: bool = False
+    settling: bool = True
 
     def state(self, edge):
         """Input levels after an edge (0 before the first edge, 1 after it, 2 after the second)."""
@@ -82,6 +91,7 @@ class Cell:
     supplies: dict
     area: float
     functions: dict = field(default_factory=dict)
+    clock: str = ""
 
     def supply(self, kind):
         """The one supply pin of a kind, primary_power or primary_ground."""
@@ -254,6 +264,72 @@ def read_verilog(path, cell):
     return inputs, outputs, functions
 
 
+def read_verilog_ports(path, cell):
+    """Inputs and outputs of a Verilog model whose body is behavioural."""
+    path = Path(path)
+    if not path.is_file():
+        raise ViewError(f"{path}: no such file")
+    match = re.search(rf"\bmodule\s+{re.escape(cell)}\s*\((.*?)\)\s*;(.*?)\bendmodule\b",
+                      strip_verilog(path.read_text()), flags=re.S)
+    if match is None:
+        raise ViewError(f"{path}: no module {cell}")
+    inputs, outputs = [], []
+    for statement in (part.strip() for part in match.group(2).split(";")):
+        words = statement.split(None, 1)
+        if len(words) == 2 and words[0] in ("input", "output"):
+            names = [name.strip() for name in words[1].split(",")]
+            (inputs if words[0] == "input" else outputs).extend(names)
+    return inputs, outputs
+
+
+def parse_function(text, inputs, where):
+    """A Liberty Boolean expression (! & * ^ | + and parentheses) as the expression tuples of this module."""
+    tokens = re.findall(r"[A-Za-z_]\w*|[!&*^|+()]|\S", text)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take(expected=None):
+        nonlocal position
+        token = peek()
+        if token is None or (expected is not None and token != expected):
+            raise ViewError(f"{where}: '{text}' is no Liberty expression")
+        position += 1
+        return token
+
+    def operand():
+        token = take()
+        if token == "!":
+            inner = operand()
+            return inner[1] if inner[0] == "not" else ("not", inner)
+        if token == "(":
+            inner = level(0)
+            take(")")
+            return inner
+        if token not in inputs:
+            raise ViewError(f"{where}: '{text}' names {token}, which is no input pin")
+        return ("pin", token)
+
+    # Binding from loosest to tightest; XOR binds tighter than AND, as liberty-parser reads it
+    levels = (("or", ("|", "+")), ("and", ("&", "*")), ("xor", ("^",)))
+
+    def level(number):
+        if number == len(levels):
+            return operand()
+        kind, symbols = levels[number]
+        items = [level(number + 1)]
+        while peek() in symbols:
+            take()
+            items.append(level(number + 1))
+        return items[0] if len(items) == 1 else (kind, tuple(items))
+
+    expression = level(0)
+    if peek() is not None:
+        raise ViewError(f"{where}: '{text}' is no Liberty expression")
+    return expression
+
+
 def evaluate(expression, levels):
     kind = expression[0]
     if kind == "pin":
@@ -294,9 +370,14 @@ def when_text(levels, inputs):
 
 # The cell
 
-def read_cell(library, name, root="."):
-    """A cell's ports, supplies, area and functions from its CDL, LEF and Verilog views."""
+def read_cell(library, name, root=".", entries=None):
+    """A cell's ports, supplies, area and functions from its CDL, LEF and Verilog views and the manifest."""
     root = Path(root)
+    if entries is None:
+        try:
+            entries = manifest.load()
+        except manifest.ManifestError as error:
+            raise ViewError(str(error)) from None
     schematic = root / library.schematic.format(cell=name)
     if not schematic.is_file():
         raise ViewError(f"{schematic}: no such file")
@@ -318,12 +399,24 @@ def read_cell(library, name, root="."):
         if (pin in inputs) != (other in inputs):
             raise ViewError(f"{name}: DIFFPAIR {pin} {other} joins an input and an output")
 
-    # Functions from the Verilog model
+    # Functions from the Verilog model, or for a clocked cell from the manifest
     if inputs or outputs:
-        model_inputs, model_outputs, functions = read_verilog(root / library.verilog.format(cell=name), name)
+        model = root / library.verilog.format(cell=name)
+        entry = next((entry for entry in entries if entry.name == name), None)
+        if entry is not None and entry.clock:
+            model_inputs, model_outputs = read_verilog_ports(model, name)
+            functions = {output: parse_function(text, inputs, f"{name}: function of {output}")
+                         for output, text in entry.functions}
+            if entry.clock not in inputs:
+                raise ViewError(f"{name}: clock {entry.clock} is no input pin")
+            cell.clock = entry.clock
+        else:
+            model_inputs, model_outputs, functions = read_verilog(model, name)
         if sorted(model_inputs) != sorted(inputs) or sorted(model_outputs) != sorted(outputs):
             raise ViewError(f"{name}: Verilog ports {model_inputs} -> {model_outputs} differ from CDL "
                             f"{inputs} -> {outputs}")
+        if sorted(functions) != sorted(outputs):
+            raise ViewError(f"{name}: functions of {sorted(functions)}, outputs {sorted(outputs)}")
         cell.functions = functions
     return cell
 

@@ -369,8 +369,10 @@ the inputs' ``max_transition``.
      - Seven loads in equal ratios from one input of the same cell (FO1) to
        FO32, so that the loads scale with the cell's drive. A short pre-run
        measures FO1, and every load is rounded to three significant figures,
-       so a rebuild gives the same index. ``max_capacitance`` is the last
-       load.
+       so a rebuild gives the same index. ``max_capacitance`` is the largest
+       load at which every output transition of the cell stays within the
+       last input slew. It is the last load for every cell but
+       ``ipv_dxor4_1``, whose weak outputs reach that slew short of FO32.
    * - Delay and transition
      - 50% of the supply on input and output, and 20% to 80% for
        transitions, as in the kit's Liberty. The input slew is the 20% to 80%
@@ -401,6 +403,78 @@ points. The likely cause is charge that the rising input couples through the
 PMOS gate capacitance into VDD, more than the short-circuit current draws.
 ``signoff``'s arcs check measures the same energy from its own runs and agrees
 with the tables.
+
+Clocked cells
+~~~~~~~~~~~~~
+
+A clocked cell names its clock pin and the Liberty function of each output in
+the library manifest, because its Verilog model is behavioural. Its data pins
+are complementary pairs. The characteriser times it in these steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Step
+     - What runs
+   * - Index
+     - The pre-runs of a static cell. FO1 is the largest input, which for
+       ``ipv_dxor4_1`` is PC.
+   * - Slowest data state
+     - Every data state that raises an output runs at the middle table
+       point. The state with the slowest rise and the one with the slowest
+       fall of each output are kept, and the tables of each edge come from a
+       run in its own slowest state.
+   * - Arcs from the clock
+     - PC rises and falls at every table point. The rise gives ``cell_rise``
+       and the evaluation energy, the fall ``cell_fall`` and the precharge
+       energy.
+   * - Data pin capacitance
+     - Each pair switches while PC holds the cell in precharge, at every
+       input slew.
+   * - Leakage
+     - Every data state with PC low, at the operating point, and with PC
+       high, read 1 us after PC rises. The tree's floating nodes still creep
+       then, but a dynamic cell holds no evaluation longer than its clock's
+       high phase.
+   * - Setup
+     - A ``setup_rising`` table on each data pin, with the data slew as
+       ``index_1`` and the PC slew as ``index_2``, at the first, middle and
+       last point of the slew axis. Each value is found by bisection, one
+       reference run and seven trials. The worst state of the other pairs is
+       found first, at the middle point, with six trials each.
+   * - Pulse widths
+     - ``min_pulse_width`` on PC at the same three PC slews, with each
+       output's slowest data state and both outputs at ``max_capacitance``.
+
+A trial works when the output that the new data selects ends above 90% of
+the supply, the other ends below 10%, and the delay from PC to the selected
+output is at most 10% longer than with the data settled long before PC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Constraint
+     - Trial
+   * - Setup
+     - One data pair switches at the trial setup before PC rises, which
+       moves the cell from one output to the other. Both outputs carry FO1,
+       where the delay is shortest and its 10% allowance least.
+   * - High phase
+     - PC stays high for the trial width, 50% to 50%. The output must pass
+       90% of the supply before PC falls through 50%.
+   * - Low phase
+     - After a full evaluation PC falls, pair A switches at that 50% crossing
+       with the fastest slew, and PC rises again after the trial width. The
+       second evaluation must work. The search is geometric, since the width
+       spans decades.
+
+The supply current of a clocked cell never settles within a run. After PC
+falls, the tree's internal nodes charge again through devices that barely
+conduct, and their current falls off as one over the time for microseconds.
+The runs from PC therefore take the leakage out of the edge energy with the
+current at their operating point, and give no leakage figures of their own.
 
 Verilog
 ~~~~~~~
@@ -761,10 +835,8 @@ A ^ B ^ C ^ D is 1 and N2 low otherwise, and the output inverters give Q = !N1
 and QB = !N2. The feedback PMOS T1 and T2 hold the other node high, each gated
 from its own node's output. With the footer the stack is five high.
 
-The cell has its schematic, its Verilog model and its layout. It is not
-characterised yet, because the characteriser does not yet time a clocked
-cell, so it is not in the library's build or its sign-off configuration, and
-it stands as a row in ``signoff/pending``.
+The cell has its schematic, its Verilog model, its layout and its Liberty,
+and it is in the library's build and its sign-off configuration.
 
 Sizing
 ~~~~~~

@@ -33,5 +33,28 @@ module ipv_dxor4_1 (A, AB, B, BB, C, CB, D, DB, PC, Q, QB);
     assign parity = A ^ B ^ C ^ D;
     assign Q = (PC === 1'b0) ? 1'b0 : (disturbed || legal !== 1'b1) ? 1'bx : PC & parity;
     assign QB = (PC === 1'b0) ? 1'b0 : (disturbed || legal !== 1'b1) ? 1'bx : PC & ~parity;
+
+    // Begin of the specify block written by python -m char.specify from lib/ipvane_typ_1p20V_25C.lib; do not edit.
+    // Delays (rise, fall) in ns are cell_rise and cell_fall at the middle index point
+    // of each arc's tables, at the input slew and load stated beside it.
+    // Each setup in ns is the larger of the setup_rising rise_constraint and
+    // fall_constraint, each width the min_pulse_width rise_constraint (high) or
+    // fall_constraint (low), at the middle index point of its tables, at the
+    // slews stated beside it.
+    specify
+        (PC => Q) = (0.567145, 0.402968);  // slew 0.113 ns, load 0.0355 pF
+        (PC => QB) = (0.648873, 0.470395);  // slew 0.113 ns, load 0.0355 pF
+        $setup(A, posedge PC, -0.148727);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(AB, posedge PC, -0.148727);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(B, posedge PC, -0.098729);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(BB, posedge PC, -0.098729);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(C, posedge PC, -0.061433);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(CB, posedge PC, -0.061433);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(D, posedge PC, -0.042271);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(DB, posedge PC, -0.042271);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $width(posedge PC, 1.75637);  // rise_constraint, PC slew 0.113 ns
+        $width(negedge PC, 0.158901);  // fall_constraint, PC slew 0.113 ns
+    endspecify
+    // End of the specify block written by python -m char.specify; do not edit.
 endmodule
 `endcelldefine
