@@ -20,10 +20,11 @@ SIDE_ROUNDS = 6
 # Settled data in a reference run ends this long before the clock edge begins.
 REFERENCE_GAP = 0.1e-9
 
-# Leakage of an evaluation state is read this long after the clock rises, with time steps of a 500th of it.
-# The tree's floating nodes still creep then (the supply current of ipv_dxor4_1 at typ moves by about 10% in
-# the last quarter of it), but a dynamic cell holds no evaluation for longer than its clock's high phase.
-LEAKAGE_HOLD = 1e-6
+# Leakage of an evaluation state is read this long after the clock rises, with time steps of a 500th of it,
+# and must by then lie within measure.LEAKAGE_SETTLED_SHARE of its value a quarter earlier. The tree's
+# floating nodes creep for tens of microseconds: the supply current of ipv_dxor4_1 at typ in one state is
+# 327 pA after 1 us, 181 pA after 10 us and 176 pA after 100 us and after 1 ms.
+LEAKAGE_HOLD = 100e-6
 
 # After the clock edge a trial runs for this many reference delays and this time more.
 HOLD_DELAYS = 4
@@ -234,7 +235,7 @@ def leakage(context):
     """Leakage of every legal state: each data state precharged, then held in evaluation.
 
     A run starts at its operating point with the clock low, which gives the precharged state, then the clock
-    rises and the evaluation state is read LEAKAGE_HOLD later.
+    rises and the evaluation state is read LEAKAGE_HOLD later, once it has settled.
     """
     cell, vdd = context.cell, context.vdd
     supply = f"i(vsupply_{deck.node(cell.power)})"
@@ -250,6 +251,7 @@ def leakage(context):
         for bound, time in ((0, start), (1, LEAKAGE_HOLD)):
             trial.probes.append((f"supply{bound}", supply, time))
             trial.probes += [(f"pin{bound}_{deck.node(pin)}", f"i(vin_{deck.node(pin)})", time) for pin in cell.inputs]
+        trial.probes.append(("early", supply, 0.75 * LEAKAGE_HOLD))
         trial.levels = levels
         trials.append(trial)
     figures = context.run(trials, "leakage")
@@ -257,6 +259,11 @@ def leakage(context):
     measured = {}
     for trial in trials:
         found = figures[trial.name]
+        final, earlier = -found["supply1"], -found["early"]
+        if abs(final - earlier) > measure.LEAKAGE_SETTLED_SHARE * abs(final):
+            raise runner.CharError(f"{cell.name} at {context.corner.name}: supply current in evaluation is not "
+                                   f"settled after {LEAKAGE_HOLD * 1e6:g} us in trial {trial.name}: {earlier:.4g} A "
+                                   f"a quarter earlier, {final:.4g} A at the end")
         for bound in (0, 1):
             if found[f"supply{bound}"] >= 0:
                 raise runner.CharError(f"{cell.name} at {context.corner.name}: {cell.power} draws no current in "

@@ -434,9 +434,9 @@ are complementary pairs. The characteriser times it in these steps.
        input slew.
    * - Leakage
      - Every data state with PC low, at the operating point, and with PC
-       high, read 1 us after PC rises. The tree's floating nodes still creep
-       then, but a dynamic cell holds no evaluation longer than its clock's
-       high phase.
+       high, read 100 us after PC rises. The tree's floating nodes creep for
+       tens of microseconds, and the reading must lie within 2% of the one a
+       quarter earlier.
    * - Setup
      - A ``setup_rising`` table on each data pin, with the data slew as
        ``index_1`` and the PC slew as ``index_2``, at the first, middle and

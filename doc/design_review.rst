@@ -211,8 +211,8 @@ Second reading
      - ``tests/test_sta.py`` launches data from the kit's flops on PC rising,
        which must report a violated hold, and on PC falling, which must meet
        it.
-     - Constraints and test built. The test needs the Liberty of
-       ``ipv_dxor4_1``, which is not committed yet, and fails until then.
+     - Built. ``tests/test_sta.py`` passes on the committed Liberty of
+       ``ipv_dxor4_1``.
    * - 13
      - The ratioed CVSL cells are never simulated with skewed devices.
      - high
@@ -226,10 +226,12 @@ Second reading
      - The ``signoff run`` at commit 9be0402 passes the logic check of
        ``ipv_dbuf_2`` on its extracted netlist at all eight corners, and its
        two ratio rows.
-     - Built for ``ipv_dbuf_2``. The sizing sweep of ``ipv_dxor4_1`` takes
-       only a size that switches at all six skewed corners at schematic
-       level, and its five cheapest fitting sizes stall at sf, 1.08 V,
-       125 C. The XOR cells are not signed off yet.
+     - Built for ``ipv_dbuf_2`` and ``ipv_dxor4_1``, whose extracted cell
+       passes ``signoff``'s logic check at all eight corners in the
+       ``signoff run`` at commit COMMIT_DXOR4. The sizing sweep of ``ipv_dxor4_1`` takes only a
+       size that switches at all six skewed corners at schematic level, and
+       its five cheapest fitting sizes stall at sf, 1.08 V, 125 C.
+       ``ipv_dxor2_1`` is not built yet.
    * - 14
      - PC has no minimum pulse width.
      - high
