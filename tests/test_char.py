@@ -520,3 +520,49 @@ def test_energy_matches_bench_measurement(inv_run):
     print(f"  characteriser {ours} pJ, benches/energy.py {bench} pJ")
     assert ours["rise"] == pytest.approx(bench["rise"], rel=0.03)
     assert ours["fall"] == pytest.approx(bench["fall"], abs=0.03 * abs(bench["rise"]))
+
+
+# Clocked runs: supply current that creeps or never settles
+
+def test_creeping_run_takes_leakage_out_at_the_start_and_gives_no_states():
+    print("synthetic run whose states creep")
+    cell, group = inverter()
+    group.creeping = True
+
+    # The end of each window is not settled, which a creeping run does not check.
+    def unsettled(row, column, values):
+        values["settle1_vdd"] = 2 * values["current1_vdd"]
+
+    found = run_figures(cell, group, synthetic(cell, group, tweak=unsettled))
+    print(f"  fall_power {found.tables[('A', 'Y')]['fall_power']}, leakage {found.leakage}")
+    assert found.leakage == []
+
+    # The state after the first edge leaks 500 pA, but the run takes out the 300 pA of its start throughout.
+    plain = run_figures(*inverter(), synthetic(*inverter()))
+    first = VDD * (LEAKAGE[1] - LEAKAGE[0]) * (2e-9 - 0.3e-9)
+    second = VDD * (LEAKAGE[1] - LEAKAGE[0]) * (2.3e-9 - 2e-9)
+    for key, extra in (("fall_power", first), ("rise_power", second)):
+        difference = found.tables[("A", "Y")][key][0][0] - plain.tables[("A", "Y")][key][0][0]
+        print(f"  {key} {difference:.4g} pJ above the settled run")
+        assert difference == pytest.approx(extra * 1e12, rel=1e-3)
+
+
+def test_run_without_settling_gives_capacitance_only():
+    print("synthetic run of a data pair in precharge")
+    cell, group = inverter()
+    group.arcs, group.settling = [], False
+
+    def unsettled(row, column, values):
+        values["settle1_vdd"] = 2 * values["current1_vdd"]
+
+    found = run_figures(cell, group, synthetic(cell, group, tweak=unsettled))
+    print(f"  capacitance {found.capacitance['A']}")
+    assert found.leakage == [] and found.tables == {}
+    assert found.capacitance["A"]["capacitance"] == pytest.approx(3.2e-3, rel=1e-6)
+
+
+def test_run_without_settling_that_has_arcs_fails():
+    cell, group = inverter()
+    group.settling = False
+    with pytest.raises(measure.MeasureError, match="must settle"):
+        run_figures(cell, group, synthetic(cell, group))
