@@ -15,7 +15,7 @@ SIGNOFF_RUN = build/signoff/$(basename $(notdir $(SIGNOFF_CONFIG)))
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef char lib views signoff reports pytest pending test clean
+.PHONY: all cells lef char lib views constraints signoff reports pytest pending test clean
 
 all: cells lef lib signoff pending
 
@@ -36,6 +36,10 @@ views: lef lib
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
 	$(PYTHON) -m char.specify --liberty lib/ipvane_typ_1p20V_25C.lib --verilog cells/verilog
+
+# Measure setup, pulse widths and the swap of ipv_dxor4_1 on its extracted netlist, against the committed Liberty.
+constraints: lib
+	$(call timed,$(PYTHON) benches/constraints_dxor4.py $(if $(JOBS),--jobs $(JOBS)),constraints)
 
 signoff: cells lef lib
 	$(call timed,signoff run $(SIGNOFF_CONFIG),signoff)

@@ -1,0 +1,864 @@
+"""Constraint bench of ipv_dxor4_1."""
+
+import argparse
+import itertools
+import os
+import queue
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+# The project's packages lie one folder up when this file runs as a script.
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from liberty.parser import parse_liberty  # noqa: E402
+
+from char import views  # noqa: E402
+from char.deck import model_header, spiceinit  # noqa: E402
+
+CELL = "ipv_dxor4_1"
+PORTS = ["A", "AB", "B", "BB", "C", "CB", "D", "DB", "PC", "Q", "QB", "VDD", "VSS"]
+PAIRS = ("A", "B", "C", "D")
+OUTPUTS = ("Q", "QB")
+NGSPICE = "ngspice"
+
+# The middle index point of every constraint table, and the fast slew of the low-width runs, in ns
+SLEW_NS = 0.113
+FAST_SLEW_NS = 0.01
+INDEX_POINTS_NS = (0.01, 0.113, 1.28)
+
+# Share of a straight ramp between its 20% and 80% points
+SLEW_SHARE = 0.6
+
+# What works: output levels as shares of VDD, and the delay against the settled run
+HIGH_SHARE, LOW_SHARE, PUSHOUT = 0.9, 0.1, 1.10
+
+# Bisection: runs per value and brackets in ns, failing end first. Each bracket holds both corners.
+RUNS = 8
+SETUP_BRACKET = (-0.64, 0.64)
+HIGH_BRACKET = (0.0, 5.12)
+LOW_BRACKET = (0.0, 1.28)
+
+# The settled runs that setup and the low width are held against, in ns
+SETTLED_SETUP_NS = 1.5
+LONG_LOW_NS = 3.0
+
+# Agreement with the Liberty value: both bisection steps and a margin, or a share of the value
+MARGIN_NS, SHARE = 0.002, 0.05
+
+# The characteriser's bisection step in ns. The Liberty does not state it; --liberty-step overrides it.
+LIBERTY_STEP_NS = 0.005
+
+# Run timing in ns: quiet lead, the settling of an evaluation by load, and the largest time step. Against a
+# 2 ps step, 5 ps moved the delays of the setup and low-width runs tried by less than 0.3 ps.
+LEAD_NS = 0.2
+SETTLE_NS = {"fanout_one": 2.0, "max_load": 5.0}
+STEP_NS = 0.005
+
+# The swap: A/AB move this long after PC rises, and PC stays high this long
+SWAP_AFTER_NS, SWAP_HIGH_NS = 0.3, 2.0
+
+
+class ConstraintError(Exception):
+    """A measurement, input or Liberty table that can't give its figure."""
+
+
+def log(message):
+    print(f"constraints: {message}", flush=True)
+
+
+# Data states
+
+def selected(state):
+    """The output that a data state evaluates: Q where A ^ B ^ C ^ D is 1."""
+    return "Q" if sum(state[pair] for pair in PAIRS) % 2 else "QB"
+
+
+def states():
+    """Every data state, as levels of A, B, C and D."""
+    return [dict(zip(PAIRS, levels)) for levels in itertools.product((0, 1), repeat=len(PAIRS))]
+
+
+def side_states(pair):
+    """The eight levels of the other three pairs."""
+    others = [other for other in PAIRS if other != pair]
+    return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+
+
+def state_text(state):
+    return f"{''.join(state)}={''.join(str(state[pair]) for pair in state)}"
+
+
+# Stimulus
+
+@dataclass(frozen=True)
+class Wave:
+    """A source that starts at a level and moves through straight ramps, each edge at its 50% time (ns).
+
+    Edges alternate in direction. Where two ramps overlap, the wave turns at their crossing.
+    """
+
+    start: int
+    edges: tuple
+    ramp: float
+
+    def level(self, time_ns):
+        """Level as a share of VDD."""
+        value = float(self.start)
+        for number, edge in enumerate(self.edges):
+            rising = (number % 2 == 0) != bool(self.start)
+            share = min(1.0, max(0.0, (time_ns - edge) / self.ramp + 0.5))
+            value = max(value, share) if rising else min(value, 1.0 - share)
+        return value
+
+    def points(self, vdd):
+        """PWL points (ns, V) from time 0."""
+        times = {0.0}
+        for number, edge in enumerate(self.edges):
+            times |= {edge - self.ramp / 2, edge + self.ramp / 2}
+            if number:
+                times.add((self.edges[number - 1] + edge) / 2)
+        return [(moment, self.level(moment) * vdd) for moment in sorted(times) if moment >= 0]
+
+    def complement(self):
+        return Wave(1 - self.start, self.edges, self.ramp)
+
+
+def ramp_of(slew_ns):
+    return slew_ns / SLEW_SHARE
+
+
+def data_waves(state, moves=None, slew_ns=SLEW_NS):
+    """Waves of every data pin: each pair at its level, and the pairs in moves switching at their times."""
+    moves = moves or {}
+    waves = {}
+    for pair in PAIRS:
+        wave = Wave(state[pair], tuple(moves.get(pair, ())), ramp_of(slew_ns))
+        waves[pair], waves[f"{pair}B"] = wave, wave.complement()
+    return waves
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{moment:.6g}n {volts:.6f}" for moment, volts in points) + ")"
+
+
+@dataclass(frozen=True)
+class Setting:
+    """One Liberty corner with its loads in pF."""
+
+    corner: views.Corner
+    fanout_one: float
+    max_load: float
+    loads_from: str
+
+
+def deck_text(setting, netlist, waves, load_pf, stop_ns, step_ns, pdk_root, spice):
+    """A run of the extracted cell with every input driven, both outputs loaded, and its waveforms written."""
+    vdd = setting.corner.vdd
+    options = " ".join(["method=gear"] + ([spice["options"]] if spice.get("options") else []))
+    lines = [f"* {CELL} constraint run at {setting.corner.name}",
+             model_header(setting.corner, pdk_root),
+             f".option {options}"]
+    lines += [f".include {path}" for path in spice.get("include", [])]
+    lines += [f'.include "{Path(netlist).resolve()}"',
+              f"xdut {' '.join(port.lower() for port in PORTS)} {CELL}",
+              f"vsupply vdd 0 {vdd:g}",
+              "vground vss 0 0"]
+    for pin in PAIRS + tuple(f"{pair}B" for pair in PAIRS) + ("PC",):
+        lines.append(f"vin_{pin.lower()} {pin.lower()} 0 {pwl(waves[pin].points(vdd))}")
+    lines += [f"cload_{output.lower()} {output.lower()} 0 {load_pf:.6g}p" for output in OUTPUTS]
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              f"tran {step_ns:g}n {stop_ns:.6g}n 0 {step_ns:g}n",
+              "wrdata run.data v(pc) v(q) v(qb)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Runs
+
+class Workers:
+    """One run folder per worker, each with its own .spiceinit; a run borrows a free folder."""
+
+    def __init__(self, out, count, pdk_root, spice):
+        self.free = queue.Queue()
+        self.runs = 0
+        self.lock = threading.Lock()
+        self.local = threading.local()
+        for number in range(count):
+            folder = Path(out) / f"worker{number}"
+            if folder.exists():
+                shutil.rmtree(folder)
+            folder.mkdir(parents=True)
+            (folder / ".spiceinit").write_text(spiceinit(pdk_root, spice))
+            self.free.put(folder)
+
+    def simulate(self, text, stop_ns):
+        folder = self.free.get()
+        try:
+            with self.lock:
+                self.runs += 1
+            self.local.runs = self.count() + 1
+            return run(folder, text, stop_ns)
+        finally:
+            self.free.put(folder)
+
+    def count(self):
+        """Runs of the calling thread."""
+        return getattr(self.local, "runs", 0)
+
+
+def run(folder, text, stop_ns):
+    """Run one deck with one thread; returns its trace."""
+    (folder / "run.sp").write_text(text)
+    (folder / "run.data").unlink(missing_ok=True)
+    try:
+        done = subprocess.run([NGSPICE, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise ConstraintError(f"{NGSPICE} is not on PATH") from None
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ConstraintError(f"{folder / 'run.sp'}: ngspice exited with {done.returncode}; see run.log")
+    return read_trace(folder / "run.data", stop_ns)
+
+
+@dataclass
+class Trace:
+    """Times in ns and the levels of PC, Q and QB in V."""
+
+    times: list
+    signals: dict
+
+    def at(self, name, moment):
+        values = self.signals[name]
+        for number in range(1, len(self.times)):
+            if self.times[number] >= moment:
+                before, after = self.times[number - 1], self.times[number]
+                share = (moment - before) / (after - before) if after > before else 1.0
+                return values[number - 1] + share * (values[number] - values[number - 1])
+        raise ConstraintError(f"the run ends at {self.times[-1]:.4g} ns, before {moment:.4g} ns")
+
+    def crossings(self, name, level, rising, after=0.0):
+        """Times at which a signal crosses a level in one direction, after a time."""
+        values, found = self.signals[name], []
+        for number in range(1, len(self.times)):
+            first, second = values[number - 1], values[number]
+            if (first < level <= second) if rising else (first > level >= second):
+                moment = self.times[number - 1] + (level - first) / (second - first) * (
+                    self.times[number] - self.times[number - 1])
+                if moment >= after:
+                    found.append(moment)
+        return found
+
+
+def read_trace(path, stop_ns):
+    """The waveforms that wrdata writes: time, then v(pc), v(q) and v(qb), up to the run's stop time."""
+    try:
+        rows = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise ConstraintError(f"{path}: {error.strerror}") from None
+    times, columns = [], {name: [] for name in ("PC", "Q", "QB")}
+    for number, row in enumerate(rows, 1):
+        if not row.strip():
+            continue
+        try:
+            values = [float(word) for word in row.split()]
+        except ValueError:
+            raise ConstraintError(f"{path}:{number}: unparsed line") from None
+        if len(values) != 4:
+            raise ConstraintError(f"{path}:{number}: {len(values)} columns, expected 4")
+        times.append(values[0] * 1e9)
+        for name, value in zip(columns, values[1:]):
+            columns[name].append(value)
+    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ConstraintError(f"{path}: no rising time axis")
+    if times[-1] < stop_ns - STEP_NS / 10:
+        raise ConstraintError(f"{path}: the run stopped at {times[-1]:.4g} ns of {stop_ns:.4g} ns")
+    return Trace(times, columns)
+
+
+# Judgement
+
+def evaluation(trace, vdd, output, clock_ns):
+    """Whether an evaluation ends right, and its delay from PC at 50% to the last 50% rise of the output."""
+    other = "QB" if output == "Q" else "Q"
+    end = trace.times[-1]
+    right = trace.at(output, end) > HIGH_SHARE * vdd and trace.at(other, end) < LOW_SHARE * vdd
+    rises = trace.crossings(output, vdd / 2, True, clock_ns)
+    return right, (rises[-1] - clock_ns if rises else None)
+
+
+def works(right, delay, settled):
+    """An evaluation works where it ends right and its delay is within the pushout of the settled one."""
+    return right and delay is not None and delay <= PUSHOUT * settled
+
+
+def bisect(trial, bracket, runs=RUNS):
+    """The working end of the final bracket, and the step, of a value at which larger values work.
+
+    trial(value) says whether a value works. The bracket's ends are not run, so a bracket whose failing or
+    working end no run confirms fails.
+    """
+    failing, working = bracket
+    confirmed = {"fails": False, "works": False}
+    for _ in range(runs):
+        middle = (failing + working) / 2
+        if trial(middle):
+            working, confirmed["works"] = middle, True
+        else:
+            failing, confirmed["fails"] = middle, True
+    if not confirmed["works"]:
+        raise ConstraintError(f"no trial worked within {bracket[0]:g} to {bracket[1]:g} ns")
+    if not confirmed["fails"]:
+        raise ConstraintError(f"every trial worked within {bracket[0]:g} to {bracket[1]:g} ns")
+    return working, (bracket[1] - bracket[0]) / 2 ** runs
+
+
+def worst(values):
+    """The key with the greatest value; a tie goes to the key listed first."""
+    if not values:
+        raise ConstraintError("no values to pick the worst of")
+    key = max(values, key=lambda name: (values[name], -list(values).index(name)))
+    return key, values[key]
+
+
+def limit(liberty, own_step, liberty_step):
+    """The difference allowed between a measured value and the Liberty value."""
+    return max(own_step + liberty_step + MARGIN_NS, SHARE * abs(liberty))
+
+
+def agrees(measured, liberty, own_step, liberty_step):
+    return abs(measured - liberty) <= limit(liberty, own_step, liberty_step)
+
+
+# Liberty
+
+def unquoted(value):
+    return getattr(value, "value", value)
+
+
+def middle_value(timing, key, dimensions, where):
+    """A constraint table's value at its middle index point, which must be the middle slew of the axis."""
+    tables = timing.get_groups(key)
+    if len(tables) != 1:
+        raise ConstraintError(f"{where}: expected one {key} table, found {len(tables)}")
+    table = tables[0]
+    try:
+        indexes = [[float(value) for value in table.get_array(f"index_{number}").flatten()]
+                   for number in range(1, dimensions + 1)]
+        values = table.get_array("values")
+    except Exception as error:
+        raise ConstraintError(f"{where}: {key}: unreadable index or values ({error})") from None
+    for number, index in enumerate(indexes, 1):
+        if len(index) != len(INDEX_POINTS_NS) or abs(index[1] - SLEW_NS) > 1e-6:
+            raise ConstraintError(f"{where}: {key} index_{number} is {index}, expected a middle point of "
+                                  f"{SLEW_NS} ns in {len(INDEX_POINTS_NS)}")
+    shape = (len(indexes[0]), len(indexes[1])) if dimensions == 2 else (1, len(indexes[0]))
+    if values.shape != shape:
+        raise ConstraintError(f"{where}: {key} values are {values.shape[0]} x {values.shape[1]}, expected "
+                              f"{shape[0]} x {shape[1]}")
+    return float(values[1][1]) if dimensions == 2 else float(values[0][1])
+
+
+@dataclass
+class LibertyCell:
+    """The figures of the cell in one Liberty file; a missing or unreadable one holds its reason as text."""
+
+    setups: dict
+    widths: dict
+    loads: object
+
+
+def read_liberty(path):
+    """Setup and width values at the middle index point, and the loads, of the cell in a Liberty file.
+
+    A file that can't be read or parsed raises; a cell or table that is missing gives its reason in place of
+    the value.
+    """
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise ConstraintError(f"{path}: can't read: {error.strerror}") from None
+    except Exception as error:
+        raise ConstraintError(f"{path}: not a Liberty file: {error}") from None
+    cells = [cell for cell in library.get_groups("cell") if cell.args and cell.args[0] == CELL]
+    missing = f"no cell {CELL}"
+    setups = {(pin, way): missing for pair in PAIRS for pin in (pair, f"{pair}B") for way in ("rise", "fall")}
+    widths = {way: missing for way in ("high", "low")}
+    if not cells:
+        return LibertyCell(setups, widths, missing)
+    if len(cells) > 1:
+        raise ConstraintError(f"{path}: {len(cells)} cells named {CELL}")
+    pins = {pin.args[0]: pin for pin in cells[0].get_groups("pin")}
+
+    # Setups on the data pins, widths on PC
+    for (pin, way) in setups:
+        setups[(pin, way)] = constraint(pins, pin, "setup_rising", f"{way}_constraint", 2, path)
+    for way, key in (("high", "rise_constraint"), ("low", "fall_constraint")):
+        widths[way] = constraint(pins, "PC", "min_pulse_width", key, 1, path)
+    return LibertyCell(setups, widths, liberty_loads(pins, path))
+
+
+def constraint(pins, pin, kind, key, dimensions, path):
+    """One constraint value, or the reason it is missing; a garbled table raises."""
+    if pin not in pins:
+        return f"no pin {pin}"
+    timings = [timing for timing in pins[pin].get_groups("timing")
+               if unquoted(timing.get("timing_type")) == kind and unquoted(timing.get("related_pin")) == "PC"]
+    if not timings:
+        return f"no {kind} timing"
+    where = f"{path}: {CELL} pin {pin}, {kind}"
+    if len(timings) > 1:
+        raise ConstraintError(f"{where}: {len(timings)} timings related to PC")
+    if not timings[0].get_groups(key):
+        return f"no {kind} {key}"
+    return middle_value(timings[0], key, dimensions, where)
+
+
+def liberty_loads(pins, path):
+    """FO1, the least load of the delay tables from PC, and the greater max_capacitance of Q and QB, in pF."""
+    least, greatest = [], []
+    for output in OUTPUTS:
+        pin = pins.get(output)
+        if pin is None:
+            return f"no pin {output}"
+        try:
+            for timing in pin.get_groups("timing"):
+                if unquoted(timing.get("related_pin")) == "PC":
+                    for key in ("cell_rise", "cell_fall"):
+                        for table in timing.get_groups(key):
+                            least += [float(value) for value in table.get_array("index_2").flatten()]
+            if pin.get("max_capacitance") is None:
+                return f"no max_capacitance on {output}"
+            greatest.append(float(pin.get("max_capacitance")))
+        except Exception as error:
+            raise ConstraintError(f"{path}: {CELL} pin {output}: unreadable load ({error})") from None
+    if not least:
+        return "no delay tables from PC"
+    if min(least) <= 0 or min(greatest) <= 0:
+        raise ConstraintError(f"{path}: {CELL}: a load of zero or less")
+    return min(least), max(greatest)
+
+
+# Measurements
+
+@dataclass
+class Bench:
+    """What every run of a corner shares."""
+
+    setting: Setting
+    netlist: Path
+    pdk_root: Path
+    spice: dict
+    workers: Workers
+
+    def simulate(self, waves, load, stop_ns):
+        """One run with both outputs loaded with FO1 (load "fanout_one") or max_capacitance ("max_load")."""
+        text = deck_text(self.setting, self.netlist, waves, getattr(self.setting, load), stop_ns, STEP_NS,
+                         self.pdk_root, self.spice)
+        return self.workers.simulate(text, stop_ns)
+
+    @property
+    def vdd(self):
+        return self.setting.corner.vdd
+
+
+def clock(edges, slew_ns=SLEW_NS):
+    return Wave(0, tuple(edges), ramp_of(slew_ns))
+
+
+def settled_delay(bench, state):
+    """Delay from PC at 50% to the selected output at 50% at max_capacitance, the data constant throughout."""
+    clock_ns = LEAD_NS + ramp_of(SLEW_NS)
+    trace = bench.simulate({**data_waves(state), "PC": clock([clock_ns])}, "max_load", clock_ns + SETTLE_NS["max_load"])
+    right, delay = evaluation(trace, bench.vdd, selected(state), clock_ns)
+    if not right or delay is None:
+        raise ConstraintError(f"{state_text(state)} does not evaluate {selected(state)}")
+    return delay
+
+
+def setup_run(bench, pair, rising, side):
+    """A run with the pair's edge a setup (ns) before PC rises; gives whether it ends right, and its delay."""
+    old = {**side, pair: 0 if rising else 1}
+    clock_ns = LEAD_NS + SETTLED_SETUP_NS + ramp_of(SLEW_NS)
+    new = {**side, pair: 1 - old[pair]}
+
+    def attempt(setup):
+        waves = {**data_waves(old, {pair: [clock_ns - setup]}), "PC": clock([clock_ns])}
+        trace = bench.simulate(waves, "fanout_one", clock_ns + SETTLE_NS["fanout_one"])
+        return evaluation(trace, bench.vdd, selected(new), clock_ns)
+    return attempt
+
+
+def low_run(bench, first):
+    """A run with A/AB flipping fast as PC falls and PC rising again after a low width (ns)."""
+    second = {**first, "A": 1 - first["A"]}
+    rises = LEAD_NS + ramp_of(SLEW_NS)
+    falls = rises + SETTLE_NS["max_load"]
+
+    def attempt(width):
+        again = falls + width
+        waves = {**data_waves(first, {"A": [falls]}, FAST_SLEW_NS), "PC": clock([rises, falls, again])}
+        trace = bench.simulate(waves, "max_load", again + SETTLE_NS["max_load"])
+        return evaluation(trace, bench.vdd, selected(second), again)
+    return attempt
+
+
+def settled_bisection(attempt, settled_at, bracket, what):
+    """Bisect the values at which an attempt works against its own run at a settled value."""
+    right, reference = attempt(settled_at)
+    if not right or reference is None:
+        raise ConstraintError(f"the run with {what} does not evaluate right")
+    return bisect(lambda value: works(*attempt(value), reference), bracket)
+
+
+def setup_value(bench, pair, rising, side):
+    return settled_bisection(setup_run(bench, pair, rising, side), SETTLED_SETUP_NS, SETUP_BRACKET,
+                             f"the data settled {SETTLED_SETUP_NS:g} ns before PC")
+
+
+def low_value(bench, first):
+    return settled_bisection(low_run(bench, first), LONG_LOW_NS, LOW_BRACKET, f"a low phase of {LONG_LOW_NS:g} ns")
+
+
+def high_value(bench, state):
+    """The high width at which the selected output passes 90% before PC falls back through 50%."""
+    clock_ns = LEAD_NS + ramp_of(SLEW_NS)
+    output = selected(state)
+
+    def trial(width):
+        falls = clock_ns + width
+        trace = bench.simulate({**data_waves(state), "PC": clock([clock_ns, falls])}, "max_load",
+                               falls + ramp_of(SLEW_NS))
+        passed = trace.crossings(output, HIGH_SHARE * bench.vdd, True, clock_ns)
+        return bool(passed) and passed[0] <= falls
+    return bisect(trial, HIGH_BRACKET)
+
+
+def swap_levels(bench, swapped):
+    """Q and QB as shares of VDD as PC starts to fall, with A/AB swapped during evaluation or not."""
+    state = {pair: 0 for pair in PAIRS}
+    rises = LEAD_NS + ramp_of(SLEW_NS)
+    falls = rises + SWAP_HIGH_NS
+    moves = {"A": [rises + SWAP_AFTER_NS]} if swapped else {}
+    trace = bench.simulate({**data_waves(state, moves), "PC": clock([rises, falls])}, "fanout_one",
+                           falls + ramp_of(SLEW_NS))
+    before = falls - ramp_of(SLEW_NS) / 2
+    return {output: trace.at(output, before) / bench.vdd for output in OUTPUTS}
+
+
+def swap_passes(levels, swapped):
+    """A swap must leave both outputs high; without it one output is high and the other low."""
+    high = [output for output in OUTPUTS if levels[output] > HIGH_SHARE]
+    low = [output for output in OUTPUTS if levels[output] < LOW_SHARE]
+    return len(high) == 2 if swapped else (len(high) == 1 and len(low) == 1)
+
+
+@dataclass
+class Figure:
+    """One figure: the worst value over its runs, or the reason it failed; its step and the state that set it."""
+
+    value: object
+    step: float = 0.0
+    state: str = ""
+
+
+def picked(results):
+    """The worst of several bisections by state, or a failure naming the first that failed."""
+    failures = [f"{state}: {result}" for state, result in results.items() if isinstance(result, str)]
+    if failures:
+        return Figure(failures[0])
+    state, value = worst({state: result[0] for state, result in results.items()})
+    return Figure(value, results[state][1], state)
+
+
+def task(workers, label, function, *arguments):
+    """One value in one worker thread: its result, or its failure as text, logged with its run count."""
+    start = workers.count()
+    try:
+        result = function(*arguments)
+    except ConstraintError as error:
+        log(f"{label}: FAILED {error}")
+        return str(error)
+    if isinstance(result, dict):
+        text = ", ".join(f"{name} at {value:.3f} of VDD" for name, value in result.items())
+    else:
+        text = f"{result[0] if isinstance(result, tuple) else result:.4f} ns"
+    log(f"{label}: {text} ({workers.count() - start} runs)")
+    return result
+
+
+def slowest(delays, output):
+    """The state with the longest settled delay of an output, or the first failure among its states."""
+    chosen = {text: value for text, value in delays.items() if selected(parse_state(text)) == output}
+    failed = [f"{text}: {value}" for text, value in chosen.items() if isinstance(value, str)]
+    if failed:
+        raise ConstraintError(failed[0])
+    return worst(chosen)[0]
+
+
+def measure(benches, workers, jobs):
+    """Every figure of every corner: setups, widths and the swap."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        def submit(label, function, *arguments):
+            return pool.submit(task, workers, label, function, *arguments)
+
+        # Settled delays at max_capacitance, for the slowest states, and the swap
+        delays, swaps = {}, {}
+        for name, bench in benches.items():
+            delays[name] = {state_text(state): submit(f"{name} settled {state_text(state)}", settled_delay, bench,
+                                                      state) for state in states()}
+            swaps[name] = {swapped: submit(f"{name} {'swap' if swapped else 'no swap'}", swap_levels, bench,
+                                           swapped) for swapped in (True, False)}
+        delays = {name: {text: future.result() for text, future in found.items()} for name, found in delays.items()}
+
+        # Bisections, by figure and state
+        runs = {}
+        for name, bench in benches.items():
+            for pair, rising in itertools.product(PAIRS, (True, False)):
+                runs[(name, (pair, rising))] = {
+                    f"side {state_text(side)}": submit(f"{name} setup {pair} {'rise' if rising else 'fall'}, side "
+                                                       f"{state_text(side)}", setup_value, bench, pair, rising, side)
+                    for side in side_states(pair)}
+            runs[(name, "high")] = {}
+            for output in OUTPUTS:
+                try:
+                    state = slowest(delays[name], output)
+                except ConstraintError as error:
+                    runs[(name, "high")][output] = f"no slowest state: {error}"
+                    continue
+                runs[(name, "high")][f"{output} at {state}"] = submit(f"{name} width high, {output} at {state}",
+                                                                      high_value, bench, parse_state(state))
+            runs[(name, "low")] = {
+                f"{selected(state)} first from {state_text(state)}": submit(
+                    f"{name} width low, {selected(state)} first from {state_text(state)}", low_value, bench, state)
+                for state in states()}
+        results = {key: {state: value if isinstance(value, str) else value.result() for state, value in found.items()}
+                   for key, found in runs.items()}
+        figures = {name: {"swap": {swapped: future.result() for swapped, future in swaps[name].items()}}
+                   for name in benches}
+
+    # The worst of each figure
+    for (name, figure), found in results.items():
+        figures[name][figure] = picked(found)
+    return figures
+
+
+def parse_state(text):
+    names, levels = text.split("=")
+    return {name: int(level) for name, level in zip(names, levels)}
+
+
+# Report
+
+def compare(figures, liberty, liberty_step):
+    """Rows of one corner: (figure, state, measured, Liberty, difference, allowed, pass)."""
+    rows = []
+    for pair, pin in ((pair, pin) for pair in PAIRS for pin in (pair, f"{pair}B")):
+        for way in ("rise", "fall"):
+            # The true rail rises with its pair's rising edge, and the complement falls with it
+            rising = (way == "rise") == (pin == pair)
+            rows.append(row(f"setup {pin} {way}", figures.get((pair, rising)), liberty.setups[(pin, way)],
+                            liberty_step))
+    for kind in ("high", "low"):
+        rows.append(row(f"min pulse width {kind}", figures.get(kind), liberty.widths[kind], liberty_step))
+    return rows
+
+
+def row(name, figure, liberty, liberty_step):
+    shown = liberty if isinstance(liberty, str) else f"{liberty:.4f}"
+    if figure is None or isinstance(figure.value, str):
+        return (name, "", f"failed: {figure.value}" if figure else "not measured", shown, "", "", False)
+    measured = f"{figure.value:.4f}"
+    if isinstance(liberty, str):
+        return (name, figure.state, measured, shown, "", "", False)
+    allowed = limit(liberty, figure.step, liberty_step)
+    return (name, figure.state, measured, shown, f"{figure.value - liberty:+.4f}", f"{allowed:.4f}",
+            agrees(figure.value, liberty, figure.step, liberty_step))
+
+
+def swap_rows(swap):
+    """Rows of the two swap runs: (run, Q, QB, pass), levels as shares of VDD."""
+    rows = []
+    for swapped, name in ((True, f"A/AB swapped {SWAP_AFTER_NS:g} ns after PC rises"), (False, "no swap")):
+        levels = swap[swapped]
+        if isinstance(levels, str):
+            rows.append((name, f"failed: {levels}", "", False))
+        else:
+            rows.append((name, f"{levels['Q']:.3f}", f"{levels['QB']:.3f}", swap_passes(levels, swapped)))
+    return rows
+
+
+def mark(passed):
+    return "yes" if passed else "no"
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                            text=True)
+    if head.returncode != 0 or status.returncode != 0:
+        return "an unnamed commit"
+    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
+
+
+def report_lines(command, sections, liberty_step):
+    """The Markdown report; sections hold (corner, text, rows, swap rows)."""
+    lines = ["# Constraints of ipv_dxor4_1", "",
+             f"This file is generated. At commit {commit()}, `{command}` wrote it from its own ngspice runs on the "
+             f"extracted netlist of {CELL}, one run folder per worker and one thread per run.", "",
+             "## Method", "",
+             f"Each setup is measured at a data slew and a PC slew of {SLEW_NS} ns, and each width at a PC slew of "
+             f"{SLEW_NS} ns, the middle index point of each table. Setup is measured for each pair in both "
+             "directions at all eight states of the other pairs, and the low width from all sixteen data states. "
+             "The high width is measured at the slowest state of each output. The worst value stands.", "",
+             f"Each value is bisected in {RUNS} runs, which run neither end of the bracket. Setup and the low width "
+             f"also take one run at a settled value, with the data edge {SETTLED_SETUP_NS:g} ns before PC or a low "
+             f"phase of {LONG_LOW_NS:g} ns, whose delay the trials must keep within {PUSHOUT - 1:.0%}. The bisection "
+             f"steps are {step_ps(SETUP_BRACKET)} ps for setup, {step_ps(HIGH_BRACKET)} ps for the high width and "
+             f"{step_ps(LOW_BRACKET)} ps for the low width, and the characteriser's step is taken as "
+             f"{liberty_step * 1000:g} ps.", "",
+             "A measured value agrees with the Liberty value where they differ by no more than the sum of both "
+             f"steps plus {MARGIN_NS * 1000:g} ps, or {SHARE:.0%} of the Liberty value, whichever is larger.", ""]
+    for corner, text, rows, swap in sections:
+        lines += [f"## {corner}", "", text, ""]
+        if rows:
+            lines += ["| Figure | Worst state | Measured (ns) | Liberty (ns) | Difference (ns) | Allowed (ns) | Pass |",
+                      "|---|---|---|---|---|---|---|"]
+            lines += [f"| {' | '.join(cells)} | {mark(passed)} |" for *cells, passed in rows]
+            lines.append("")
+        if swap:
+            lines += ["The swap holds B, C and D low and reads Q and QB as PC starts to fall, at FO1.", "",
+                      "| Run | Q (share of VDD) | QB (share of VDD) | Pass |", "|---|---|---|---|"]
+            lines += [f"| {' | '.join(cells)} | {mark(passed)} |" for *cells, passed in swap]
+            lines.append("")
+    verdict = passes(sections)
+    lines.append("Every figure agrees." if verdict else "At least one figure disagrees, failed or was not measured.")
+    return lines, verdict
+
+
+def passes(sections):
+    return bool(sections) and all(rows and swap and all(passed for *_, passed in rows + swap)
+                                  for _, _, rows, swap in sections)
+
+
+def step_ps(bracket):
+    return f"{(bracket[1] - bracket[0]) / 2 ** RUNS * 1000:.2f}"
+
+
+# Command
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="benches/constraints_dxor4.py",
+                                     description=f"Measure the setup and pulse widths of {CELL} and the swap "
+                                                 "during evaluation, and compare them with the Liberty.")
+    parser.add_argument("--config", default="signoff/ipvane.toml")
+    parser.add_argument("--netlist", default=f"build/extracted/{CELL}.spice")
+    parser.add_argument("--lib", default="lib", help="folder of the Liberty files ipvane_<corner>.lib")
+    parser.add_argument("--out", default="build/constraints_dxor4")
+    parser.add_argument("--report", default="reports/constraints_dxor4.md")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--corner", action="append", help="a Liberty corner (default: both)")
+    parser.add_argument("--liberty-step", type=float, default=LIBERTY_STEP_NS,
+                        help="the characteriser's bisection step in ns")
+    parser.add_argument("--loads", type=float, nargs=2, metavar=("FO1", "MAX"),
+                        help="loads in pF for a Liberty without the cell; the values are measured and the run fails")
+    return parser.parse_args(argv)
+
+
+def check_netlist(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ConstraintError(f"{path}: {error.strerror}; run signoff extract signoff/ipvane.toml {CELL}") from None
+    header = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", text, flags=re.M | re.I)
+    if header is None or header.group(1).split() != PORTS:
+        raise ConstraintError(f"{path}: no subcircuit {CELL} with the ports {' '.join(PORTS)}")
+
+
+def prepare(args):
+    """Corners, their Liberty figures and the run setting of each corner that has loads."""
+    if shutil.which(NGSPICE) is None:
+        raise ConstraintError(f"{NGSPICE} is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        raise ConstraintError("PDK_ROOT is not set")
+    if args.jobs < 1:
+        raise ConstraintError(f"--jobs {args.jobs} is not a count of workers")
+    library = views.read_library(args.config, ROOT)
+    corners = views.liberty_corners(library, args.corner)
+    check_netlist(ROOT / args.netlist)
+    liberty = {corner.name: read_liberty(ROOT / args.lib / f"ipvane_{corner.name}.lib") for corner in corners}
+
+    # Loads from the Liberty, or from --loads where it lacks them
+    settings = {}
+    for corner in corners:
+        loads = liberty[corner.name].loads
+        if not isinstance(loads, str):
+            settings[corner.name] = Setting(corner, *loads, "the Liberty")
+        elif args.loads:
+            settings[corner.name] = Setting(corner, *args.loads, "--loads")
+        log(f"{corner.name}: " + (f"loads {settings[corner.name].fanout_one:g} and {settings[corner.name].max_load:g} "
+                                  f"pF from {settings[corner.name].loads_from}" if corner.name in settings
+                                  else f"{loads}; not measured without --loads"))
+    return library, corners, liberty, settings
+
+
+def section(corner, args, liberty, setting, figures):
+    """One corner's part of the report."""
+    source = f"{args.lib}/ipvane_{corner.name}.lib"
+    if setting is None:
+        return (corner.name, f"Not measured, because {source} gives no loads: {liberty.loads}.", [], [])
+    text = (f"The Liberty values are read from {source}. The runs load Q and QB with {setting.fanout_one:g} pF (FO1) "
+            f"for setup and the swap, and with {setting.max_load:g} pF (max_capacitance) for the widths, both from "
+            f"{setting.loads_from}.")
+    if isinstance(liberty.loads, str):
+        text += f" The Liberty gives no loads: {liberty.loads}."
+    return (corner.name, text, compare(figures, liberty, args.liberty_step), swap_rows(figures["swap"]))
+
+
+def main(argv=None):
+    args = arguments(argv)
+    start = time.monotonic()
+    try:
+        library, corners, liberty, settings = prepare(args)
+    except (ConstraintError, views.ViewError) as error:
+        log(f"FAILED {error}")
+        return 1
+
+    # Measure
+    pdk_root = Path(os.environ["PDK_ROOT"])
+    workers = Workers(ROOT / args.out, args.jobs, pdk_root, library.spice)
+    benches = {name: Bench(setting, ROOT / args.netlist, pdk_root, library.spice, workers)
+               for name, setting in settings.items()}
+    log(f"{len(benches)} corners, {args.jobs} jobs, run folders in {args.out}")
+    figures = measure(benches, workers, args.jobs)
+
+    # Compare and report
+    sections = [section(corner, args, liberty[corner.name], settings.get(corner.name), figures.get(corner.name))
+                for corner in corners]
+    command = " ".join(["$PYTHON_EXE benches/constraints_dxor4.py"] + list(sys.argv[1:] if argv is None else argv))
+    lines, verdict = report_lines(command, sections, args.liberty_step)
+    (ROOT / args.report).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / args.report).write_text("\n".join(lines) + "\n")
+    for corner, _, rows, swap in sections:
+        for name, state, measured, value, *_, passed in rows:
+            log(f"{corner} {name}: measured {measured} ({state}), Liberty {value}: {'pass' if passed else 'FAIL'}")
+        for name, q, qb, passed in swap:
+            log(f"{corner} {name}: Q {q}, QB {qb} of VDD: {'pass' if passed else 'FAIL'}")
+    log(f"wrote {args.report}; {workers.runs} runs in {time.monotonic() - start:.0f} s")
+    log("every figure agrees" if verdict else "FAILED: at least one figure disagrees, failed or was not measured")
+    return 0 if verdict else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
