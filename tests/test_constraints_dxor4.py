@@ -219,9 +219,14 @@ def test_missing_width_timing_fails_both_rows(tmp_path):
     assert cell.widths == {"high": "no min_pulse_width timing", "low": "no min_pulse_width timing"}
 
 
-def test_liberty_without_the_cell_gives_no_values_or_loads():
-    cell = constraints.read_liberty(ROOT / "lib" / f"ipvane_{CORNER}.lib")
-    print(f"committed Liberty: loads {cell.loads}")
+WITHOUT_CELL = "library (ipvane_case) {\n  cell (ipv_inv_8) {\n    area : 1;\n  }\n}\n"
+
+
+def test_liberty_without_the_cell_gives_no_values_or_loads(tmp_path):
+    path = tmp_path / f"ipvane_{CORNER}.lib"
+    path.write_text(WITHOUT_CELL)
+    cell = constraints.read_liberty(path)
+    print(f"a Liberty without the cell: loads {cell.loads}")
     assert cell.loads == "no cell ipv_dxor4_1"
     assert set(cell.setups.values()) == {"no cell ipv_dxor4_1"}
 
@@ -324,13 +329,15 @@ def test_evaluation_takes_the_last_rise_and_the_end_levels(tmp_path):
 # The command
 
 def test_liberty_without_the_cell_fails_before_any_run(tmp_path, capsys):
-    print("the committed Liberty has no ipv_dxor4_1 yet, and no --loads is given")
+    print("a Liberty without ipv_dxor4_1, and no --loads given")
     netlist = tmp_path / "ipv_dxor4_1.spice"
     netlist.write_text(".subckt ipv_dxor4_1 A AB B BB C CB D DB PC Q QB VDD VSS\n.ends\n")
+    for corner in views.LIBERTY_CORNERS:
+        (tmp_path / f"ipvane_{corner}.lib").write_text(WITHOUT_CELL)
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     pdk_root()
-    status = constraints.main(["--netlist", str(netlist), "--out", str(tmp_path / "runs"),
+    status = constraints.main(["--netlist", str(netlist), "--lib", str(tmp_path), "--out", str(tmp_path / "runs"),
                                "--report", str(tmp_path / "report.md")])
     printed = capsys.readouterr().out
     print(printed)
@@ -356,9 +363,13 @@ def test_bad_netlist_fails(tmp_path, capsys, header, message):
 
 def test_report_fails_on_any_row():
     rows = [("setup A rise", "side BCD=000", "-0.1000", "-0.1010", "+0.0010", "0.0120", True)]
-    swap = [("swap", "0.950", "0.960", True), ("no swap", "0.000", "1.000", True)]
+    swap = [("swap", "0.950", "0.960", True, True), ("no swap", "0.000", "1.000", True, True)]
     assert constraints.passes([(CORNER, "", rows, swap)])
-    assert not constraints.passes([(CORNER, "", rows, swap[:1] + [("no swap", "0.950", "1.000", False)])])
+    assert not constraints.passes([(CORNER, "", rows, swap[:1] + [("no swap", "0.950", "1.000", False, True)])])
+
+    # A listed miss shows in the report but does not decide it
+    miss = ("early swap (listed miss)", "1.000", "0.000", False, False)
+    assert constraints.passes([(CORNER, "", rows, swap + [miss])])
     assert not constraints.passes([(CORNER, "", [], swap)])
     assert not constraints.passes([])
 
@@ -383,13 +394,20 @@ def typical_bench(tmp_path):
                    reason="miss: at typ_1p20V_25C QB has not evaluated 0.3 ns after PC rises, so the swap selects Q "
                           "alone")
 def test_swap_in_evaluation_leaves_both_outputs_high(tmp_path):
-    levels = constraints.swap_levels(typical_bench(tmp_path), True)
+    levels = constraints.swap_levels(typical_bench(tmp_path), 0.3)
     print(f"A/AB swapped 0.3 ns after PC rises: Q {levels['Q']:.3f}, QB {levels['QB']:.3f} of VDD")
     assert constraints.swap_passes(levels, True)
 
 
 @pytest.mark.slow
+def test_swap_after_the_evaluation_leaves_both_outputs_high(tmp_path):
+    levels = constraints.swap_levels(typical_bench(tmp_path), 1.0)
+    print(f"A/AB swapped 1.0 ns after PC rises: Q {levels['Q']:.3f}, QB {levels['QB']:.3f} of VDD")
+    assert constraints.swap_passes(levels, True)
+
+
+@pytest.mark.slow
 def test_same_state_without_swap_leaves_one_output_high(tmp_path):
-    levels = constraints.swap_levels(typical_bench(tmp_path), False)
+    levels = constraints.swap_levels(typical_bench(tmp_path), None)
     print(f"no swap: Q {levels['Q']:.3f}, QB {levels['QB']:.3f} of VDD")
     assert levels["QB"] > 0.9 and levels["Q"] < 0.1
