@@ -225,6 +225,8 @@ def cycles(trace, vdd):
     drawn from the cell's supply, less leakage, plus the charge that the clock's source delivers while the
     clock rises, each times VDD. The precharged state leaks as at the cycle's bounds, the evaluated state as
     just before the clock falls. The internal figure removes the C V^2 of the load of the output that rises.
+    The clock's and the load's charge are taken up to the middle of the high phase, so the outputs must have
+    settled there.
     """
     clock = crossings(trace.time, trace.input, vdd / 2)
     if len(clock) < 2 or len(clock) % 2 or any(rises != (index % 2 == 0) for index, (_, rises) in enumerate(clock)):
@@ -239,6 +241,10 @@ def cycles(trace, vdd):
             check_settled("clock", trace, trace.input, moment, vdd)
             for port, values in trace.outputs.items():
                 check_settled(f"output {port}", trace, values, moment, vdd)
+
+        # Evaluation over midway through the high phase, where the clock's and the load's charge end
+        for port, values in trace.outputs.items():
+            check_settled(f"output {port}", trace, values, (rise + fall) / 2, vdd)
         evaluated = fall - (fall - rise) / 10
         for port, values in trace.outputs.items():
             check_settled(f"output {port}", trace, values, evaluated, vdd)

@@ -56,6 +56,19 @@ KINDS = (
     Kind("energy_internal", "Internal energy", "fJ", False),
 )
 
+# A clocked cell's figures: delays from PC rising and falling, energy per cycle of PC
+CLOCKED_KINDS = (
+    Kind("fo4_load", "Load", "fF", True),
+    Kind("fo4_delay_evaluate", "Evaluation delay", "ps", True),
+    Kind("fo4_delay_precharge", "Precharge delay", "ps", True),
+    Kind("energy_total", "Total energy", "fJ", False),
+    Kind("energy_internal", "Internal energy", "fJ", False),
+    Kind("energy_clock", "Clock energy", "fJ", False),
+)
+
+# Clocked cells, which the manifest has no field for
+CLOCKED = ("ipv_dxor4_1",)
+
 
 @dataclass(frozen=True)
 class Peer:
@@ -73,6 +86,15 @@ EXTRA_PEERS = {
     "ipv_dbuf_2": (Peer("sg13g2_buf_2_pair", "sg13g2_buf_2", 2, "two sg13g2_buf_2 with one on each rail"),),
 }
 
+# Peers that stand in place of the manifest's kit peer. The kit has no XOR4 cell, so three sg13g2_xor2_1
+# in two levels do the work of ipv_dxor4_1.
+PEERS_IN_PLACE = {
+    "ipv_dxor4_1": (Peer("sg13g2_xor2_1_tree", "sg13g2_xor2_1", 3, "an XOR4 tree of three sg13g2_xor2_1 in two levels"),),
+}
+
+# How many kit cells a peer is made of, in words
+TIMES = {2: "twice", 3: "three times"}
+
 
 @dataclass
 class Cell:
@@ -85,6 +107,10 @@ class Cell:
     @property
     def logic(self):
         return self.entry.cell_class in LOGIC_CLASSES
+
+    @property
+    def clocked(self):
+        return self.entry.name in CLOCKED
 
 
 def shown(path):
@@ -154,13 +180,13 @@ def read_values(run):
     return path, values
 
 
-def device_figures(values, path, name):
-    """FO4 figures of one cell or peer by (kind, output, corner).
+def device_figures(values, path, name, kinds=KINDS):
+    """FO4 figures of one cell or peer by (kind, output, corner), and the kinds it has.
 
     output is the row's suffix, or None for a cell with one output.
     """
     found = {}
-    for kind in KINDS:
+    for kind in kinds:
         pattern = re.compile(rf"{re.escape(name)}_{kind.key}" + (r"(?:_([A-Za-z0-9]+))?" if kind.per_output else ""))
         for (row, corner) in values:
             match = pattern.fullmatch(row)
@@ -170,12 +196,12 @@ def device_figures(values, path, name):
         raise ReportError(f"{shown(path)}: no FO4 rows of {name}")
 
     # Every output needs every per-output figure at both Liberty corners
-    outputs = sorted(set().union(*(found[kind] for kind in KINDS if kind.per_output and kind in found)),
+    outputs = sorted(set().union(*(found[kind] for kind in kinds if kind.per_output and kind in found)),
                      key=lambda output: output or "")
     if None in outputs and len(outputs) > 1:
         raise ReportError(f"{shown(path)}: {name} has load or delay rows both with and without an output suffix")
     figures = {}
-    for kind in KINDS:
+    for kind in kinds:
         for output in outputs if kind.per_output else [None]:
             row = f"{name}_{kind.key}" + (f"_{output}" if output else "")
             for corner in LIBERTY_CORNERS:
@@ -185,7 +211,7 @@ def device_figures(values, path, name):
                 if unit != kind.unit:
                     raise ReportError(f"{shown(path)}: row {row} at {corner} is in '{unit}', expected {kind.unit}")
                 figures[(kind, output, corner)] = value
-    return outputs, figures
+    return outputs, figures, kinds
 
 
 def git(*arguments):
@@ -289,21 +315,43 @@ def fo4_text(cells, context):
             lines += [f"{name} has no kit peer in the library manifest."]
         for index, (peer, _) in enumerate(cell.peers):
             lines += [f"{name if index == 0 else 'It also'} stands beside {peer.name}, {peer.about}."]
+        if name in PEERS_IN_PLACE:
+            lines += [f"The kit has no cell of its function, so {PEERS_IN_PLACE[name][0].name} stands in place of "
+                      f"{cell.entry.kit_peer}, its kit peer in the library manifest."]
+        if cell.clocked:
+            lines += [f"{name} is clocked. Its evaluation and precharge delays run from the 50% point of PC rising "
+                      "and falling to the output's 50% point. Its energy is per cycle of PC, with one data pair "
+                      "moving in each precharge, and holds the C V^2 that PC draws from its driver, which the clock "
+                      "energy gives alone. Its internal energy leaves out the C V^2 of the load of the output that "
+                      "rises. Each peer's energy is per input event."]
         lines += [""]
 
+        # One pair of tables for each set of figure kinds, in the order of the devices
         devices = [(name, cell.figures)] + [(peer.name, figures) for peer, figures in cell.peers]
-        delay_kinds = [kind for kind in KINDS if kind.per_output]
-        energy_kinds = [kind for kind in KINDS if not kind.per_output]
-        delays, energies = [], []
-        for corner in LIBERTY_CORNERS:
-            for device, (outputs, figures) in devices:
-                for output in outputs:
-                    delays.append([corner, label(device, output)]
-                                  + [fmt(figures[(kind, output, corner)]) for kind in delay_kinds])
-                energies.append([corner, device] + [fmt(figures[(kind, None, corner)]) for kind in energy_kinds])
-        lines += table(["Corner", "Cell"] + [f"{kind.title} ({kind.unit})" for kind in delay_kinds], delays)
-        lines += table(["Corner", "Cell"] + [f"{kind.title} ({kind.unit})" for kind in energy_kinds], energies)
+        groups = []
+        for device, figures in devices:
+            if groups and groups[-1][0] == figures[2]:
+                groups[-1][1].append((device, figures))
+            else:
+                groups.append((figures[2], [(device, figures)]))
+        for kinds, members in groups:
+            lines += fo4_tables(kinds, members)
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def fo4_tables(kinds, devices):
+    """The delay and energy tables of devices that share their figure kinds."""
+    delay_kinds = [kind for kind in kinds if kind.per_output]
+    energy_kinds = [kind for kind in kinds if not kind.per_output]
+    delays, energies = [], []
+    for corner in LIBERTY_CORNERS:
+        for device, (outputs, figures, _) in devices:
+            for output in outputs:
+                delays.append([corner, label(device, output)]
+                              + [fmt(figures[(kind, output, corner)]) for kind in delay_kinds])
+            energies.append([corner, device] + [fmt(figures[(kind, None, corner)]) for kind in energy_kinds])
+    return (table(["Corner", "Cell"] + [f"{kind.title} ({kind.unit})" for kind in delay_kinds], delays)
+            + table(["Corner", "Cell"] + [f"{kind.title} ({kind.unit})" for kind in energy_kinds], energies))
 
 
 def cell_sizes(report, path, cells, row):
@@ -353,7 +401,7 @@ def area_text(cells, sizes, row, kit_lef, context):
             area = sizes[name][2]
             rows.append([name, peer.name, fmt(area), fmt(kit_area), fmt(area / kit_area)])
             if peer.count > 1:
-                times = "twice" if peer.count == 2 else f"{peer.count} times"
+                times = TIMES.get(peer.count, f"{peer.count} times")
                 notes.append(f"{peer.name} is {peer.about}, so its area is {times} that of {peer.kit_cell}.")
     lines += table(["Cell", "Kit peer", "Area (um2)", "Kit peer area (um2)", "Ratio, cell to kit peer"], rows)
     if without:
@@ -398,12 +446,16 @@ def build(args):
         raise ReportError(str(error)) from error
     cells = []
     for entry in entries:
-        peers = [Peer(entry.kit_peer, entry.kit_peer, 1, "its kit peer in the library manifest")] \
-            if entry.kit_peer else []
+        if entry.name in PEERS_IN_PLACE:
+            peers = list(PEERS_IN_PLACE[entry.name])
+        else:
+            peers = [Peer(entry.kit_peer, entry.kit_peer, 1, "its kit peer in the library manifest")] \
+                if entry.kit_peer else []
         peers += EXTRA_PEERS.get(entry.name, ())
         cell = Cell(entry, None, [(peer, None) for peer in peers])
         if cell.logic:
-            cell.figures = device_figures(values, values_path, entry.name)
+            cell.figures = device_figures(values, values_path, entry.name,
+                                          CLOCKED_KINDS if cell.clocked else KINDS)
             cell.peers = [(peer, device_figures(values, values_path, peer.name)) for peer in peers]
         cells.append(cell)
         print(f"report: {entry.name} beside {', '.join(peer.name for peer in peers) or 'no kit peer'}", flush=True)

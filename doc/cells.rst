@@ -527,6 +527,20 @@ Read the library's figures there.
        start where the input rails cross, because the driving copy moves one
        rail well before the other. Energy is counted per input edge, less the
        C V^2 of the one rail that rises.
+   * - ``fo4_dxor4_1.sp``
+     - ``ipv_dxor4_1`` with the A inputs of four copies on Q and their AB
+       inputs on QB. The copies are held in precharge, the state in which a
+       cell takes new data, with their other pairs at legal levels. A
+       ``sg13g2_buf_1`` drives PC from a 40 ps ramp through an ammeter, and
+       two more drive A and AB, which move 1.7 ns before each rise of PC, so
+       that Q and QB rise in turn. PC is high for 2 ns in each 6 ns cycle, and
+       four cycles are measured after a first one that sets the inner nodes.
+       The energy per cycle is that of evaluation and precharge from the
+       cell's VDD, less leakage, plus the charge that PC draws while it rises,
+       times VDD. The internal figure leaves out the C V^2 of the load of the
+       output that rises. Beside it stands an XOR4 tree of three
+       ``sg13g2_xor2_1`` in two levels, one input moving, with its output at
+       a fanout of 4 and an FO4 input edge, measured per input event.
    * - ``ratio_dbuf_2.sp``
      - The margin of the ratioed latch of ``ipv_dbuf_2``. The fight level is
        the node level, on the extracted cell with both inputs high, where a
@@ -558,7 +572,9 @@ Read the library's figures there.
      - Each cell's FO4 energy per input event at the typical corner over its
        kit peer's. ``ipv_dbuf_2`` is set beside the pair of
        ``sg13g2_buf_2``, because a dual-rail signal always has one rail
-       rising per event.
+       rising per event. ``ipv_dxor4_1`` gives one result per cycle of PC, so
+       its energy per cycle is set beside the XOR4 tree's per input event,
+       since the kit has no XOR4 cell.
    * - Area goals
      - the kit cell's area
      - ``ipv_inv_8`` and ``ipv_buf_16`` against ``sg13g2_inv_8`` and
@@ -566,8 +582,15 @@ Read the library's figures there.
 
 A goal that is not met stands in ``signoff/pending`` with its figure and what
 sets it. ``tests/test_energy.py`` compares ``benches/energy.py`` with a hand
-calculation on ideal switches that charge plain capacitors, single-ended and
-on complementary rails.
+calculation on ideal switches that charge plain capacitors, single-ended, on
+complementary rails and clocked.
+
+A clocked cycle needs long phases. The measurement takes the clock's and the
+load's charge up to the middle of the high phase, so the outputs must have
+settled there, and it fails where they have not. It takes the supply current
+at a cycle's bounds for leakage, but after PC falls the inner nodes of the
+tree creep up through the NMOS above them for nanoseconds, so a short low
+phase counts part of the precharge as leakage.
 
 A CVSL output rises fast, when its tree pulls the node low, and falls slowly,
 when the small load PMOS pulls the node up, so ``ipv_dbuf_2`` is fast to rise
@@ -888,8 +911,10 @@ feedback PMOS of 0.30 um instead of 0.15 um cost 7.28 fJ more per cycle and
 
 At schematic level this size evaluates in about two thirds of the peer's delay
 and spends 2% more energy per cycle than the peer spends per input event at
-the typical corner. The figures are in the report. None is taken on the
-extracted cell yet.
+the typical corner. The figures are in the report. The sweep's cycles, PC
+high for 1 ns in each 2 ns, are shorter than those of the sign-off bench
+``fo4_dxor4_1.sp``, which measures the extracted cell. The cell's energy
+goal is open in ``signoff/pending`` with the figures and what sets them.
 
 Layout
 ~~~~~~

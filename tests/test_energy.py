@@ -556,6 +556,28 @@ def test_garbled_clocked_run_fails(clocked_run, tmp_path, case):
         energy.figures("clocked", trace, VDD)
 
 
+# The clocked switch run's first high phase runs from 1.05 to 2.05 ns at half the supply, so its middle is 1.55 ns.
+MIDDLE_OF_HIGH = 1.55e-9
+
+
+@pytest.mark.parametrize("share, settled", [(0.019, True), (0.021, False)], ids=["inside", "just_past"])
+def test_clocked_output_settled_midway_through_evaluation(clocked_run, tmp_path, share, settled):
+    print(f"clocked run with Q held {share:.1%} of the supply below VDD around the middle of the first high phase")
+
+    def dip(names, row):
+        if abs(row[column(names, "time")] - MIDDLE_OF_HIGH) <= 0.05e-9:
+            index = column(names, "out_q")
+            row[index] = min(row[index], (1 - share) * VDD)
+        return row
+
+    trace = energy.read(clocked_edit(clocked_run, tmp_path, dip))
+    if settled:
+        energy.figures("clocked", trace, VDD)
+    else:
+        with pytest.raises(energy.MeasureError, match="output q is .* at 1550.0 ps"):
+            energy.figures("clocked", trace, VDD)
+
+
 def test_clock_and_complement_together_fail(clocked_run, tmp_path):
     print("a file with both clock_supply and input_b")
     path = clocked_edit(clocked_run, tmp_path, lambda names, row: row + [0.0])

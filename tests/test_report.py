@@ -34,14 +34,46 @@ FO4_LINES = [
     "| slow_1p08V_125C | sg13g2_buf_2 | 14.60 | 7.76 |",
 ]
 
+# Lines of the clocked cell and the tree that stands in place of its kit peer
+CLOCKED_LINES = [
+    "ipv_dxor4_1 stands beside sg13g2_xor2_1_tree, an XOR4 tree of three sg13g2_xor2_1 in two levels.",
+    "The kit has no cell of its function, so sg13g2_xor2_1_tree stands in place of sg13g2_xor2_1, its kit peer in "
+    "the library manifest.",
+    "| Corner | Cell | Load (fF) | Evaluation delay (ps) | Precharge delay (ps) |",
+    "| typ_1p20V_25C | ipv_dxor4_1 Q | 8.04 | 308.03 | 252.95 |",
+    "| typ_1p20V_25C | ipv_dxor4_1 QB | 8.50 | 382.36 | 316.81 |",
+    "| slow_1p08V_125C | ipv_dxor4_1 Q | 7.94 | 486.63 | 408.09 |",
+    "| slow_1p08V_125C | ipv_dxor4_1 QB | 8.40 | 606.94 | 515.55 |",
+    "| Corner | Cell | Total energy (fJ) | Internal energy (fJ) | Clock energy (fJ) |",
+    "| typ_1p20V_25C | ipv_dxor4_1 | 52.34 | 40.46 | 7.81 |",
+    "| slow_1p08V_125C | ipv_dxor4_1 | 40.33 | 30.83 | 6.20 |",
+    "| typ_1p20V_25C | sg13g2_xor2_1_tree | 19.79 | 348.98 | 252.60 |",
+    "| slow_1p08V_125C | sg13g2_xor2_1_tree | 18.97 | 552.98 | 406.83 |",
+    "| typ_1p20V_25C | sg13g2_xor2_1_tree | 32.46 | 18.21 |",
+    "| slow_1p08V_125C | sg13g2_xor2_1_tree | 25.66 | 14.60 |",
+]
+
+# The clocked cell's section holds its own tables first, then those of the tree
+CLOCKED_HEADERS = [
+    "| Corner | Cell | Load (fF) | Evaluation delay (ps) | Precharge delay (ps) |",
+    "| Corner | Cell | Total energy (fJ) | Internal energy (fJ) | Clock energy (fJ) |",
+    "| Corner | Cell | Load (fF) | Rise delay (ps) | Fall delay (ps) |",
+    "| Corner | Cell | Total energy (fJ) | Internal energy (fJ) |",
+]
+
 # By hand: 24.192 um2 over the 5.04 um row is 4.80 um, 10 sites of 0.48 um. The tap's 4.8384 um2 is
 # 0.96 um, 2 sites. sg13g2_buf_2 is 2.4 x 3.78 = 9.072 um2, so the ratio is 24.192 / 9.072 = 2.667,
-# and the pair's 18.144 um2 gives 1.333.
+# and the pair's 18.144 um2 gives 1.333. ipv_dxor4_1's 77.4144 um2 is 15.36 um, 32 sites, and three
+# sg13g2_xor2_1 of 3.84 x 3.78 um are 43.5456 um2, so the ratio is 1.778.
 AREA_LINES = [
     "| ipv_tap | 2 | 0.96 | 5.04 | 4.84 |",
     "| ipv_dbuf_2 | 10 | 4.80 | 5.04 | 24.19 |",
     "| ipv_dbuf_2 | sg13g2_buf_2 | 24.19 | 9.07 | 2.67 |",
     "| ipv_dbuf_2 | sg13g2_buf_2_pair | 24.19 | 18.14 | 1.33 |",
+    "| ipv_dxor4_1 | 32 | 15.36 | 5.04 | 77.41 |",
+    "| ipv_dxor4_1 | sg13g2_xor2_1_tree | 77.41 | 43.55 | 1.78 |",
+    "sg13g2_xor2_1_tree is an XOR4 tree of three sg13g2_xor2_1 in two levels, so its area is three times that of "
+    "sg13g2_xor2_1.",
     "Cells with no kit peer in the library manifest: ipv_tap.",
 ]
 
@@ -116,7 +148,7 @@ def test_tables_of_the_case_run(case):
     status, written = case.write()
     print(written.get("fo4.md", ""), written.get("area.md", ""), sep="\n")
     assert status == 0
-    assert lines_missing(written["fo4.md"], FO4_LINES + PAIR_LINES) == []
+    assert lines_missing(written["fo4.md"], FO4_LINES + PAIR_LINES + CLOCKED_LINES) == []
     assert lines_missing(written["area.md"], AREA_LINES) == []
     for name, text in written.items():
         print(f"header of {name}")
@@ -126,6 +158,16 @@ def test_tables_of_the_case_run(case):
                          r"from the run folder of `signoff run signoff/ipvane\.toml`\. "
                          r"The run ended with `SIGNOFF OPEN`\.", text)
         assert "Of the 1 input files that the run lists, the 0 that git tracks" in text
+
+
+def test_clocked_cell_tables_come_before_its_peers(case):
+    status, written = case.write()
+    assert status == 0
+    section = written["fo4.md"].split("## ipv_dxor4_1\n", 1)[1].split("\n## ", 1)[0]
+    headers = [line for line in section.splitlines() if line.startswith("| Corner |")]
+    print(f"tables of ipv_dxor4_1: {headers}")
+    assert headers == CLOCKED_HEADERS
+    assert "sg13g2_xor2_1 |" not in written["area.md"] and "ipv_dxor2_1" not in written["fo4.md"]
 
 
 def test_inputs_that_git_tracks_are_compared(case):
@@ -177,6 +219,22 @@ GARBLED = {
                                                            "energy_total", "energy_internal")
                                             for corner in (TYP, SLOW)],
                               "no FO4 rows of sg13g2_buf_2"),
+    "clocked row missing at slow": (lambda case: drop(case, "ipv_dxor4_1_fo4_delay_precharge_qb", SLOW),
+                                    f"no row ipv_dxor4_1_fo4_delay_precharge_qb at {SLOW}"),
+    "clock energy missing at typical": (lambda case: drop(case, "ipv_dxor4_1_energy_clock", TYP),
+                                        f"no row ipv_dxor4_1_energy_clock at {TYP}"),
+    "clocked cell with rise delays": (
+        lambda case: case.values.write_text(case.values.read_text().replace("_fo4_delay_evaluate_", "_fo4_delay_rise_")),
+        f"no row ipv_dxor4_1_fo4_delay_evaluate_q at {TYP}"),
+    "all tree rows missing": (lambda case: [drop(case, f"sg13g2_xor2_1_tree_{figure}", corner)
+                                            for figure in ("fo4_load", "fo4_delay_rise", "fo4_delay_fall",
+                                                           "energy_total", "energy_internal")
+                                            for corner in (TYP, SLOW)],
+                              "no FO4 rows of sg13g2_xor2_1_tree"),
+    "no area of the clocked cell": (lambda case: figures(case, lambda data: data.pop("ipv_dxor4_1.area_um2")),
+                                    "no figure ipv_dxor4_1.area_um2"),
+    "kit macro of the tree missing": (lambda case: case.edit(case.lef, "MACRO sg13g2_xor2_1", "MACRO sg13g2_xor2_2"),
+                                      "no SIZE for macro sg13g2_xor2_1"),
     "pair row missing at slow": (lambda case: drop(case, "sg13g2_buf_2_pair_energy_total", SLOW),
                                  f"no row sg13g2_buf_2_pair_energy_total at {SLOW}"),
     "all pair rows missing": (lambda case: [drop(case, f"sg13g2_buf_2_pair_{figure}", corner)
