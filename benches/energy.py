@@ -220,14 +220,24 @@ class Cycle:
 def cycles(trace, vdd):
     """Split a clocked run into cycles, each one rise and one fall of the clock, and measure each.
 
-    A cycle runs from midway between the last clock fall and its rise to midway between its fall and the
-    next rise. In it exactly one output rises in evaluation and falls in precharge. Its energy is the charge
-    drawn from the cell's supply, less leakage, plus the charge that the clock's source delivers while the
-    clock rises, each times VDD. The precharged state leaks as at the cycle's bounds, the evaluated state as
-    just before the clock falls. The internal figure removes the C V^2 of the load of the output that rises.
-    The clock's and the load's charge are taken up to the middle of the high phase, so the outputs must have
-    settled there.
+    The run starts at 0 with the clock low, at the operating point. A cycle runs from midway between the
+    last clock fall and its rise to midway between its fall and the next rise, the first one from the start.
+    In it exactly one output rises in evaluation and falls in precharge. Its energy is the charge drawn from
+    the cell's supply, less leakage, plus the charge that the clock's source delivers while the clock rises,
+    each times VDD. Leakage is the supply current at the operating point, over the whole cycle. The current
+    at a cycle's bounds is no measure of it, because inner nodes that the evaluation discharged may still be
+    recharging there through devices that barely conduct. In ipv_dxor4_1 the evaluated state's true leakage
+    is of the same sub-nA order as the operating point's. The internal figure removes the C V^2 of the load
+    of the output that rises. The clock's and the load's charge are taken up to the middle of the high
+    phase, so the outputs must have settled there.
     """
+    # Leakage at the operating point
+    if trace.time[0] != 0:
+        raise MeasureError(f"the run starts at {trace.time[0] * PS:.4g} ps; a clocked run must start at 0, "
+                           "its operating point, where its leakage is taken")
+    leakage_current = -trace.supply[0]
+
+    # Clock edges and cycle bounds
     clock = crossings(trace.time, trace.input, vdd / 2)
     if len(clock) < 2 or len(clock) % 2 or any(rises != (index % 2 == 0) for index, (_, rises) in enumerate(clock)):
         raise MeasureError(f"the clock crosses {vdd / 2} V {len(clock)} times; expected rises and falls in turn, "
@@ -251,9 +261,7 @@ def cycles(trace, vdd):
 
         # Supply charge less leakage, and the clock's charge while it rises
         drawn = -integral(trace.time, trace.supply, start, end)
-        leak_quiet = (-value_at(trace.time, trace.supply, start) - value_at(trace.time, trace.supply, end)) / 2
-        leak_evaluated = -value_at(trace.time, trace.supply, evaluated)
-        leakage = leak_quiet * ((rise - start) + (end - fall)) + leak_evaluated * (fall - rise)
+        leakage = leakage_current * (end - start)
         clock_energy = -vdd * integral(trace.time, trace.clock, start, (rise + fall) / 2)
         energy = vdd * (drawn - leakage) + clock_energy
 
@@ -277,13 +285,19 @@ def cycles(trace, vdd):
 
 
 def clocked_figures(cell, trace, vdd):
-    """Load, evaluation and precharge delays of each output and energy per cycle of a clocked cell."""
-    measured = cycles(trace, vdd)
+    """Load, evaluation and precharge delays of each output and energy per cycle of a clocked cell.
+
+    The first cycle brings the cell from its operating point to the state that a cycle leaves, and is left
+    out.
+    """
+    measured = cycles(trace, vdd)[1:]
+    if not measured:
+        raise MeasureError("the clock rises once; expected a first cycle to leave out and at least one more")
     result = {}
     for port in trace.outputs:
         cycle = next((cycle for cycle in measured if cycle.rising == port), None)
         if cycle is None:
-            raise MeasureError(f"output {port} rises in no cycle")
+            raise MeasureError(f"output {port} rises in no cycle after the first")
         result[f"load_ff_{port}_{cell}"] = cycle.load_charge / vdd * FF
         result[f"delay_evaluate_ps_{port}_{cell}"] = (cycle.output_rise - cycle.rise) * PS
         result[f"delay_precharge_ps_{port}_{cell}"] = (cycle.output_fall - cycle.fall) * PS

@@ -12,13 +12,12 @@ vlow LOW 0 0
 vhigh HIGH 0 {vdd}
 
 * PC ramps of 40 ps, up at 2.5, 8.5, 14.5, 20.5 and 26.5 ns and down 2 ns
-* later. The first cycle brings the inner nodes to the state that the cycle
-* before leaves, and the waveforms start after it, at 6.5 ns. The high phase
+* later. The waveforms start at 0, where PC is low and the supply current is
+* the cell's leakage. The first cycle brings the inner nodes to the state that
+* the cycle before leaves, and benches/energy.py leaves it out. The high phase
 * lets the slow corner's evaluation end before its middle, where the clock's
-* and the load's charge are taken. The low phase lets the precharge settle,
-* since the tree's inner nodes creep up through the NMOS above them for
-* nanoseconds and the supply current at a cycle's bounds, 2 ns after PC
-* falls, counts as leakage.
+* and the load's charge are taken. The low phase lets the outputs settle well
+* before the bounds of a cycle.
 vclock CLOCK 0 PWL(0 0 2.5n 0 2.54n {vdd} 4.5n {vdd} 4.54n 0 8.5n 0 8.54n {vdd} 10.5n {vdd} 10.54n 0
 + 14.5n 0 14.54n {vdd} 16.5n {vdd} 16.54n 0 20.5n 0 20.54n {vdd} 22.5n {vdd} 22.54n 0
 + 26.5n 0 26.54n {vdd} 28.5n {vdd} 28.54n 0)
@@ -64,7 +63,7 @@ xload_tree4 Z_TREE4 L_TREE LOW VLOAD VSS sg13g2_xor2_1
 
 .control
 set num_threads=1
-tran 1p 30.5n 6.5n
+tran 1p 30.5n
 
 * Waveforms for benches/energy.py, one file per cell or tree
 set wr_singlescale

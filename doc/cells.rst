@@ -536,11 +536,12 @@ Read the library's figures there.
        that Q and QB rise in turn. PC is high for 2 ns in each 6 ns cycle, and
        four cycles are measured after a first one that sets the inner nodes.
        The energy per cycle is that of evaluation and precharge from the
-       cell's VDD, less leakage, plus the charge that PC draws while it rises,
-       times VDD. The internal figure leaves out the C V^2 of the load of the
-       output that rises. Beside it stands an XOR4 tree of three
-       ``sg13g2_xor2_1`` in two levels, one input moving, with its output at
-       a fanout of 4 and an FO4 input edge, measured per input event.
+       cell's VDD, less the leakage at time 0, plus the charge that PC draws
+       while it rises, times VDD. The internal figure leaves out the C V^2 of
+       the load of the output that rises. Beside it stands an XOR4 tree of
+       three ``sg13g2_xor2_1`` in two levels, one input moving, with its
+       output at a fanout of 4 and an FO4 input edge, measured per input
+       event.
    * - ``ratio_dbuf_2.sp``
      - The margin of the ratioed latch of ``ipv_dbuf_2``. The fight level is
        the node level, on the extracted cell with both inputs high, where a
@@ -583,14 +584,22 @@ Read the library's figures there.
 A goal that is not met stands in ``signoff/pending`` with its figure and what
 sets it. ``tests/test_energy.py`` compares ``benches/energy.py`` with a hand
 calculation on ideal switches that charge plain capacitors, single-ended, on
-complementary rails and clocked.
+complementary rails and clocked. The clocked case also has a node that
+recharges slowly through a resistor, so its supply current at a cycle's bounds
+is no leakage.
 
 A clocked cycle needs long phases. The measurement takes the clock's and the
 load's charge up to the middle of the high phase, so the outputs must have
-settled there, and it fails where they have not. It takes the supply current
-at a cycle's bounds for leakage, but after PC falls the inner nodes of the
-tree creep up through the NMOS above them for nanoseconds, so a short low
-phase counts part of the precharge as leakage.
+settled there, and it fails where they have not.
+
+A clocked run must start at time 0, with PC low and before any edge. The
+measurement takes the supply current there as the cell's leakage, for the
+whole of each cycle, and it fails on a run that starts later. After PC falls,
+the inner nodes of the tree recharge through the NMOS above them, which barely
+conduct, so the supply current at a cycle's bounds is no leakage. In
+``signoff sim signoff/ipvane.toml fo4_dxor4_1`` at ``typ_1p20V_25C``, 0.11 nA
+flows at time 0, and 0.27 to 0.29 uA flow at the bounds of the measured
+cycles, 2 ns after PC falls.
 
 A CVSL output rises fast, when its tree pulls the node low, and falls slowly,
 when the small load PMOS pulls the node up, so ``ipv_dbuf_2`` is fast to rise

@@ -193,20 +193,30 @@ CLOCKED_NODE = {"q": 6e-15, "qb": 4e-15}
 CLOCKED_CLOCK = 8e-15
 CLOCKED_UP_R, CLOCKED_DOWN_R = 1e3, 1.5e3
 
+# The slowly recharged node N3 and the low phase, between the clock's crossings of half the supply
+CLOCKED_SLOW_C, CLOCKED_SLOW_R = 10e-15, 200e3
+CLOCKED_LOW = 1e-9
+
 # Planted bugs on the clocked run; each must spoil both energy figures
-CLOCKED_PLANTED = ["energy_clocked_no_clock.patch", "energy_clocked_no_precharge.patch", "energy_clocked_sum_not_mean.patch"]
+CLOCKED_PLANTED = ["energy_clocked_no_clock.patch", "energy_clocked_no_precharge.patch",
+                   "energy_clocked_sum_not_mean.patch", "energy_clocked_leak_at_bounds.patch"]
 
 
 def clocked_hand_figures():
     """The clocked switch deck's figures per cycle, calculated by hand.
 
     In each cycle the rail that rises draws C V^2 for its own and its load capacitor in evaluation, its node
-    draws C V^2 again in precharge, and the clock's source draws C V^2 for the clock's capacitor. Q rises in
-    the first cycle and QB in the second. The internal figure leaves out the rising rail's load.
+    draws C V^2 again in precharge, and the clock's source draws C V^2 for the clock's capacitor. N3 loses in
+    each evaluation what it regained through its resistor and switch in the low phase before, C V (1 - e^-L/tau)
+    for a low phase L, and regains as much in the cycle's own low phase. The leak resistor draws the same
+    current in every state, and none of it counts. The first cycle is left out, so QB rises in the first
+    measured cycle and Q in the second. The internal figure leaves out the rising rail's load.
     """
+    tau = (CLOCKED_SLOW_R + CLOCKED_DOWN_R) * CLOCKED_SLOW_C
+    slow = VDD ** 2 * CLOCKED_SLOW_C * (1 - math.exp(-CLOCKED_LOW / tau))
     totals, internals, result = [], [], {}
     for rail in ("q", "qb"):
-        supply = VDD ** 2 * (CLOCKED_OWN[rail] + CLOCKED_LOAD[rail] + CLOCKED_NODE[rail])
+        supply = VDD ** 2 * (CLOCKED_OWN[rail] + CLOCKED_LOAD[rail] + CLOCKED_NODE[rail]) + slow
         total = supply + VDD ** 2 * CLOCKED_CLOCK
         totals.append(total)
         internals.append(total - VDD ** 2 * CLOCKED_LOAD[rail])
@@ -544,6 +554,9 @@ CLOCKED_GARBLED = {
                            "cycle 0: 0 outputs switch"),
     "both_outputs_rise": (lambda names, row: [row[column(names, "out_q")] if name == "out_qb" else value
                                               for name, value in zip(names, row)], "cycle 0: 2 outputs switch"),
+    "one_cycle_only": (lambda names, row: row if row[0] < 2.8e-9 else None, "the clock rises once"),
+    "starts_after_the_operating_point": (lambda names, row: row if row[0] > 0 else None,
+                                         "the run starts at .* ps; a clocked run must start at 0"),
 }
 
 

@@ -90,13 +90,23 @@ def test_no_size_within_the_delay_fails():
         size_dxor4.choose(results, LIMITS)
 
 
+# The clocked switch run's second cycle ends midway between PC falling at 4.05 ns and rising at 5.05 ns.
+SECOND_CYCLE_END = 4.55e-9
+
+
 def test_cell_figures_need_both_outputs_to_rise(tmp_path):
-    print("the clocked switch run has two cycles, so without its first only QB rises")
+    print("the clocked switch run cut after its second cycle, so without its first only QB rises")
     done = subprocess.run(["ngspice", "-b", str(CLOCKED_DECK)], cwd=tmp_path, capture_output=True, text=True,
                           timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
+
+    # Rows up to the second cycle's end
+    lines = (tmp_path / "energy_switch_clocked.data").read_text().splitlines()
+    kept = [line for line in lines[1:] if line.strip() and float(line.split()[0]) <= SECOND_CYCLE_END]
+    cut = tmp_path / "cut.data"
+    cut.write_text("\n".join([lines[0]] + kept) + "\n")
     with pytest.raises(size_dxor4.SweepError, match="must each rise once"):
-        size_dxor4.cell_figures(tmp_path / "energy_switch_clocked.data", 1.2)
+        size_dxor4.cell_figures(cut, 1.2)
 
 
 def test_missing_waveforms_fail(tmp_path):
