@@ -38,8 +38,10 @@ views: lef lib
 	$(PYTHON) -m char.specify --liberty lib/ipvane_typ_1p20V_25C.lib --verilog cells/verilog
 
 # Measure setup, pulse widths and the swap of ipv_dxor4_1 on its extracted netlist, against the committed Liberty.
+# The characteriser's largest bisection step at the middle table point is 12 ps, that of the high phase of
+# PC at the slow corner.
 constraints: lib
-	$(call timed,$(PYTHON) benches/constraints_dxor4.py $(if $(JOBS),--jobs $(JOBS)),constraints)
+	$(call timed,$(PYTHON) benches/constraints_dxor4.py --liberty-step 0.012 $(if $(JOBS),--jobs $(JOBS)),constraints)
 
 signoff: cells lef lib
 	$(call timed,signoff run $(SIGNOFF_CONFIG),signoff)
@@ -57,7 +59,7 @@ pending:
 
 test:
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory cells lef lib pytest signoff pending; status=$$?; \
+	$(MAKE) --no-print-directory cells lef lib pytest signoff constraints pending; status=$$?; \
 	echo "time: test $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:

@@ -781,7 +781,8 @@ def arguments(argv):
     parser.add_argument("--lib", default="lib", help="folder of the Liberty files ipvane_<corner>.lib")
     parser.add_argument("--out", default="build/constraints_dxor4")
     parser.add_argument("--report", default="reports/constraints_dxor4.md")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice processes at once (default: one per free core)")
     parser.add_argument("--corner", action="append", help="a Liberty corner (default: both)")
     parser.add_argument("--liberty-step", type=float, default=LIBERTY_STEP_NS,
                         help="the characteriser's bisection step in ns")

@@ -992,11 +992,51 @@ well, nothing recharges it before PC falls, and Q and QB are then both high.
        ``dxor4_1_swap_in_evaluation`` plants a model without it, which the
        test must catch.
 
-The constraint bench measures setup, hold and both pulse widths at both
-corners, tests a pulse just below each width, and shows the disturbance from a
-data swap during evaluation. ``signoff`` does not simulate setup and hold for
-a cell without storage. Its arcs check, by its description, works a cell at
-each pulse width and disturbs it 30% short of it.
+``signoff``'s arcs check does not simulate the setup or the pulse widths of
+``ipv_dxor4_1``. It reports them as not simulated, since no input sequence
+that its precharge rule allows shows them. The project's constraint bench
+stands in for it.
+
+Constraint bench
+~~~~~~~~~~~~~~~~
+
+``benches/constraints_dxor4.py`` measures the constraints of ``ipv_dxor4_1``
+again with its own decks and its own bisection, on the extracted netlist at
+both Liberty corners, and compares each figure with the committed Liberty at
+the middle point of its table. ``make constraints`` runs it after the Liberty
+is built, and ``make test`` runs it too. It writes
+``reports/constraints_dxor4.md`` and exits non-zero when a figure disagrees or
+can't be measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - How the bench measures it
+   * - Setup
+     - Each pair in both directions, at all eight states of the other pairs.
+       The worst state stands.
+   * - High phase
+     - At the slowest state of each output, at ``max_capacitance``.
+   * - Low phase
+     - From all sixteen data states, at ``max_capacitance``.
+   * - Swap
+     - A/AB swapped 1.0 ns after PC rises, when the first evaluation has
+       finished at both corners, must leave Q and QB both above 90% of the
+       supply as PC starts to fall. The same run with no swap must leave one
+       output high and the other low.
+
+A figure agrees where it lies within the sum of both bisection steps plus
+2 ps, or within 5% of the Liberty value, whichever is larger. The bench's
+bisection never runs the ends of its bracket, so each agreement also shows a
+trial just below the width or setup that failed. The report states the
+figures of the run that wrote it.
+
+A swap 0.3 ns after PC rises was the first swap case written. It comes before
+QB has passed 50%, so it only selects Q, and it fails at both corners. The
+report shows it as a listed miss that does not decide the verdict, and
+``tests/test_constraints_dxor4.py`` keeps it as an expected failure.
 
 In a design, launch the data so that it changes only while PC is low.
 

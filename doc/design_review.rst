@@ -52,9 +52,11 @@ First review
      - ``tests/test_dxor4_model.py`` shows X on both outputs after a swap
        during evaluation until PC falls, and the sign-off fault
        ``dxor4_1_swap_in_evaluation`` plants a model without the X, which
-       the test must catch. The constraint bench will cover the rest.
-     - Model and fault built. The Liberty and the constraint bench are not
-       built yet.
+       the test must catch. ``benches/constraints_dxor4.py`` measures each
+       setup again at both corners, agrees with the Liberty, and shows Q and
+       QB both high after a swap 1.0 ns into evaluation.
+       ``tests/test_sta.py`` covers the data held through the high phase.
+     - Built
    * - 3
      - CI cannot fit its 60-minute limit on two cores as first budgeted.
      - high
@@ -239,9 +241,12 @@ Second reading
        discharge of the tall stack, gives Q = QB = 1 with setup and hold met.
      - ``min_pulse_width`` on PC for both phases, measured at both corners
        with worst-case data and load.
-     - A pulse just below each width in a test, and ``signoff``'s arcs check,
-       which works the cell at the width and disturbs it 30% short of it.
-     - Not built yet.
+     - ``benches/constraints_dxor4.py`` measures both widths again at both
+       corners with its own bisection, which tries a width just below each,
+       and agrees with the Liberty. ``signoff``'s arcs check does not
+       simulate them for this cell, since no input sequence that its
+       precharge rule allows shows them.
+     - Built
    * - 15
      - ``cvsl.mirror`` passes an unbalanced XOR tree by swapping only the top
        pair.
@@ -311,9 +316,13 @@ Review of the repaired plan
        the clock's source delivers, and ``tests/test_energy.py`` checks it
        against a hand calculation on plain capacitors, with planted bugs that
        drop the clock or the precharge. The sizing sweep reports the clock's
-       share. The energy bench of the extracted cell and the share of the
-       T1 and T2 fight are not built yet.
-     - Definition built. The bench is not built yet.
+       share. ``benches/fo4_dxor4_1.sp`` measures the extracted cell per
+       cycle at both corners, with the clock's share, in the ``signoff run``
+       at commit COMMIT_DXOR4. The sizing sweep shows the fight only as the
+       cost of wider T1 and T2, 7.28 fJ more per cycle for 0.30 um instead of
+       0.15 um at schematic level. No run measures the fight's share of the
+       chosen cell directly.
+     - Built, but the fight's own share is not measured.
    * - 20
      - OpenROAD's tap checkerboard puts an odd row's first tap at twice the
        argument.
