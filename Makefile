@@ -15,7 +15,7 @@ SIGNOFF_RUN = build/signoff/$(basename $(notdir $(SIGNOFF_CONFIG)))
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef char lib views constraints signoff reports pytest pending test clean
+.PHONY: all cells lef char lib views constraints keeper signoff reports pytest pending test clean
 
 all: cells lef lib signoff pending
 
@@ -42,6 +42,14 @@ views: lef lib
 # PC at the slow corner.
 constraints: lib
 	$(call timed,$(PYTHON) benches/constraints_dxor4.py --liberty-step 0.012 $(if $(JOBS),--jobs $(JOBS)),constraints)
+
+# Measure the energy per cycle of ipv_dxor4_1 through its feedback PMOS T1 and T2 in the FO4 bench, on the
+# extracted cell, beside signoff's own run of the unchanged bench, whose energy figure it must meet.
+KEEPER_OUT = build/keeper_dxor4
+keeper: cells lef
+	$(call timed,signoff extract -j $(or $(JOBS),2) --out $(KEEPER_OUT)/extract $(SIGNOFF_CONFIG) ipv_dxor4_1 sg13g2_buf_1 sg13g2_xor2_1,keeper extract)
+	$(call timed,signoff sim -j $(or $(JOBS),2) --out $(KEEPER_OUT)/signoff $(SIGNOFF_CONFIG) fo4_dxor4_1,keeper signoff sim)
+	$(call timed,$(PYTHON) benches/keeper_dxor4.py --signoff $(KEEPER_OUT)/signoff --out $(KEEPER_OUT) $(if $(JOBS),--jobs $(JOBS)),keeper)
 
 signoff: cells lef lib
 	$(call timed,signoff run $(SIGNOFF_CONFIG),signoff)
