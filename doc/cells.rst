@@ -895,6 +895,42 @@ The fight with T1 and T2 shows there too: with the other widths chosen,
 feedback PMOS of 0.30 um instead of 0.15 um cost 7.28 fJ more per cycle and
 89 ps more delay at the typical corner.
 
+``make keeper`` measures the share of T1 and T2 in the chosen cell directly,
+on the extracted netlist in the FO4 bench ``fo4_dxor4_1.sp``, where
+``benches/keeper_dxor4.py`` joins their sources to VDD through 0 V sources
+and integrates the charge through them over the cycles that
+``benches/energy.py`` measures. Most of that energy flows in evaluation,
+while the tree fights the keeper of the node that it pulls low, and the rest
+flows in precharge, while the same keeper helps to recharge that node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 14 14 14
+
+   * - Corner
+     - Cell (fJ per cycle)
+     - T1 and T2 (fJ per cycle)
+     - Share
+     - In evaluation (fJ)
+     - In precharge (fJ)
+   * - ``typ_1p20V_25C``
+     - 53.74
+     - 10.50
+     - 19.5%
+     - 8.64
+     - 1.86
+   * - ``slow_1p08V_125C``
+     - 41.79
+     - 7.17
+     - 17.2%
+     - 5.90
+     - 1.27
+
+The run at commit 9eef79b wrote these figures to ``reports/keeper_dxor4.md``,
+and its cell energy equals that of ``signoff sim`` of the unchanged bench in
+the same run of ``make keeper``. ``tests/test_keeper_dxor4.py`` compares the
+integration with a hand calculation on resistors that fight ideal switches.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35

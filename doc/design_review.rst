@@ -317,12 +317,17 @@ Review of the repaired plan
        against a hand calculation on plain capacitors, with planted bugs that
        drop the clock or the precharge. The sizing sweep reports the clock's
        share. ``benches/fo4_dxor4_1.sp`` measures the extracted cell per
-       cycle at both corners, with the clock's share, in the ``signoff run``
-       at commit COMMIT_DXOR4. The sizing sweep shows the fight only as the
-       cost of wider T1 and T2, 7.28 fJ more per cycle for 0.30 um instead of
-       0.15 um at schematic level. No run measures the fight's share of the
-       chosen cell directly.
-     - Built, but the fight's own share is not measured.
+       cycle at both corners, with the clock's share, in ``signoff sim
+       signoff/ipvane.toml fo4_dxor4_1`` at commit 9eef79b, which ``make
+       keeper`` runs. In the same run ``benches/keeper_dxor4.py`` measures the
+       energy per cycle through T1 and T2 of the extracted cell in that bench
+       at both corners, most of it in evaluation, and writes it with its
+       share to ``reports/keeper_dxor4.md``. The cell guide gives the
+       figures. ``tests/test_keeper_dxor4.py`` checks that measurement
+       against a hand calculation on resistors that fight ideal switches. The
+       sizing sweep shows the cost of wider T1 and T2, 7.28 fJ more per cycle
+       for 0.30 um instead of 0.15 um at schematic level.
+     - Built. The fight's share is measured on the extracted cell.
    * - 20
      - OpenROAD's tap checkerboard puts an odd row's first tap at twice the
        argument.
