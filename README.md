@@ -18,7 +18,9 @@ Then these commands do the work.
 | Command | What it does |
 |---|---|
 | `make` | Builds the library from source and signs it off |
-| `make test` | Builds and characterises the library, runs the tests, signs off, prints the pending list and each step's wall time |
+| `make test` | Builds and characterises the library, runs the tests, signs off, runs the constraint bench, prints the pending list and each step's wall time |
+| `make constraints` | Measures the setup and pulse widths of `ipv_dxor4_1` again with its own bench and compares them with the Liberty |
+| `make keeper` | Measures the energy per cycle of `ipv_dxor4_1` that flows through its feedback PMOS T1 and T2 |
 | `make views` | Copies the rebuilt LEF and Liberty over the committed ones and writes the Verilog delays, after you have read the difference |
 | `make reports` | Signs off, then writes the FO4 and area tables in `reports/` from that run |
 
@@ -42,7 +44,7 @@ The row template `templates/ipvane_tall.toml` is the specification of the row. E
 | `ipv_inv_8` | Y = !A, NMOS in a guard ring, drive of `sg13g2_inv_8` | A, Y, VDD, VSS | built |
 | `ipv_buf_16` | X = A, two ringed stages, drive of `sg13g2_buf_16` | A, X, VDD, VSS | built |
 | `ipv_dbuf_2` | CVSL differential buffer, Q = A and QB = AB on legal inputs | A, AB, Q, QB, VDD, VSS | built |
-| `ipv_dxor4_1` | Clocked CVSL 4-way XOR, Q = PC & (A ^ B ^ C ^ D) | A, AB, B, BB, C, CB, D, DB, PC, Q, QB, VDD, VSS | drawn and sized, not characterised yet |
+| `ipv_dxor4_1` | Clocked CVSL 4-way XOR, Q = PC & (A ^ B ^ C ^ D) | A, AB, B, BB, C, CB, D, DB, PC, Q, QB, VDD, VSS | built |
 
 `doc/cells.rst` describes the row, the cells, their views and benches. `reports/fo4.md` and `reports/area.md` hold the figures of the last recorded sign-off run beside the kit's cells.
 
@@ -53,11 +55,11 @@ The row template `templates/ipvane_tall.toml` is the specification of the row. E
 | `ipvane/` | Template reader and kit layer numbers |
 | `templates/` | Row templates |
 | `cells/` | Generators, the ringed stage, Magic wrapper, LEF writer, manifest, CDL and Verilog |
-| `char/` | Characteriser, Liberty writer and the Verilog delay writer |
+| `char/` | Characteriser of static and clocked cells, Liberty writer and the Verilog delay writer |
 | `lef/` | Committed LEF, written by `python -m cells.lef` |
 | `lib/` | Committed Liberty at both Liberty corners, written by `python -m char.liberty`, and the timing constraints that a block's SDC sources |
 | `benches/` | ngspice decks that `signoff` runs at every corner, the energy measurement that reads their waveforms, and the report script |
-| `reports/` | FO4 and area tables of a sign-off run, written by `benches/report.py` |
+| `reports/` | FO4 and area tables of a sign-off run, written by `benches/report.py`, the sizing sweep and the constraint bench of `ipv_dxor4_1` |
 | `signoff/` | Sign-off configuration, specification and the pending list |
 | `tests/` | pytest suites, with the project's own test inputs in `tests/cases/` |
 | `doc/` | Cell guide, rule reference and design review |
