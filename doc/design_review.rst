@@ -230,10 +230,10 @@ Second reading
        two ratio rows.
      - Built for ``ipv_dbuf_2`` and ``ipv_dxor4_1``, whose extracted cell
        passes ``signoff``'s logic check at all eight corners in the
-       ``signoff run`` at commit COMMIT_DXOR4. The sizing sweep of ``ipv_dxor4_1`` takes only a
-       size that switches at all six skewed corners at schematic level, and
-       its five cheapest fitting sizes stall at sf, 1.08 V, 125 C.
-       ``ipv_dxor2_1`` is not built yet.
+       ``signoff run`` at commit 9c741c9. The sizing sweep of ``ipv_dxor4_1``
+       takes only a size that switches at all six skewed corners at
+       schematic level, and its five cheapest fitting sizes stall at sf,
+       1.08 V, 125 C. ``ipv_dxor2_1`` is not built yet.
    * - 14
      - PC has no minimum pulse width.
      - high
