@@ -891,6 +891,13 @@ typical corner that also switches at the six skewed corners. The five
 cheapest sizes that fit have a tree of 0.5 um and stall at sf, 1.08 V, 125 C,
 where the slow tree cannot pull its node down against the fast keeper.
 ``reports/size_dxor4.md`` holds the whole table and the run that made it.
+That run took the leakage of each cycle from the supply current at the
+cycle's bounds, which the energy measurement no longer does. A rerun with the
+present measurement reads most sizes as failing at the slow corner, because
+the sweep's PC is high for only 1 ns and its outputs have not settled by the
+middle of that phase, where the measurement now requires it. Until the sweep
+runs again with a longer high phase, its table stands as the earlier
+definition gave it, and ``signoff/pending`` holds the rerun.
 The fight with T1 and T2 shows there too: with the other widths chosen,
 feedback PMOS of 0.30 um instead of 0.15 um cost 7.28 fJ more per cycle and
 89 ps more delay at the typical corner.
