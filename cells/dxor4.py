@@ -144,8 +144,12 @@ class Rows:
                  and y + SHORT + rules.METAL1_SPACE <= self.vdd_bottom]
         if not pc_ys:
             raise _Misfit("no pin track for PC over the tree")
-        self.pc_y = pc_ys[0]
+        # PC on the highest track, farthest from the tree's wires
+        self.pc_y = pc_ys[-1]
         self.pc_wire = (self.pc_y - SHORT, self.pc_y + SHORT)
+        # N2 crosses the tree midway between the tree's wires and PC
+        centre = (self.middle[1] + self.pc_wire[0]) // 2 // template.grid * template.grid
+        self.n2_wire = _span(centre - rules.METAL1_WIDTH // 2, rules.METAL1_WIDTH)
 
         # Gate pins in the gaps: the upper net's pad hangs from its bar, its landing on the next track up
         self.gate_pad = (self.upper_bar[1] - PAD, self.upper_bar[1])
@@ -322,8 +326,8 @@ def draw(template, device_paths, name):
     level_a = tree["level_a"]
     pre = aligned("precharge", strip_x(level_a, 2), 1, p_bottom["precharge"], by="strip")
 
-    # Right end: MT2 with its drain clear of the PC wire over the footer's left source, and its
-    # gate contact clear of the F wire over the footer's drain; then MPQB over MNQB at the right edge
+    # Right end: MT2 right of the PC wire's end over the footer's left source, and its gate
+    # contact clear of the F wire over the footer's drain; then MPQB over MNQB at the right edge
     pc_column = strip_x(footer, 0)
     mt2_origin = origin["keeper"]
     mt2_left = max(pc_column + WIRE_END + rules.METAL1_SPACE - (mt2_origin.strips[0].left - mt2_origin.activ.left),
@@ -438,10 +442,12 @@ def draw(template, device_paths, name):
     column("N1", mt1.strips[1], rows.middle[0], mt1.strips[1].top)
     contacts.insert(_contact(n1_x, middle_y))
 
-    # N2: over the tree on the high row, past MT2's drain to the output gates
+    # N2: from the precharge drain on its own wire to MT2's drain, down to the high row and the output gates
     n2_x = strip_x(mnqb, 0)
-    wire("N2", n2_strip.left, rows.high[0], n2_x + WIRE_END, rows.high[1])
-    column("N2", mt2.strips[0], rows.high[0], mt2.strips[0].top)
+    column("N2", pre.strips[2], min(pre.strips[2].bottom, rows.n2_wire[0]), max(pre.strips[2].top, rows.n2_wire[1]))
+    wire("N2", pre.strips[2].left, rows.n2_wire[0], mt2.strips[0].right, rows.n2_wire[1])
+    column("N2", mt2.strips[0], rows.high[0], max(mt2.strips[0].top, rows.n2_wire[1]))
+    wire("N2", mt2.strips[0].left, rows.high[0], n2_x + WIRE_END, rows.high[1])
     contacts.insert(_contact(n2_x, high_y))
 
     # Output gates: straight poly from NMOS to PMOS, a branch to the contact over the NMOS source
@@ -463,7 +469,7 @@ def draw(template, device_paths, name):
     wire("Q", q_column.left, rows.high[0], strip_x(mt1, 0) + WIRE_END, rows.high[1])
     wire("QB", strip_x(mt2, 1) - WIRE_END, rows.middle[0], qb_column.right, rows.middle[1])
 
-    # PC: footer bar and column, precharge bar and pad, joined on a wire along a pin track
+    # PC: footer bar and column, precharge bar and column, joined on a wire along the highest pin track
     footer_top = footer.activ.top
     poly.insert(db.Box(footer.poly[0].left, footer_top + rules.GATPOLY_SPACE_ACTIV, footer.poly[-1].right,
                        footer_top + rules.GATPOLY_SPACE_ACTIV + rules.GATPOLY_WIDTH))
@@ -478,8 +484,8 @@ def draw(template, device_paths, name):
     for gate in pre.poly:
         poly.insert(db.Box(gate.left, pre_bar[0], gate.right, gate.bottom))
     poly.insert(db.Box(pre.poly[0].left, pre_bar[0], pc_x + PAD_HALF, pre_bar[1]))
-    poly.insert(db.Box(pc_x - PAD_HALF, min(pre_bar[0], rows.pc_y - PAD_HALF),
-                       pc_x + PAD_HALF, max(pre_bar[1], rows.pc_y + PAD_HALF)))
+    poly.insert(db.Box(pc_x - POLY_HALF, pre_bar[0], pc_x + POLY_HALF, rows.pc_y))
+    poly.insert(db.Box(pc_x - PAD_HALF, rows.pc_y - PAD_HALF, pc_x + PAD_HALF, rows.pc_y + PAD_HALF))
     contacts.insert(_contact(pc_x, rows.pc_y))
     wire("PC", pc_x - WIRE_END, rows.pc_wire[0], pc_column + WIRE_END, rows.pc_wire[1])
 

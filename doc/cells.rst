@@ -985,11 +985,21 @@ join on a poly bar with a contact at each end, so these nodes carry a short
 run of poly. The other nodes join the next level on Metal1 under or over the
 tree. Each input pin sits in the gap between two levels on a track crossing.
 
+N1 reaches the Q inverter beside level A on a short Metal1 wire. N2 crosses
+the whole tree to the QB inverter at the right end. Each output inverter joins
+the VSS rail to the VDD rail in Metal1, the only wiring layer of the row's
+cells besides poly, so a tree node could pass it only on poly. N2 leaves the
+precharge drain on its own wire, midway between the tree's wires over the
+levels and the PC wire on the highest pin track, and drops to the high row
+only at T2. N2 and PC keep about 0.6 um apart over the tree. The extraction of
+this layout by ``signoff extract signoff/ipvane.toml ipv_dxor4_1`` puts
+2.82 fF of wiring on N2, 0.52 fF of it to PC, against 1.36 fF on N1, so QB
+evaluates later than Q.
+
 The generator refuses a finger past the row's limits and tests draw each
-limit. A copy of the library with ``ipv_dxor4_1`` at its chosen sizes passed
-``signoff run --only drc,abutment,lvs,lef,original,pex`` on a configuration
-that adds the cell, and one with its tree at its 1.54 um limit passed drc and
-abutment. Neither configuration is committed.
+limit. At its chosen sizes the cell passes ``signoff run signoff/ipvane.toml
+--only drc,abutment,lvs,lef,original,pex``. With its tree at the 1.54 um
+limit, a size that is not committed, it passes drc and abutment.
 
 Timing rules
 ~~~~~~~~~~~~

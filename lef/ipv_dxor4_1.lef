@@ -110,7 +110,7 @@ MACRO ipv_dxor4_1
     ANTENNAGATEAREA 0.1742 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.69 3.255 12.785 3.465 ;
+        RECT 3.69 4.095 12.785 4.305 ;
     END
   END PC
   PIN Q
@@ -172,7 +172,7 @@ MACRO ipv_dxor4_1
       POLYGON 8.745 0.78 8.745 2.69 10.865 2.69 10.865 0.78 10.605 0.78 10.605 2.53 9.005 2.53 9.005 0.78 ;
       POLYGON 11.115 0.78 11.115 2.69 13.295 2.69 13.295 0.78 13.035 0.78 13.035 2.53 11.375 2.53 11.375 0.78 ;
       POLYGON 2.23 0.78 2.23 2.53 0.64 2.53 0.64 2.69 1.72 2.69 1.72 3.4 1.98 3.4 1.98 2.69 2.23 2.69 2.23 3.4 2.49 3.4 2.49 0.78 ;
-      POLYGON 3.25 0.78 3.25 3.4 3.51 3.4 3.51 3.03 12.965 3.03 12.965 3.4 13.225 3.4 13.225 3.03 14.72 3.03 14.72 2.87 3.51 2.87 3.51 0.78 ;
+      POLYGON 3.25 0.78 3.25 3.47 13.225 3.47 13.225 3.03 14.72 3.03 14.72 2.87 12.965 2.87 12.965 3.31 3.51 3.31 3.51 0.78 ;
       RECT 0.64 3.24 0.9 4.82 ;
       RECT 1.15 3.24 1.41 4.82 ;
       RECT 2.74 3.24 3 4.82 ;

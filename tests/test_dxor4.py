@@ -8,7 +8,7 @@ import pytest
 from cells import dxor4, magic, rules
 from ipvane import layers
 from ipvane import template as row_template
-from tests.drawn import check_row_margins, draw_sized, labels, region, track_crossings
+from tests.drawn import check_row_margins, draw_sized, labels, point, region, track_crossings
 from tests.paths import TALL
 
 TEMPLATE = row_template.load(TALL)
@@ -81,6 +81,20 @@ def test_device_widths_and_counts_follow_the_size_table(layout):
 
 def test_metal1_keeps_its_space(layout):
     assert region(layout, layers.METAL1).space_check(rules.METAL1_SPACE).is_empty()
+
+
+# A wire on the next pin track runs within one track pitch of PC. Wires that
+# cross PC's band from above or below are shorter than this.
+LONGEST_BESIDE_PC = 1000
+
+
+def test_no_metal1_runs_beside_pc(layout):
+    metal = region(layout, layers.METAL1)
+    pc = metal.interacting(point(labels(layout)["PC"]))
+    band = pc.sized(0, TEMPLATE.y_track_pitch, 2) - pc
+    runs = sorted(polygon.bbox().width() for polygon in (band & (metal - pc)).each())
+    print(f"Metal1 within {TEMPLATE.y_track_pitch} nm above or below PC: {runs} nm long")
+    assert all(run <= LONGEST_BESIDE_PC for run in runs)
 
 
 def widen(roles, finger):
