@@ -42,18 +42,18 @@ module ipv_dxor4_1 (A, AB, B, BB, C, CB, D, DB, PC, Q, QB);
     // fall_constraint (low), at the middle index point of its tables, at the
     // slews stated beside it.
     specify
-        (PC => Q) = (0.567145, 0.402968);  // slew 0.113 ns, load 0.0355 pF
-        (PC => QB) = (0.648873, 0.470395);  // slew 0.113 ns, load 0.0355 pF
-        $setup(A, posedge PC, -0.148727);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(AB, posedge PC, -0.148727);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(B, posedge PC, -0.098729);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(BB, posedge PC, -0.098729);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(C, posedge PC, -0.061433);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(CB, posedge PC, -0.061433);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(D, posedge PC, -0.042271);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(DB, posedge PC, -0.042271);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $width(posedge PC, 1.75637);  // rise_constraint, PC slew 0.113 ns
-        $width(negedge PC, 0.158901);  // fall_constraint, PC slew 0.113 ns
+        (PC => Q) = (0.495541, 0.360724);  // slew 0.113 ns, load 0.0261 pF
+        (PC => QB) = (0.531451, 0.388788);  // slew 0.113 ns, load 0.0261 pF
+        $setup(A, posedge PC, -0.138334);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(AB, posedge PC, -0.138334);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(B, posedge PC, -0.090549);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(BB, posedge PC, -0.090549);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(C, posedge PC, -0.055868);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(CB, posedge PC, -0.055868);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(D, posedge PC, -0.037336);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setup(DB, posedge PC, -0.037336);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $width(posedge PC, 2.08591);  // rise_constraint, PC slew 0.113 ns
+        $width(negedge PC, 0.135071);  // fall_constraint, PC slew 0.113 ns
     endspecify
     // End of the specify block written by python -m char.specify; do not edit.
 endmodule
