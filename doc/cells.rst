@@ -921,19 +921,19 @@ flows in precharge, while the same keeper helps to recharge that node.
      - In evaluation (fJ)
      - In precharge (fJ)
    * - ``typ_1p20V_25C``
-     - 53.74
-     - 10.50
-     - 19.5%
-     - 8.64
-     - 1.86
+     - 49.84
+     - 10.07
+     - 20.2%
+     - 8.24
+     - 1.83
    * - ``slow_1p08V_125C``
-     - 41.79
-     - 7.17
-     - 17.2%
-     - 5.90
-     - 1.27
+     - 38.75
+     - 6.95
+     - 17.9%
+     - 5.69
+     - 1.25
 
-The run at commit 9eef79b wrote these figures to ``reports/keeper_dxor4.md``,
+The run of ``make keeper`` at commit 02c7780 wrote these figures to ``reports/keeper_dxor4.md``,
 and its cell energy equals that of ``signoff sim`` of the unchanged bench in
 the same run of ``make keeper``. ``tests/test_keeper_dxor4.py`` compares the
 integration with a hand calculation on resistors that fight ideal switches.

@@ -318,7 +318,7 @@ Review of the repaired plan
        drop the clock or the precharge. The sizing sweep reports the clock's
        share. ``benches/fo4_dxor4_1.sp`` measures the extracted cell per
        cycle at both corners, with the clock's share, in ``signoff sim
-       signoff/ipvane.toml fo4_dxor4_1`` at commit 9eef79b, which ``make
+       signoff/ipvane.toml fo4_dxor4_1`` at commit 02c7780, which ``make
        keeper`` runs. In the same run ``benches/keeper_dxor4.py`` measures the
        energy per cycle through T1 and T2 of the extracted cell in that bench
        at both corners, most of it in evaluation, and writes it with its
