@@ -1,6 +1,6 @@
 # FO4 delay and energy beside the kit peers
 
-This file is generated. At commit 0932e9d, `$PYTHON_EXE benches/report.py --run /tmp/ci1/build/signoff/ipvane --out reports` wrote it from the run folder of `signoff run signoff/ipvane.toml`. The run ended with `SIGNOFF OPEN`. Of the 37 input files that the run lists, the 24 that git tracks equal this tree's files, and the other 13 were not compared.
+This file is generated. At commit 78edbc8, `$PYTHON_EXE benches/report.py --run build/signoff/ipvane --out reports` wrote it from the run folder of `signoff run signoff/ipvane.toml`. The run ended with `SIGNOFF OPEN`. Of the 37 input files that the run lists, the 24 that git tracks equal this tree's files, and the other 13 were not compared.
 
 Every figure comes from the sign-off benches at a fanout of 4, at both Liberty corners. The load is the charge into the four load inputs in the output's rise, over VDD. A delay runs from the input's 50% point, or the crossing of the two input rails of a differential cell, to the output's 50% point. Total energy is the energy drawn from the cell's VDD per input event, less leakage. Internal energy also leaves out the C V^2 of each output's load in the event where that output rises.
 
@@ -77,15 +77,15 @@ ipv_dxor4_1 is clocked. Its evaluation and precharge delays run from the 50% poi
 
 | Corner | Cell | Load (fF) | Evaluation delay (ps) | Precharge delay (ps) |
 |---|---|---|---|---|
-| typ_1p20V_25C | ipv_dxor4_1 Q | 8.04 | 308.03 | 252.95 |
-| typ_1p20V_25C | ipv_dxor4_1 QB | 8.50 | 382.36 | 316.81 |
-| slow_1p08V_125C | ipv_dxor4_1 Q | 7.94 | 486.63 | 408.09 |
-| slow_1p08V_125C | ipv_dxor4_1 QB | 8.40 | 606.94 | 515.55 |
+| typ_1p20V_25C | ipv_dxor4_1 Q | 8.03 | 298.83 | 243.40 |
+| typ_1p20V_25C | ipv_dxor4_1 QB | 8.49 | 336.07 | 273.59 |
+| slow_1p08V_125C | ipv_dxor4_1 Q | 7.93 | 472.10 | 392.94 |
+| slow_1p08V_125C | ipv_dxor4_1 QB | 8.39 | 531.96 | 443.33 |
 
 | Corner | Cell | Total energy (fJ) | Internal energy (fJ) | Clock energy (fJ) |
 |---|---|---|---|---|
-| typ_1p20V_25C | ipv_dxor4_1 | 53.74 | 41.86 | 7.81 |
-| slow_1p08V_125C | ipv_dxor4_1 | 41.79 | 32.28 | 6.20 |
+| typ_1p20V_25C | ipv_dxor4_1 | 49.84 | 37.98 | 6.20 |
+| slow_1p08V_125C | ipv_dxor4_1 | 38.75 | 29.26 | 4.89 |
 
 | Corner | Cell | Load (fF) | Rise delay (ps) | Fall delay (ps) |
 |---|---|---|---|---|
