@@ -1086,10 +1086,23 @@ bisection never runs the ends of its bracket, so each agreement also shows a
 trial just below the width or setup that failed. The report states the
 figures of the run that wrote it.
 
-A swap 0.3 ns after PC rises was the first swap case written. It comes before
-QB has passed 50%, so it only selects Q, and it fails at both corners. The
-report shows it as a listed miss that does not decide the verdict, and
-``tests/test_constraints_dxor4.py`` keeps it as an expected failure.
+Two swap cases fail and stay as listed misses, which the report shows but
+which do not decide its verdict, and ``tests/test_constraints_dxor4.py``
+keeps each as an expected failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Why it fails
+   * - Swap at 0.3 ns, both corners
+     - It was the first swap case written. It comes before QB has passed
+       50%, so it only selects Q.
+   * - Swap at 1.0 ns, typical corner
+     - On the layout in which N2 runs apart from PC, QB ends at 0.899 of the
+       supply after the swap, just under the 90% that counts as high. AB
+       rising couples the floating N2 up through the drains of level A.
 
 In a design, launch the data so that it changes only while PC is low.
 

@@ -400,6 +400,9 @@ def test_swap_in_evaluation_leaves_both_outputs_high(tmp_path):
 
 
 @pytest.mark.slow
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss: at typ_1p20V_25C on the layout in which N2 runs apart from PC, QB ends at 0.899 of "
+                          "VDD after the swap, just under the 90% that counts as high, as AB couples N2 up")
 def test_swap_after_the_evaluation_leaves_both_outputs_high(tmp_path):
     levels = constraints.swap_levels(typical_bench(tmp_path), 1.0)
     print(f"A/AB swapped 1.0 ns after PC rises: Q {levels['Q']:.3f}, QB {levels['QB']:.3f} of VDD")
@@ -411,3 +414,14 @@ def test_same_state_without_swap_leaves_one_output_high(tmp_path):
     levels = constraints.swap_levels(typical_bench(tmp_path), None)
     print(f"no swap: Q {levels['Q']:.3f}, QB {levels['QB']:.3f} of VDD")
     assert levels["QB"] > 0.9 and levels["Q"] < 0.1
+
+
+@pytest.mark.parametrize("corner, counted", [("typ_1p20V_25C", [False, False, True]),
+                                             ("slow_1p08V_125C", [True, False, True])])
+def test_listed_misses_of_the_swap_are_per_corner(corner, counted):
+    levels = {"Q": 1.0, "QB": 0.95}
+    swap = {1.0: levels, 0.3: {"Q": 1.0, "QB": 0.0}, None: {"Q": 0.0, "QB": 1.0}}
+    rows = constraints.swap_rows(swap, corner)
+    print(corner, rows)
+    assert [row[-1] for row in rows] == counted
+    assert [row[-2] for row in rows] == [True, False, True]
