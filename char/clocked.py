@@ -141,28 +141,15 @@ def choose_plan(context):
                   for output in context.cell.outputs}
     context.candidates = candidates
 
-    pre = deck.Plan(slews=[runner.PRE_SLEW], loads=[0.0], step=runner.PRE_STEP, settle=runner.PRE_SETTLE)
-    jobs = [(clock_group(context, candidates[output][0], output), pre, f"capacitance_{output.lower()}")
+    jobs = [(clock_group(context, candidates[output][0], output), runner.pre_plan(), f"capacitance_{output.lower()}")
             for output in context.cell.outputs]
-    jobs += [(data_group(context, pair), pre, "capacitance") for pair in context.pairs]
+    jobs += [(data_group(context, pair), runner.pre_plan(), "capacitance") for pair in context.pairs]
     capacitances = [pin["capacitance"] for found in run_groups(task, jobs) for pin in found.capacitance.values()]
     loads = measure.choose_loads(capacitances)
 
-    jobs = []
-    for output in context.cell.outputs:
-        plan = deck.Plan(slews=[runner.PRE_SLEW], loads=[loads[0] / 1e12, loads[-1] / 1e12], step=runner.PRE_STEP,
-                         settle=runner.PRE_SETTLE)
-        jobs.append((clock_group(context, candidates[output][0], output), plan, f"transition_{output.lower()}"))
-    fanout_one, top = [], []
-    for found in run_groups(task, jobs):
-        for tables in found.tables.values():
-            for key in ("rise_transition", "fall_transition"):
-                fanout_one.append(tables[key][0][0])
-                top.append(tables[key][0][1])
-    slews = measure.library_slews()
-    plan = deck.Plan(slews=[value / 1e9 for value in slews], loads=[value / 1e12 for value in loads],
-                     step=min(fanout_one) / 1e9 / runner.STEPS_PER_EDGE,
-                     settle=runner.SETTLE_TRANSITIONS * max(top) / 1e9)
+    jobs = [(clock_group(context, candidates[output][0], output), runner.pre_plan(loads),
+             f"transition_{output.lower()}") for output in context.cell.outputs]
+    slews, plan = runner.table_plan(loads, run_groups(task, jobs))
     return slews, loads, plan
 
 
@@ -294,13 +281,20 @@ def setup_trial(context, name, case, side, slews, value, hold, reference=None):
                                                                  data_cross - data_ramp / 2, data_ramp)
     waves[cell.clock] = [(0.0, 0.0)] + constraint.ramp(0.0, vdd, clock_cross - clock_ramp / 2, clock_ramp)
     stop = max(clock_cross + clock_ramp / 2, data_cross + data_ramp / 2) + hold
-    trial = constraint.Trial(name=name, waves=waves, loads={output: context.fanout_one for output in cell.outputs},
+    trial = judged(name, waves, context.fanout_one, context, high, low, clock_cross, stop, reference)
+    trial.clock_cross = clock_cross
+    return trial
+
+
+def judged(name, waves, load, context, high, low, edge, stop, reference):
+    """A trial that works() judges: the end levels, then the delay from edge, or the late probe after it."""
+    vdd = context.vdd
+    trial = constraint.Trial(name=name, waves=waves, loads={output: load for output in context.cell.outputs},
                              stop=stop, probes=[("end", volts(high), stop), ("other", volts(low), stop)])
     if reference is None:
         trial.crossings.append(("delay", volts(high), vdd / 2, "rise"))
     else:
-        trial.probes.append(("late", volts(high), clock_cross + LATE_SHARE * reference))
-    trial.clock_cross = clock_cross
+        trial.probes.append(("late", volts(high), edge + LATE_SHARE * reference))
     return trial
 
 
@@ -428,12 +422,7 @@ def low_trial(context, name, first_levels, clock_slew, width, evaluation, hold, 
     waves[cell.clock] += constraint.pulse(vdd, 0.0, fall, width, clock_ramp)
     waves[cell.clock].append((again + clock_ramp / 2 + hold, vdd))
     stop = again + clock_ramp / 2 + hold
-    trial = constraint.Trial(name=name, waves=waves, loads={each: context.top_load for each in cell.outputs},
-                             stop=stop, probes=[("end", volts(later), stop), ("other", volts(earlier), stop)])
-    if reference is None:
-        trial.crossings.append(("delay", volts(later), vdd / 2, "rise"))
-    else:
-        trial.probes.append(("late", volts(later), again + LATE_SHARE * reference))
+    trial = judged(name, waves, context.top_load, context, later, earlier, again, stop, reference)
     trial.again = again
     return trial
 

@@ -138,25 +138,31 @@ def choose_plan(task, groups):
     """
     capacitances = []
     for group in groups:
-        plan = deck.Plan(slews=[PRE_SLEW], loads=[0.0], step=PRE_STEP, settle=PRE_SETTLE)
-        found = run_group(task, group, plan, "capacitance")
+        found = run_group(task, group, pre_plan(), "capacitance")
         capacitances += [pin["capacitance"] for pin in found.capacitance.values()]
     loads = measure.choose_loads(capacitances)
+    slews, plan = table_plan(loads, [run_group(task, group, pre_plan(loads), "transition") for group in groups])
+    return slews, loads, plan
 
+
+def pre_plan(loads=None):
+    """A pre-run with the fast edge, at no load, or at FO1 and FO32 of the loads (pF)."""
+    chosen = [0.0] if loads is None else [loads[0] / 1e12, loads[-1] / 1e12]
+    return deck.Plan(slews=[PRE_SLEW], loads=chosen, step=PRE_STEP, settle=PRE_SETTLE)
+
+
+def table_plan(loads, runs):
+    """The library slews and the table plan, timed from the output transitions of the FO1 and FO32 pre-runs."""
     fanout_one, top = [], []
-    for group in groups:
-        plan = deck.Plan(slews=[PRE_SLEW], loads=[loads[0] / 1e12, loads[-1] / 1e12], step=PRE_STEP,
-                         settle=PRE_SETTLE)
-        found = run_group(task, group, plan, "transition")
+    for found in runs:
         for tables in found.tables.values():
             for key in ("rise_transition", "fall_transition"):
                 fanout_one.append(tables[key][0][0])
                 top.append(tables[key][0][1])
     slews = measure.library_slews()
-
     plan = deck.Plan(slews=[value / 1e9 for value in slews], loads=[value / 1e12 for value in loads],
                      step=min(fanout_one) / 1e9 / STEPS_PER_EDGE, settle=SETTLE_TRANSITIONS * max(top) / 1e9)
-    return slews, loads, plan
+    return slews, plan
 
 
 def max_capacitance(loads, arcs, limit):

@@ -210,8 +210,8 @@ def strip_verilog(text):
     return re.sub(r"\bspecify\b.*?\bendspecify\b", " ", text, flags=re.S)
 
 
-def read_verilog(path, cell):
-    """Inputs, outputs and the Boolean function of each output of a gate-level Verilog model."""
+def module_body(path, cell):
+    """The statements of a Verilog module, comments, directives and specify blocks taken out."""
     path = Path(path)
     if not path.is_file():
         raise ViewError(f"{path}: no such file")
@@ -219,10 +219,16 @@ def read_verilog(path, cell):
                       strip_verilog(path.read_text()), flags=re.S)
     if match is None:
         raise ViewError(f"{path}: no module {cell}")
+    return match.group(2)
+
+
+def read_verilog(path, cell):
+    """Inputs, outputs and the Boolean function of each output of a gate-level Verilog model."""
+    body = module_body(path, cell)
 
     # Declarations and gates
     inputs, outputs, drivers = [], [], {}
-    for statement in (part.strip() for part in match.group(2).split(";")):
+    for statement in (part.strip() for part in body.split(";")):
         if not statement:
             continue
         words = statement.split(None, 1)
@@ -266,15 +272,8 @@ def read_verilog(path, cell):
 
 def read_verilog_ports(path, cell):
     """Inputs and outputs of a Verilog model whose body is behavioural."""
-    path = Path(path)
-    if not path.is_file():
-        raise ViewError(f"{path}: no such file")
-    match = re.search(rf"\bmodule\s+{re.escape(cell)}\s*\((.*?)\)\s*;(.*?)\bendmodule\b",
-                      strip_verilog(path.read_text()), flags=re.S)
-    if match is None:
-        raise ViewError(f"{path}: no module {cell}")
     inputs, outputs = [], []
-    for statement in (part.strip() for part in match.group(2).split(";")):
+    for statement in (part.strip() for part in module_body(path, cell).split(";")):
         words = statement.split(None, 1)
         if len(words) == 2 and words[0] in ("input", "output"):
             names = [name.strip() for name in words[1].split(",")]
