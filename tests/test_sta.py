@@ -20,6 +20,9 @@ PERIOD_NS = 4.0
 HIGH_NS = 1.5
 DATA_PINS = ["A", "AB", "B", "BB", "C", "CB", "D", "DB"]
 
+# OpenSTA prints each time to 0.1 ps, so a figure worked from two others may differ by three half-steps.
+ROUNDED_NS = 1.5e-4
+
 # The margin on either side of the shortest period that meets setup
 STEP_NS = 0.01
 
@@ -122,7 +125,7 @@ def test_hold_of_data_launched_by_pc_rising_is_violated(tmp_path):
         assert path["start"].startswith("rise_flop_") and path["check"] == "data check hold time"
         assert path["launch"] == path["capture"]
         assert path["check_delay"] == HIGH_NS and path["required"] == pytest.approx(path["capture"] + HIGH_NS)
-        assert path["slack"] == pytest.approx(path["arrival"] - path["required"], abs=1e-4)
+        assert path["slack"] == pytest.approx(path["arrival"] - path["required"], abs=ROUNDED_NS)
         assert path["slack"] < 0 and not path["met"]
 
 
@@ -133,7 +136,7 @@ def test_hold_of_data_launched_by_pc_falling_is_met(tmp_path):
         assert path["start"].startswith("fall_flop_") and path["check"] == "data check hold time"
         assert path["launch"] == pytest.approx(path["capture"] + HIGH_NS)
         assert path["check_delay"] == HIGH_NS and path["required"] == pytest.approx(path["capture"] + HIGH_NS)
-        assert path["slack"] == pytest.approx(path["arrival"] - path["launch"], abs=1e-4)
+        assert path["slack"] == pytest.approx(path["arrival"] - path["launch"], abs=ROUNDED_NS)
         assert path["slack"] > 0 and path["met"]
 
 
@@ -149,8 +152,8 @@ def test_setup_of_data_launched_a_period_earlier_is_met(tmp_path):
         print(path)
         assert path["start"].startswith("rise_flop_") and path["check"] == "library setup time"
         assert path["capture"] == pytest.approx(path["launch"] + PERIOD_NS)
-        assert path["required"] == pytest.approx(path["capture"] + path["check_delay"], abs=1e-4)
-        assert path["slack"] == pytest.approx(path["required"] - path["arrival"], abs=1e-4)
+        assert path["required"] == pytest.approx(path["capture"] + path["check_delay"], abs=ROUNDED_NS)
+        assert path["slack"] == pytest.approx(path["required"] - path["arrival"], abs=ROUNDED_NS)
         assert path["met"]
 
 
