@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from liberty.parser import parse_liberty  # noqa: E402
 
+from benches.tree import TreeError, commit  # noqa: E402
 from char import views  # noqa: E402
 from char.deck import model_header, spiceinit  # noqa: E402
 
@@ -718,15 +719,6 @@ def mark(passed):
     return "yes" if passed else "no"
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                            text=True)
-    if head.returncode != 0 or status.returncode != 0:
-        return "an unnamed commit"
-    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
-
-
 def report_lines(command, sections, liberty_step):
     """The Markdown report; sections hold (corner, text, rows, swap rows)."""
     lines = ["# Constraints of ipv_dxor4_1", "",
@@ -865,7 +857,11 @@ def main(argv=None):
     sections = [section(corner, args, liberty[corner.name], settings.get(corner.name), figures.get(corner.name))
                 for corner in corners]
     command = " ".join(["$PYTHON_EXE benches/constraints_dxor4.py"] + list(sys.argv[1:] if argv is None else argv))
-    lines, verdict = report_lines(command, sections, args.liberty_step)
+    try:
+        lines, verdict = report_lines(command, sections, args.liberty_step)
+    except TreeError as error:
+        log(f"FAILED: {error}; no report written")
+        return 1
     (ROOT / args.report).parent.mkdir(parents=True, exist_ok=True)
     (ROOT / args.report).write_text("\n".join(lines) + "\n")
     for corner, _, rows, swap in sections:

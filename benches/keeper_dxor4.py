@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import energy  # noqa: E402
+from benches.tree import TreeError, commit  # noqa: E402
 from char import views  # noqa: E402
 from char.deck import model_header, spiceinit  # noqa: E402
 
@@ -373,16 +374,6 @@ def agrees(measured, reference):
 
 # Report
 
-def commit():
-    """The short commit of the tree, and whether tracked files differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                            text=True)
-    if head.returncode != 0 or status.returncode != 0:
-        raise KeeperError(f"git could not name the commit: {(head.stderr + status.stderr).strip()}")
-    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
-
-
 def report_lines(command, tree, args, names, results):
     """The Markdown report; results maps each corner to (Share, signoff's figure)."""
     t1, t2 = (names[label] for label in KEEPERS.values())
@@ -471,7 +462,7 @@ def main(argv=None):
         cells = cells_text(copy, netlist.parent, bench_cells(bench) - {CELL})
         decks = {corner.name: deck_text(bench, corner, pdk_root, library.spice) for corner in corners}
         references = {corner.name: signoff_figure(ROOT / args.signoff, corner.name) for corner in corners}
-    except (KeeperError, views.ViewError, OSError) as error:
+    except (KeeperError, TreeError, views.ViewError, OSError) as error:
         log(f"FAILED {error}")
         return 1
 

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import energy  # noqa: E402
+from benches.tree import TreeError, commit  # noqa: E402
 from char import deck, views  # noqa: E402
 
 CELL = "ipv_dxor4_1"
@@ -222,16 +223,6 @@ def choose(results, limits):
     return found[0]
 
 
-def commit():
-    """The short commit of the tree, and whether tracked files differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                            text=True)
-    if head.returncode != 0 or status.returncode != 0:
-        raise SweepError(f"git could not name the commit: {(head.stderr + status.stderr).strip()}")
-    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
-
-
 def table(results, chosen, skewed, typical, slow):
     """The sweep as Markdown rows, least typical energy first, sizes that failed last."""
     def cells(figures):
@@ -274,7 +265,7 @@ def main(argv=None):
         peer_netlist = subcircuit((pdk_root / KIT_CDL).read_text(), PEER)
         sizes = grid()
         tree_commit = commit()
-    except (OSError, views.ViewError, SweepError) as error:
+    except (OSError, TreeError, views.ViewError, SweepError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
     out = ROOT / args.out
