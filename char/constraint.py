@@ -2,7 +2,6 @@
 
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from char import deck, measure
 
@@ -71,18 +70,10 @@ def wave_text(corners):
 
 def trial_deck(cell, corner, netlist, trials, step, pdk_root, spice=None):
     """A deck that runs each trial in turn in one control block and prints its figures."""
-    spice = spice or {}
-    power, ground = deck.node(cell.power), deck.node(cell.ground)
-    options = " ".join(["method=gear"] + ([spice["options"]] if spice.get("options") else []))
+    power = deck.node(cell.power)
     first = trials[0]
-    lines = [f"* {cell.name}: {len(trials)} constraint trials at {corner.name}",
-             deck.model_header(corner, pdk_root),
-             f".option {options}"]
-    lines += [f".include {path}" for path in spice.get("include", [])]
-    lines += [f'.include "{Path(netlist).resolve()}"',
-              f"xdut {' '.join(deck.node(port) for port in cell.ports)} {cell.name}",
-              f"vsupply_{power} {power} 0 {corner.vdd:g}",
-              f"vsupply_{ground} {ground} 0 0"]
+    lines = deck.preamble(f"{cell.name}: {len(trials)} constraint trials at {corner.name}", cell, corner, netlist,
+                          pdk_root, spice or {})
     for pin in cell.inputs:
         lines.append(f"vin_{deck.node(pin)} {deck.node(pin)} 0 pwl({wave_text(first.waves[pin])})")
     for output in cell.outputs:

@@ -91,23 +91,28 @@ def names(cell, group):
     return list(dict.fromkeys(found))
 
 
+def preamble(title, cell, corner, netlist, pdk_root, spice):
+    """A deck's first lines: title, models, options, includes, the cell and its supplies."""
+    power, ground = node(cell.power), node(cell.ground)
+    options = " ".join(["method=gear"] + ([spice["options"]] if spice.get("options") else []))
+    lines = [f"* {title}", model_header(corner, pdk_root), f".option {options}"]
+    lines += [f".include {path}" for path in spice.get("include", [])]
+    lines += [f'.include "{Path(netlist).resolve()}"',
+              f"xdut {' '.join(node(port) for port in cell.ports)} {cell.name}",
+              f"vsupply_{power} {power} 0 {corner.vdd:g}",
+              f"vsupply_{ground} {ground} 0 0"]
+    return lines
+
+
 def deck(cell, group, corner, netlist, plan, pdk_root, function_of, spice=None):
     """A deck that sweeps the plan's table in one control loop and prints each point's measurements."""
     spice = spice or {}
     vdd = corner.vdd
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    power, ground = node(cell.power), node(cell.ground)
+    power = node(cell.power)
     first = node(group.pins[0])
-    options = " ".join(["method=gear"] + ([spice["options"]] if spice.get("options") else []))
-
-    lines = [f"* {cell.name}: {'/'.join(group.pins)} switching at {corner.name}",
-             model_header(corner, pdk_root),
-             f".option {options}"]
-    lines += [f".include {path}" for path in spice.get("include", [])]
-    lines += [f'.include "{Path(netlist).resolve()}"',
-              f"xdut {' '.join(node(port) for port in cell.ports)} {cell.name}",
-              f"vsupply_{power} {power} 0 {vdd:g}",
-              f"vsupply_{ground} {ground} 0 0"]
+    lines = preamble(f"{cell.name}: {'/'.join(group.pins)} switching at {corner.name}", cell, corner, netlist,
+                     pdk_root, spice)
 
     # Inputs: the group ramps, the others hold their side state
     for number, pin in enumerate(group.pins):
