@@ -24,6 +24,9 @@ THRESHOLDS = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
               "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
               "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80}
 
+# Half a unit of the six decimals that the writer keeps
+ROUNDING = 0.5e-6
+
 
 class LibertyError(Exception):
     """Characterisation data that can't give a Liberty file."""
@@ -263,7 +266,11 @@ def check_one_axis(cells, where):
 
 
 def check_output_slews(cells, where):
-    """Every output's slowest transition at its max_capacitance within every input's max_transition."""
+    """Every output's slowest transition at its max_capacitance within every input's max_transition.
+
+    Works on the figures as written, to six decimals. The transition is interpolated linearly in each row of
+    each table, and may pass the limit by half a unit of the sixth decimal, which the tables' rounding gives.
+    """
     limits = [pin["max_transition"] for cell in cells for pin in cell["pins"].values() if pin["direction"] == "input"]
     if not limits:
         return
@@ -272,15 +279,18 @@ def check_output_slews(cells, where):
         for name, pin in cell["pins"].items():
             if pin["direction"] != "output":
                 continue
+            load = float(number(pin["max_capacitance"]))
             for arc in (arc for arc in cell["arcs"] if arc["pin"] == name):
                 place = f"{where}: {cell['cell']} arc {arc['related_pin']} -> {name}"
-                if pin["max_capacitance"] not in arc["index_2"]:
-                    raise LibertyError(f"{place}: max_capacitance {pin['max_capacitance']} is no load of the table")
-                column = arc["index_2"].index(pin["max_capacitance"])
-                slowest = max(row[column] for key in ("rise_transition", "fall_transition") for row in arc[key])
-                if slowest > limit:
-                    raise LibertyError(f"{place}: transition {slowest} ns at max_capacitance "
-                                       f"{pin['max_capacitance']} pF exceeds the inputs' max_transition {limit} ns")
+                loads = table_array(arc["index_2"])
+                if not loads[0] <= load <= loads[-1]:
+                    raise LibertyError(f"{place}: max_capacitance {number(load)} pF lies outside the table's loads "
+                                       f"{number(loads[0])} to {number(loads[-1])} pF")
+                slowest = max(np.interp(load, loads, row) for key in ("rise_transition", "fall_transition")
+                              for row in table_array(arc[key]))
+                if slowest > limit + ROUNDING:
+                    raise LibertyError(f"{place}: transition {number(slowest)} ns at max_capacitance {number(load)} "
+                                       f"pF exceeds the inputs' max_transition {limit} ns")
 
 
 def load(path, corner):
@@ -376,27 +386,51 @@ def cell_group(cell):
     return group
 
 
+def template(family, name, variables, indices):
+    """A table template with its variables and index lists."""
+    group = Group(family, args=[name],
+                  attributes=[Attribute(f"variable_{place}", variable) for place, variable in enumerate(variables, 1)])
+    for place, values in enumerate(indices, 1):
+        group.set_array(f"index_{place}", table_array(values))
+    return group
+
+
+def least(tables):
+    """Of the tables' index lists, one for each table, the least, compared entry by entry."""
+    return min(tuple(tuple(values) for values in indices) for indices in tables)
+
+
 def templates(cells):
-    """One delay and one power template per table shape; each table states its own index."""
+    """One template per table shape, with index lists as in the kit's Liberty. Each table still states its own.
+
+    Yosys's ABC reads a template's index lists and fails on a template without them.
+    """
+    # Template indices: the least index lists among the shape's tables, compared entry by entry
     groups = []
-    shapes = sorted({(len(arc["index_1"]), len(arc["index_2"])) for cell in cells for arc in cell["arcs"]})
+
+    # Delay and power templates
+    arcs = [arc for cell in cells for arc in cell["arcs"]]
+    shapes = sorted({(len(arc["index_1"]), len(arc["index_2"])) for arc in arcs})
     for rows, columns in shapes:
-        for kind, family in (("delay", "lu_table_template"), ("power", "power_lut_template")):
-            variable = "input_net_transition" if kind == "delay" else "input_transition_time"
-            groups.append(Group(family, args=[f"{kind}_{rows}x{columns}"],
-                                attributes=[Attribute("variable_1", variable),
-                                            Attribute("variable_2", "total_output_net_capacitance")]))
+        shaped = [arc for arc in arcs if (len(arc["index_1"]), len(arc["index_2"])) == (rows, columns)]
+        indices = least((arc["index_1"], arc["index_2"]) for arc in shaped)
+        groups.append(template("lu_table_template", f"delay_{rows}x{columns}",
+                               ("input_net_transition", "total_output_net_capacitance"), indices))
+        groups.append(template("power_lut_template", f"power_{rows}x{columns}",
+                               ("input_transition_time", "total_output_net_capacitance"), indices))
 
     # Constraint templates, ordered as the kit's
     entries = [entry for cell in cells for entry in cell.get("constraints", [])]
-    for rows, columns in sorted({(len(entry["index_1"]), len(entry["index_2"])) for entry in entries
-                                 if entry["type"] == "setup_rising"}):
-        groups.append(Group("lu_table_template", args=[f"constraint_{rows}x{columns}"],
-                            attributes=[Attribute("variable_1", "constrained_pin_transition"),
-                                        Attribute("variable_2", "related_pin_transition")]))
-    for points in sorted({len(entry["index_1"]) for entry in entries if entry["type"] == "min_pulse_width"}):
-        groups.append(Group("lu_table_template", args=[f"width_{points}"],
-                            attributes=[Attribute("variable_1", "constrained_pin_transition")]))
+    setups = [entry for entry in entries if entry["type"] == "setup_rising"]
+    for rows, columns in sorted({(len(entry["index_1"]), len(entry["index_2"])) for entry in setups}):
+        shaped = [entry for entry in setups if (len(entry["index_1"]), len(entry["index_2"])) == (rows, columns)]
+        indices = least((entry["index_1"], entry["index_2"]) for entry in shaped)
+        groups.append(template("lu_table_template", f"constraint_{rows}x{columns}",
+                               ("constrained_pin_transition", "related_pin_transition"), indices))
+    widths = [entry for entry in entries if entry["type"] == "min_pulse_width"]
+    for points in sorted({len(entry["index_1"]) for entry in widths}):
+        indices = least((entry["index_1"],) for entry in widths if len(entry["index_1"]) == points)
+        groups.append(template("lu_table_template", f"width_{points}", ("constrained_pin_transition",), indices))
     return groups
 
 

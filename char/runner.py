@@ -9,6 +9,7 @@ import threading
 import time
 from concurrent.futures import CancelledError, ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
+from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from char import deck, measure, views
@@ -166,20 +167,25 @@ def table_plan(loads, runs):
 
 
 def max_capacitance(loads, arcs, limit):
-    """The largest load at which every arc's slowest output transition keeps within limit (ns).
+    """The load at which the slowest output transition of the arcs reaches limit (ns).
 
-    loads in pF; arcs are the output's arcs as JSON entries, whose tables hold one column per load.
+    loads in pF; arcs are the output's arcs as JSON entries, whose tables hold one column per load. The load
+    is interpolated linearly between the two table loads around the first crossing and rounded down to the
+    Liberty file's six decimals. Where no transition passes the limit it is the last load, never beyond.
     """
-    best = None
-    for column, load in enumerate(loads):
-        slowest = max(row[column] for arc in arcs for key in ("rise_transition", "fall_transition") for row in arc[key])
-        if slowest <= limit:
-            best = load
-        else:
-            break
-    if best is None:
-        raise CharError(f"every load gives an output transition beyond {limit} ns")
-    return best
+    # Slowest transition at each load
+    slowest = [max(row[column] for arc in arcs for key in ("rise_transition", "fall_transition") for row in arc[key])
+               for column in range(len(loads))]
+    if slowest[0] > limit:
+        raise CharError(f"the smallest load {loads[0]} pF gives an output transition beyond {limit} ns")
+
+    # First crossing of the limit
+    for column in range(1, len(loads)):
+        if slowest[column] > limit:
+            share = (limit - slowest[column - 1]) / (slowest[column] - slowest[column - 1])
+            found = loads[column - 1] + share * (loads[column] - loads[column - 1])
+            return float(Decimal(repr(found)).quantize(Decimal("0.000001"), rounding=ROUND_FLOOR))
+    return loads[-1]
 
 
 def tidy(value):
@@ -259,7 +265,7 @@ def characterise_static(task, data):
 
 
 def limit_capacitance(data, limit):
-    """Each output's max_capacitance, the largest load whose transitions keep within the last input slew."""
+    """Each output's max_capacitance, the load at which its slowest transition reaches the last input slew."""
     for name, pin in data["pins"].items():
         if pin["direction"] == "output":
             arcs = [arc for arc in data["arcs"] if arc["pin"] == name]

@@ -233,9 +233,18 @@ def arc_with(transitions):
     return {"rise_transition": [transitions], "fall_transition": [[value / 2 for value in transitions]]}
 
 
-@pytest.mark.parametrize("transitions, expected", [([0.5, 1.0, 1.28], 0.3), ([0.5, 1.0, 1.2801], 0.2),
-                                                   ([0.5, 1.3, 1.2], 0.1)])
-def test_max_capacitance_is_the_last_load_within_the_slew_limit(transitions, expected):
+# Loads 0.1, 0.2 and 0.3 pF against a limit of 1.28 ns. By hand: 1.0 then 1.5 ns crosses at
+# 0.2 + 0.1 * 0.28 / 0.5 = 0.256 pF, and 1.0 then 1.2803 ns at 0.2998929... pF, kept as 0.299892
+@pytest.mark.parametrize("transitions, expected", [
+    ([0.5, 1.0, 1.5], 0.256),
+    ([0.5, 1.0, 1.2803], 0.299892),
+    ([0.5, 1.28, 1.5], 0.2),
+    ([0.5, 1.0, 1.28], 0.3),
+    ([0.5, 0.6, 0.7], 0.3),
+    ([0.5, 1.3, 1.2], 0.1975),
+], ids=["crossing", "just_past_rounded_down", "at_a_table_point", "at_the_last_load", "all_within",
+        "first_crossing"])
+def test_max_capacitance_interpolates_where_the_slowest_transition_reaches_the_limit(transitions, expected):
     found = runner.max_capacitance([0.1, 0.2, 0.3], [arc_with(transitions)], 1.28)
     print(transitions, found)
     assert found == expected
@@ -243,13 +252,19 @@ def test_max_capacitance_is_the_last_load_within_the_slew_limit(transitions, exp
 
 def test_max_capacitance_takes_the_slowest_arc_in_either_order():
     slow, fast = arc_with([0.5, 1.3, 1.4]), arc_with([0.5, 0.6, 0.7])
-    assert runner.max_capacitance([0.1, 0.2, 0.3], [slow, fast], 1.28) == 0.1
-    assert runner.max_capacitance([0.1, 0.2, 0.3], [fast, slow], 1.28) == 0.1
+    assert runner.max_capacitance([0.1, 0.2, 0.3], [slow, fast], 1.28) == 0.1975
+    assert runner.max_capacitance([0.1, 0.2, 0.3], [fast, slow], 1.28) == 0.1975
 
 
-def test_no_load_within_the_slew_limit_fails():
-    with pytest.raises(runner.CharError, match="every load"):
-        runner.max_capacitance([0.1, 0.2], [arc_with([1.3, 1.4])], 1.28)
+def test_max_capacitance_takes_the_slowest_table_and_row():
+    fast = [[0.5, 0.6, 0.7], [0.5, 0.6, 0.7]]
+    arc = {"rise_transition": fast, "fall_transition": [[0.5, 0.6, 0.7], [0.5, 1.0, 1.5]]}
+    assert runner.max_capacitance([0.1, 0.2, 0.3], [arc], 1.28) == 0.256
+
+
+def test_smallest_load_past_the_slew_limit_fails():
+    with pytest.raises(runner.CharError, match="the smallest load 0.1 pF"):
+        runner.max_capacitance([0.1, 0.2], [arc_with([1.2801, 1.0])], 1.28)
 
 
 # Liberty constraints

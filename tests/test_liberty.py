@@ -78,6 +78,33 @@ def test_templates(library):
     assert power["variable_1"] == "input_transition_time"
     assert delay["variable_2"] == power["variable_2"] == "total_output_net_capacitance"
 
+    # The slew axis, and the least of the loads 0.001 to 0.2 (inverter) and 0.001 to 0.1 pF (buffer)
+    for group in (delay, power):
+        print(f"{group.args[0]}: {values(group, 'index_1')} x {values(group, 'index_2')}")
+        assert values(group, "index_1") == [[0.02, 1.1]]
+        assert values(group, "index_2") == [[0.001, 0.1]]
+
+
+def test_template_indices_keep_to_no_input_order():
+    inverter, buffer = cases()["ipv_test_inv"], cases()["ipv_test_dbuf"]
+    for cells in ([inverter, buffer], [buffer, inverter]):
+        groups = {group.args[0]: group for group in liberty.templates(cells)}
+        assert values(groups["delay_2x2"], "index_2") == values(groups["power_2x2"], "index_2") == [[0.001, 0.1]]
+
+
+def test_constraint_templates_carry_the_least_indices_in_either_order():
+    setups = [{"type": "setup_rising", "index_1": [0.01, 0.2], "index_2": [0.01, 0.1]},
+              {"type": "setup_rising", "index_1": [0.01, 0.1], "index_2": [0.02, 0.2]}]
+    widths = [{"type": "min_pulse_width", "index_1": [0.02, 0.2]},
+              {"type": "min_pulse_width", "index_1": [0.01, 0.3]}]
+    for entries in (setups + widths, (setups + widths)[::-1]):
+        groups = {group.args[0]: group for group in liberty.templates([{"arcs": [], "constraints": entries}])}
+        setup, width = groups["constraint_2x2"], groups["width_2"]
+        print(f"setup {values(setup, 'index_1')} x {values(setup, 'index_2')}, width {values(width, 'index_1')}")
+        assert (setup["variable_1"], setup["variable_2"]) == ("constrained_pin_transition", "related_pin_transition")
+        assert values(setup, "index_1") == [[0.01, 0.1]] and values(setup, "index_2") == [[0.02, 0.2]]
+        assert values(width, "index_1") == [[0.01, 0.3]] and "index_2" not in width
+
 
 def test_cells_sorted_with_supply_pins(library):
     names = [cell.args[0] for cell in library.get_groups("cell")]
@@ -219,29 +246,42 @@ GARBLED = {
                          "the library has one slew axis"),
     "max_transition_off_axis": ("ipv_test_dbuf", pin_edit("AB", "max_transition", 1.0),
                                 "AB has max_transition 1.0, not the last slew 1.1"),
-    "max_capacitance_off_table": ("ipv_test_inv", pin_edit("Y", "max_capacitance", 0.15),
-                                  "max_capacitance 0.15 is no load of the table"),
+    "max_capacitance_past_table": ("ipv_test_inv", pin_edit("Y", "max_capacitance", 0.200001),
+                                   "max_capacitance 0.200001 pF lies outside the table's loads 0.001 to 0.2 pF"),
+    "max_capacitance_below_table": ("ipv_test_inv", pin_edit("Y", "max_capacitance", 0.000999),
+                                    "max_capacitance 0.000999 pF lies outside"),
 }
 
 
 # An output transition at max_capacitance against the inputs' max_transition (1.1 ns): each slowest
-# figure exactly at the limit, and one Liberty step (1e-6 ns) past it in the rise and then the fall table
+# figure exactly at the limit, and one Liberty step (1e-6 ns) past it in the rise and then the fall table.
+# At the last load 0.2 pF the figure is the table's. Halfway between the loads, at 0.1005 pF, it is the mean
+# of the row by hand: (0.0085 + 2.1915) / 2 = 1.1 ns in the rise row, (0.0071 + 2.1929) / 2 in the fall row.
 SLOWEST = {
-    "rise_at_limit": ("rise_transition", 1.1, None),
-    "rise_just_past": ("rise_transition", 1.100001, "transition 1.100001 ns at max_capacitance 0.2 pF exceeds"),
-    "fall_at_limit": ("fall_transition", 1.1, None),
-    "fall_just_past": ("fall_transition", 1.100001, "transition 1.100001 ns at max_capacitance 0.2 pF exceeds"),
+    "rise_at_limit": ("rise_transition", 1.1, 0.2, None),
+    "rise_just_past": ("rise_transition", 1.100001, 0.2,
+                       "transition 1.100001 ns at max_capacitance 0.2 pF exceeds"),
+    "fall_at_limit": ("fall_transition", 1.1, 0.2, None),
+    "fall_just_past": ("fall_transition", 1.100001, 0.2,
+                       "transition 1.100001 ns at max_capacitance 0.2 pF exceeds"),
+    "rise_interpolated_at_limit": ("rise_transition", 2.1915, 0.1005, None),
+    "rise_interpolated_just_past": ("rise_transition", 2.191502, 0.1005,
+                                    "transition 1.100001 ns at max_capacitance 0.1005 pF exceeds"),
+    "fall_interpolated_at_limit": ("fall_transition", 2.1929, 0.1005, None),
+    "fall_interpolated_just_past": ("fall_transition", 2.192902, 0.1005,
+                                    "transition 1.100001 ns at max_capacitance 0.1005 pF exceeds"),
 }
 
 
 @pytest.mark.parametrize("case", list(SLOWEST))
 def test_output_slew_within_every_max_transition(tmp_path, case):
-    key, value, message = SLOWEST[case]
-    print(f"{case}: ipv_test_inv {key} {value} ns at its max_capacitance")
+    key, value, load, message = SLOWEST[case]
+    print(f"{case}: ipv_test_inv {key} {value} ns at the last load, max_capacitance {load} pF")
     folder = copy_cases(tmp_path)
     path = folder / "ipv_test_inv.json"
     data = json.loads(path.read_text())
     data["arcs"][0][key][0][-1] = value
+    data["pins"]["Y"]["max_capacitance"] = load
     path.write_text(json.dumps(data))
     if message is None:
         assert write(folder, tmp_path / "lib").exists()
