@@ -24,6 +24,7 @@ class Entry:
     step: int
     clock: str = ""
     functions: tuple = ()
+    nodes: tuple = ()
 
 
 def load(path=DEFAULT):
@@ -42,15 +43,21 @@ def load(path=DEFAULT):
             entry = Entry(name=row["name"], cell_class=row["class"], central=row["central"],
                           kit_peer=row["kit_peer"], state=row["state"],
                           generator=row.get("generator", ""), step=row.get("step", 1),
-                          clock=row.get("clock", ""), functions=tuple(sorted(row.get("functions", {}).items())))
+                          clock=row.get("clock", ""), functions=tuple(sorted(row.get("functions", {}).items())),
+                          nodes=tuple(sorted(row.get("nodes", {}).items())))
         except KeyError as error:
             raise ManifestError(f"{where}: missing key {error}") from error
         except AttributeError:
-            raise ManifestError(f"{where}: functions must be a table of output = expression") from None
+            raise ManifestError(f"{where}: functions and nodes must be tables keyed by output") from None
         if entry.clock and not entry.functions:
             raise ManifestError(f"{where}: clocked cell '{entry.name}' states no functions")
         if any(not isinstance(value, str) for _, value in entry.functions):
             raise ManifestError(f"{where}: functions must be a table of output = expression")
+        outputs = sorted(output for output, _ in entry.functions)
+        if entry.clock and sorted(output for output, _ in entry.nodes) != outputs:
+            raise ManifestError(f"{where}: clocked cell '{entry.name}' must name the precharged node of each output")
+        if any(not isinstance(value, str) or not value for _, value in entry.nodes):
+            raise ManifestError(f"{where}: nodes must be a table of output = internal node name")
         if not entry.name.startswith("ipv_"):
             raise ManifestError(f"{where}: name '{entry.name}' does not start with ipv_")
         if entry.cell_class not in CLASSES:

@@ -6,8 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 from char import constraint, deck, measure, runner, views
 
 # A trial works when the output that the data selects is within this share of VDD of its rail at the end,
-# the other output within it of ground, and its delay from the clock's 50% crossing to its own is at most
-# LATE_SHARE times the delay with the data settled long before.
+# the other output within it of ground, and by LATE_SHARE times the delay with the data settled long before,
+# counted from the clock's 50% crossing, the selected output is past half of VDD and the other within this
+# share of ground. A high phase of the clock is long enough when, as it ends, the selected output is past
+# half of VDD and the precharged node that it inverts is within this share of ground.
 RAIL_SHARE = 0.1
 LATE_SHARE = 1.1
 
@@ -25,6 +27,11 @@ REFERENCE_GAP = 0.1e-9
 # floating nodes creep for tens of microseconds: the supply current of ipv_dxor4_1 at typ in one state is
 # 327 pA after 1 us, 181 pA after 10 us and 176 pA after 100 us and after 1 ms.
 LEAKAGE_HOLD = 100e-6
+
+# The least low phase of the clock that a search tries. With a slow clock edge, a phase this short still
+# holds the clock near the middle for most of the edge, which can precharge the cell, so the search may
+# end at it.
+LOW_FLOOR = 1e-12
 
 # After the clock edge a trial runs for this many reference delays and this time more.
 HOLD_DELAYS = 4
@@ -287,22 +294,27 @@ def setup_trial(context, name, case, side, slews, value, hold, reference=None):
 
 
 def judged(name, waves, load, context, high, low, edge, stop, reference):
-    """A trial that works() judges: the end levels, then the delay from edge, or the late probe after it."""
+    """A trial that works() judges: the end levels, then the delay from edge, or the late probes after it.
+
+    The late probes read both outputs, because an output that the earlier data selected can stay high long
+    after the new one has risen, where a short low phase left its node without precharge.
+    """
     vdd = context.vdd
     trial = constraint.Trial(name=name, waves=waves, loads={output: load for output in context.cell.outputs},
                              stop=stop, probes=[("end", volts(high), stop), ("other", volts(low), stop)])
     if reference is None:
         trial.crossings.append(("delay", volts(high), vdd / 2, "rise"))
     else:
-        trial.probes.append(("late", volts(high), edge + LATE_SHARE * reference))
+        late = edge + LATE_SHARE * reference
+        trial.probes += [("late", volts(high), late), ("late_other", volts(low), late)]
     return trial
 
 
 def works(context, figures):
-    """Judge a trial by its end levels and, where it has one, its late probe."""
+    """Judge a trial by its end levels and, where it has them, its late probes."""
     vdd = context.vdd
     settled = figures["end"] >= (1 - RAIL_SHARE) * vdd and figures["other"] <= RAIL_SHARE * vdd
-    return settled and figures.get("late", vdd) >= vdd / 2
+    return settled and figures.get("late", vdd) >= vdd / 2 and figures.get("late_other", 0.0) <= RAIL_SHARE * vdd
 
 
 def setup_searches(context, cases, rounds, stage):
@@ -386,21 +398,41 @@ def setup_tables(context, slews):
 
 # Pulse widths
 
+def node_volts(context, output):
+    """The precharged node that an output inverts, inside the cell's instance."""
+    return f"v(xdut.{deck.node(context.cell.nodes[output])})"
+
+
 def width_trial(context, name, levels, output, clock_slew, width, reference=False):
-    """A high pulse of the clock; the output must pass 90% before the pulse's falling 50% crossing."""
+    """A high pulse of the clock, judged as its falling edge crosses the middle.
+
+    A reference pulse is long, and gives the times at which the output passes the middle and its precharged
+    node falls below RAIL_SHARE of VDD.
+    """
     vdd, clock_ramp = context.vdd, clock_slew / deck.SLEW_SHARE
     first = context.lead + clock_ramp / 2
     waves = {pin: [(0.0, vdd * level)] for pin, level in levels.items()}
     waves[context.clock] = [(0.0, 0.0)] + constraint.pulse(0.0, vdd, first, width, clock_ramp)
     stop = first + width + clock_ramp / 2 + HOLD_EXTRA
-    trial = constraint.Trial(name=name, waves=waves, loads={each: context.top_load for each in context.cell.outputs},
-                             stop=stop)
+    trial = constraint.Trial(name=name, waves=waves,
+                             loads={each: context.fanout_one for each in context.cell.outputs}, stop=stop)
     if reference:
-        trial.crossings.append(("rise", volts(output), (1 - RAIL_SHARE) * vdd, "rise"))
+        trial.crossings += [("output", volts(output), vdd / 2, "rise"),
+                            ("node", node_volts(context, output), RAIL_SHARE * vdd, "fall")]
     else:
-        trial.probes.append(("high", volts(output), first + width))
+        trial.probes += [("output", volts(output), first + width), ("node", node_volts(context, output), first + width)]
     trial.first = first
     return trial
+
+
+def evaluated(context, figures):
+    """The high phase was long enough: the selected output past the middle, its node near ground."""
+    return figures["output"] >= context.vdd / 2 and figures["node"] <= RAIL_SHARE * context.vdd
+
+
+def evaluation_time(trial, figures):
+    """Time from the clock's rising middle until both the output and its node have switched."""
+    return max(figures["output"], figures["node"]) - trial.first
 
 
 def low_trial(context, name, first_levels, clock_slew, width, evaluation, hold, reference=None):
@@ -422,38 +454,54 @@ def low_trial(context, name, first_levels, clock_slew, width, evaluation, hold, 
     waves[cell.clock] += constraint.pulse(vdd, 0.0, fall, width, clock_ramp)
     waves[cell.clock].append((again + clock_ramp / 2 + hold, vdd))
     stop = again + clock_ramp / 2 + hold
-    trial = judged(name, waves, context.top_load, context, later, earlier, again, stop, reference)
+    trial = judged(name, waves, context.fanout_one, context, later, earlier, again, stop, reference)
     trial.again = again
     return trial
 
 
 def widths(context, slews, slowest):
-    """The shortest high and low phase of the clock at each clock slew of the constraint axis."""
+    """The shortest high and low phase of the clock at each clock slew of the constraint axis.
+
+    Both are the cell's own: the outputs drive the least load of the tables, and what the output then
+    reaches through a larger load is a path that STA times through the clock's arcs.
+    """
     points = [slews[number] / 1e9 for number in CONSTRAINT_POINTS]
+    middle = len(points) // 2
     outputs = context.cell.outputs
 
-    # High phase: references with a long pulse give each output's time to 90%
+    # Worst data state of each output: the latest evaluation after a long pulse at the middle slew
+    trials = {(output, number): width_trial(context, f"w{output.lower()}{number}", levels, output, points[middle],
+                                            context.settle + points[middle] / deck.SLEW_SHARE, reference=True)
+              for output in outputs for number, levels in enumerate(context.candidates[output])}
+    figures = context.run(list(trials.values()), "high_state")
+    times = {key: evaluation_time(trial, figures[trial.name]) for key, trial in trials.items()}
+    worst = {}
+    for output, number in greatest(times).items():
+        worst[output] = context.candidates[output][number]
+        state = views.when_text(worst[output], sorted(worst[output]))
+        runner.log(f"{context.cell.name} at {context.corner.name}: latest evaluation of {output} "
+                   f"{times[(output, number)] * 1e12:.1f} ps in {state}")
+
+    # High phase: references with a long pulse at each clock slew
     trials = {}
     for output in outputs:
         for number, clock_slew in enumerate(points):
-            trials[(output, number)] = width_trial(context, f"h{len(trials)}", slowest[(output, "rise")], output,
-                                                   clock_slew, context.settle + clock_slew / deck.SLEW_SHARE,
-                                                   reference=True)
+            trials[(output, number)] = width_trial(context, f"h{len(trials)}", worst[output], output, clock_slew,
+                                                   context.settle + clock_slew / deck.SLEW_SHARE, reference=True)
     figures = context.run(list(trials.values()), "high_reference")
-    rise = {key: figures[trial.name]["rise"] - trial.first for key, trial in trials.items()}
+    done = {key: evaluation_time(trial, figures[trial.name]) for key, trial in trials.items()}
 
     searches, by_name = [], {}
-    for (output, number), time in rise.items():
+    for (output, number), time in done.items():
         ramp_time = points[number] / deck.SLEW_SHARE
         search = constraint.Search(f"h{len(searches)}", time / 2, time + ramp_time / 2 + HOLD_EXTRA)
         searches.append(search)
         by_name[search.key] = (output, number)
     high = constraint.bisect(
         searches,
-        lambda search, value: width_trial(context, f"{search.key}t{search.trials}",
-                                          slowest[(by_name[search.key][0], "rise")], by_name[search.key][0],
-                                          points[by_name[search.key][1]], value),
-        lambda search, figures: figures["high"] >= (1 - RAIL_SHARE) * context.vdd,
+        lambda search, value: width_trial(context, f"{search.key}t{search.trials}", worst[by_name[search.key][0]],
+                                          by_name[search.key][0], points[by_name[search.key][1]], value),
+        lambda search, figures: evaluated(context, figures),
         lambda trials: context.run(trials, "high"))
     high_values = per_point(high, by_name, len(points))
 
@@ -461,7 +509,7 @@ def widths(context, slews, slowest):
     trials, evaluation = {}, {}
     for output in outputs:
         for number, clock_slew in enumerate(points):
-            evaluation[(output, number)] = 2 * rise[(output, number)] + clock_slew / deck.SLEW_SHARE
+            evaluation[(output, number)] = 2 * done[(output, number)] + clock_slew / deck.SLEW_SHARE
             long_width = context.settle + clock_slew / deck.SLEW_SHARE
             trials[(output, number)] = low_trial(context, f"l{len(trials)}", slowest[(output, "rise")], clock_slew,
                                                  long_width, evaluation[(output, number)], context.settle)
@@ -477,7 +525,7 @@ def widths(context, slews, slowest):
 
     searches, by_name = [], {}
     for key, trial in trials.items():
-        search = constraint.Search(f"l{len(searches)}", 1e-12, trial.width, geometric=True)
+        search = constraint.Search(f"l{len(searches)}", LOW_FLOOR, trial.width, geometric=True, floor=True)
         search.tried["works"] = True
         searches.append(search)
         by_name[search.key] = key
@@ -505,6 +553,16 @@ def per_point(found, by_name, count):
 
 # The cell
 
+def greatest_capacitance(runs):
+    """Each pin's capacitance figures from the run that measures it greatest; the first on a tie."""
+    capacitance = {}
+    for found in runs:
+        for pin, values in found.capacitance.items():
+            if pin not in capacitance or values["capacitance"] > capacitance[pin]["capacitance"]:
+                capacitance[pin] = values
+    return capacitance
+
+
 def characterise(task, data):
     """Fill a clocked cell's pins, leakage, arcs and constraints into its JSON data."""
     context = Context(task)
@@ -522,11 +580,7 @@ def characterise(task, data):
     data_runs = run_groups(task, [(data_group(context, pair), capacitance_plan, "table") for pair in context.pairs])
 
     # Pins in port order; the clock's capacitance is the greater of its two runs
-    capacitance = {}
-    for found in table_runs + data_runs:
-        for pin, values in found.capacitance.items():
-            if pin not in capacitance or values["capacitance"] > capacitance[pin]["capacitance"]:
-                capacitance[pin] = values
+    capacitance = greatest_capacitance(table_runs + data_runs)
     for port in cell.ports:
         if port in cell.inputs:
             data["pins"][port] = {"direction": "input",
@@ -554,8 +608,7 @@ def characterise(task, data):
         data["arcs"].append(entry)
     runner.limit_capacitance(data, slews[-1])
 
-    # Setup and pulse widths, the widths at the largest load that the outputs may drive
-    context.top_load = max(data["pins"][output]["max_capacitance"] for output in cell.outputs) / 1e12
+    # Setup and pulse widths
     runner.log(f"{cell.name} at {corner.name}: setup and pulse widths")
     constraints = setup_tables(context, slews) + [widths(context, slews, slowest)]
     for entry in constraints:

@@ -1,5 +1,6 @@
 """Constraint runs of clocked cells."""
 
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -81,6 +82,7 @@ def trial_deck(cell, corner, netlist, trials, step, pdk_root, spice=None):
 
     saved = [f"v({deck.node(port)})" for port in cell.outputs] + [f"i(vsupply_{power})"]
     saved += [f"i(vin_{deck.node(pin)})" for pin in cell.inputs]
+    saved += sorted({item[1] for trial in trials for item in trial.probes + trial.crossings} - set(saved))
     lines += [".control", "set num_threads=1", f"save {' '.join(saved)}"]
     for trial in trials:
         for pin in cell.inputs:
@@ -129,6 +131,8 @@ def parse(text, trials):
             found[name][label] = float(value)
         except ValueError:
             raise measure.MeasureError(f"line {number}: unparsed value in '{line}'") from None
+        if not math.isfinite(found[name][label]):
+            raise measure.MeasureError(f"line {number}: {label} of {name} is not a finite number")
     for name, labels in expected.items():
         missing = sorted(labels - set(found[name]))
         if missing:
@@ -146,15 +150,17 @@ class Search:
 
     Each end counts as tried only once a trial has judged it; the answer is the working end, and a search
     whose working or failing end was never judged has not found a boundary and fails. A geometric search
-    halves the ratio of its ends, for a positive value whose bracket spans decades.
+    halves the ratio of its ends, for a positive value whose bracket spans decades. Where the failing end is
+    a floor, the least value that the figure may take, a search in which every trial worked tries the floor
+    itself, and the floor is the answer when it works too.
     """
 
-    def __init__(self, key, fails, works, geometric=False):
+    def __init__(self, key, fails, works, geometric=False, floor=False):
         if not fails < works:
             raise measure.MeasureError(f"{key}: failing end {fails:.4g} is not below working end {works:.4g}")
         if geometric and fails <= 0:
             raise measure.MeasureError(f"{key}: a geometric search needs a positive failing end, not {fails:.4g}")
-        self.key, self.fails, self.works, self.geometric = key, fails, works, geometric
+        self.key, self.fails, self.works, self.geometric, self.floor = key, fails, works, geometric, floor
         self.tried = {"fails": False, "works": False}
         self.trials = 0
 
@@ -192,4 +198,15 @@ def bisect(searches, make_trial, judge_trial, run, rounds=ROUNDS):
         for search in searches:
             value = search.middle
             search.judge(value, judge_trial(search, figures[trials[search.key].name]))
+
+    # Floors of the searches in which every trial worked
+    open_floors = [search for search in searches if search.floor and not search.tried["fails"]]
+    if open_floors:
+        trials = {search.key: make_trial(search, search.fails) for search in open_floors}
+        figures = run(list(trials.values()))
+        for search in open_floors:
+            search.trials += 1
+            if judge_trial(search, figures[trials[search.key].name]):
+                search.works = search.fails
+            search.tried["fails"] = True
     return {search.key: search.result() for search in searches}

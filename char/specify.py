@@ -198,16 +198,24 @@ def block(found, written, liberty_path):
         lines += [f"{INDENT}// Each setup in ns is the larger of the setup_rising rise_constraint and",
                   f"{INDENT}// fall_constraint, each width the min_pulse_width rise_constraint (high) or",
                   f"{INDENT}// fall_constraint (low), at the middle index point of its tables, at the",
-                  f"{INDENT}// slews stated beside it."]
+                  f"{INDENT}// slews stated beside it. A setup may be negative, which only $setuphold",
+                  f"{INDENT}// honours, so each setup is written there with the high width as its hold:",
+                  f"{INDENT}// data must stay for the whole high phase, and the model gives X after that."]
     lines.append(f"{INDENT}specify")
     for related, pin, rise, fall, slew, load in found:
         lines.append(f"{INDENT * 2}({related} => {pin}) = ({number(rise)}, {number(fall)});"
                      f"  // slew {number(slew)} ns, load {number(load)} pF")
+    high = [value for kind, edge, _, value, _, _ in written if kind == "width" and edge == "posedge"]
     for kind, pin, clock, value, key, point in written:
         if kind == "setup":
             data_slew, clock_slew = point
-            lines.append(f"{INDENT * 2}$setup({pin}, posedge {clock}, {number(value)});  // {key}, "
-                         f"data slew {number(data_slew)} ns, {clock} slew {number(clock_slew)} ns")
+            if len(high) != 1:
+                raise SpecifyError(f"{liberty_path}: setup of {pin} without one high width of {clock} as its hold")
+            if float(number(value)) + float(number(high[0])) <= 0:
+                raise SpecifyError(f"{liberty_path}: setup {number(value)} and hold {number(high[0])} of {pin} "
+                                   "leave no window, which simulators read as no check")
+            lines.append(f"{INDENT * 2}$setuphold(posedge {clock}, {pin}, {number(value)}, {number(high[0])});  "
+                         f"// {key}, data slew {number(data_slew)} ns, {clock} slew {number(clock_slew)} ns")
         else:
             lines.append(f"{INDENT * 2}$width({pin} {clock}, {number(value)});  // {key}, "
                          f"{clock} slew {number(point[0])} ns")

@@ -92,6 +92,7 @@ class Cell:
     area: float
     functions: dict = field(default_factory=dict)
     clock: str = ""
+    nodes: dict = field(default_factory=dict)
 
     def supply(self, kind):
         """The one supply pin of a kind, primary_power or primary_ground."""
@@ -409,6 +410,7 @@ def read_cell(library, name, root=".", entries=None):
             if entry.clock not in inputs:
                 raise ViewError(f"{name}: clock {entry.clock} is no input pin")
             cell.clock = entry.clock
+            cell.nodes = dict(entry.nodes)
         else:
             model_inputs, model_outputs, functions = read_verilog(model, name)
         if sorted(model_inputs) != sorted(inputs) or sorted(model_outputs) != sorted(outputs):

@@ -263,7 +263,8 @@ def clocked(tmp_path):
 
 
 def timing_checks(text):
-    setups = {pin: float(value) for pin, value in re.findall(r"\$setup\((\w+), posedge PC, ([-\d.]+)\);", text)}
+    setups = {pin: (float(setup), float(hold)) for pin, setup, hold in
+              re.findall(r"\$setuphold\(posedge PC, (\w+), ([-\d.]+), ([-\d.]+)\);", text)}
     widths = {edge: float(value) for edge, value in re.findall(r"\$width\((\w+) PC, ([-\d.]+)\);", text)}
     return setups, widths
 
@@ -276,9 +277,11 @@ def test_clocked_cell_gets_middle_point_checks_and_delays(clocked):
     assert delays(text) == {("PC", "Q"): (0.085, 0.062), ("PC", "QB"): (0.088, 0.064)}
 
     # A's setup is larger on its rise, AB's on its fall, and AB's is negative.
-    assert timing_checks(text) == ({"A": 0.071, "AB": -0.012}, {"posedge": 0.171, "negedge": 0.123})
-    assert "$setup(A, posedge PC, 0.071);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns" in text
-    assert "$setup(AB, posedge PC, -0.012);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns" in text
+    # Each hold is the high width.
+    assert timing_checks(text) == ({"A": (0.071, 0.171), "AB": (-0.012, 0.171)}, {"posedge": 0.171, "negedge": 0.123})
+    assert "$setuphold(posedge PC, A, 0.071, 0.171);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns" in text
+    assert "$setuphold(posedge PC, AB, -0.012, 0.171);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns" \
+        in text
     assert "$width(posedge PC, 0.171);  // rise_constraint, PC slew 0.113 ns" in text
     assert "$width(negedge PC, 0.123);  // fall_constraint, PC slew 0.113 ns" in text
 
@@ -301,7 +304,7 @@ def test_icarus_and_yosys_read_the_clocked_model(clocked):
         print(f"iverilog {' '.join(options)}: {icarus.returncode} {icarus.stderr}")
         warnings = icarus.stderr.splitlines()
         assert icarus.returncode == 0 and len(warnings) == count
-        assert all(line.endswith("warning: Timing checks are not supported.") for line in warnings)
+        assert all(line.rstrip().endswith("warning: Timing checks are not supported.") for line in warnings)
 
     # Yosys reads no $width in a specify block, so it reads the model with the block skipped.
     yosys = subprocess.run(["yosys", "-p", f"read_verilog {path}; hierarchy -top ipv_test_clocked"],
@@ -371,6 +374,6 @@ def test_setup_rounded_out_of_its_table_is_refused(clocked, tmp_path, value, acc
     print(f"A's rise_constraint all {value}")
     if accepted:
         status, texts = run(path, clocked[1])
-        assert status == 0 and timing_checks(texts["ipv_test_clocked.v"])[0]["A"] == 0.071
+        assert status == 0 and timing_checks(texts["ipv_test_clocked.v"])[0]["A"][0] == 0.071
     else:
         refused(path, clocked[1], r"pin A, setup_rising: rise_constraint setup 0.071 outside its table's range")

@@ -40,20 +40,22 @@ module ipv_dxor4_1 (A, AB, B, BB, C, CB, D, DB, PC, Q, QB);
     // Each setup in ns is the larger of the setup_rising rise_constraint and
     // fall_constraint, each width the min_pulse_width rise_constraint (high) or
     // fall_constraint (low), at the middle index point of its tables, at the
-    // slews stated beside it.
+    // slews stated beside it. A setup may be negative, which only $setuphold
+    // honours, so each setup is written there with the high width as its hold:
+    // data must stay for the whole high phase, and the model gives X after that.
     specify
         (PC => Q) = (0.495541, 0.360724);  // slew 0.113 ns, load 0.0261 pF
         (PC => QB) = (0.531451, 0.388788);  // slew 0.113 ns, load 0.0261 pF
-        $setup(A, posedge PC, -0.138334);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(AB, posedge PC, -0.138334);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(B, posedge PC, -0.090549);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(BB, posedge PC, -0.090549);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(C, posedge PC, -0.055868);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(CB, posedge PC, -0.055868);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(D, posedge PC, -0.037336);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $setup(DB, posedge PC, -0.037336);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
-        $width(posedge PC, 2.08591);  // rise_constraint, PC slew 0.113 ns
-        $width(negedge PC, 0.135071);  // fall_constraint, PC slew 0.113 ns
+        $setuphold(posedge PC, A, -0.138334, 0.428707);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setuphold(posedge PC, AB, -0.138334, 0.428707);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setuphold(posedge PC, B, -0.090549, 0.428707);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setuphold(posedge PC, BB, -0.090549, 0.428707);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setuphold(posedge PC, C, -0.055868, 0.428707);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setuphold(posedge PC, CB, -0.055868, 0.428707);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setuphold(posedge PC, D, -0.037336, 0.428707);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $setuphold(posedge PC, DB, -0.037336, 0.428707);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
+        $width(posedge PC, 0.428707);  // rise_constraint, PC slew 0.113 ns
+        $width(negedge PC, 0.126175);  // fall_constraint, PC slew 0.113 ns
     endspecify
     // End of the specify block written by python -m char.specify; do not edit.
 endmodule
