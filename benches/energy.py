@@ -288,19 +288,21 @@ def clocked_figures(cell, trace, vdd):
     """Load, evaluation and precharge delays of each output and energy per cycle of a clocked cell.
 
     The first cycle brings the cell from its operating point to the state that a cycle leaves, and is left
-    out.
+    out. Each delay is the worst over the measured cycles in which its output rises, the evaluation and the
+    precharge delay each on its own, and the load is the mean over those cycles.
     """
     measured = cycles(trace, vdd)[1:]
     if not measured:
         raise MeasureError("the clock rises once; expected a first cycle to leave out and at least one more")
     result = {}
     for port in trace.outputs:
-        cycle = next((cycle for cycle in measured if cycle.rising == port), None)
-        if cycle is None:
+        rising = [cycle for cycle in measured if cycle.rising == port]
+        if not rising:
             raise MeasureError(f"output {port} rises in no cycle after the first")
-        result[f"load_ff_{port}_{cell}"] = cycle.load_charge / vdd * FF
-        result[f"delay_evaluate_ps_{port}_{cell}"] = (cycle.output_rise - cycle.rise) * PS
-        result[f"delay_precharge_ps_{port}_{cell}"] = (cycle.output_fall - cycle.fall) * PS
+        load = sum(cycle.load_charge for cycle in rising) / len(rising)
+        result[f"load_ff_{port}_{cell}"] = load / vdd * FF
+        result[f"delay_evaluate_ps_{port}_{cell}"] = max(cycle.output_rise - cycle.rise for cycle in rising) * PS
+        result[f"delay_precharge_ps_{port}_{cell}"] = max(cycle.output_fall - cycle.fall for cycle in rising) * PS
     result[f"energy_total_fj_{cell}"] = sum(cycle.energy for cycle in measured) / len(measured) * FJ
     result[f"energy_internal_fj_{cell}"] = sum(cycle.internal for cycle in measured) / len(measured) * FJ
     result[f"energy_clock_fj_{cell}"] = sum(cycle.clock_energy for cycle in measured) / len(measured) * FJ
@@ -321,8 +323,9 @@ def figures(cell, trace, vdd):
     result = {}
     for port in trace.outputs:
         suffix = f"{port}_{cell}" if several else cell
-        rise = next(edge for edge in measured if edge.output_rises[port])
-        fall = next(edge for edge in measured if not edge.output_rises[port])
+
+        # Two input events, so each output rises in one and falls in the other
+        rise, fall = measured if measured[0].output_rises[port] else measured[::-1]
         result[f"load_ff_{suffix}"] = rise.load_charges[port] / vdd * FF
         result[f"delay_rise_ps_{suffix}"] = (rise.output_times[port] - rise.input_time) * PS
         result[f"delay_fall_ps_{suffix}"] = (fall.output_times[port] - fall.input_time) * PS

@@ -598,3 +598,58 @@ def test_clock_and_complement_together_fail(clocked_run, tmp_path):
     path.write_text("\n".join([text[0] + " input_b"] + text[1:]) + "\n")
     with pytest.raises(energy.MeasureError, match="one of input_b and clock_supply or neither"):
         energy.read(path)
+
+
+# A synthetic clocked run on the same grid: PC rises at 100 ps and every 400 ps after, each time for 200 ps.
+# Q and QB rise in turn, QB first, so that the measured cycles hold two rises of each.
+CLOCK_RISES = tuple(range(100, 2000, 400))
+CLOCK_HIGH = 200
+CLOCKED_RISING = ("qb", "q", "qb", "q", "qb")
+CLOCKED_LEAK, CLOCKED_OWN_C = 2e-6, 10e-15
+
+
+def synthetic_clocked(evaluate, precharge, loads):
+    """A clocked cell's run built from closed-form waveforms, with one evaluation and precharge delay in ps and
+    one load in F for each cycle."""
+    clock_changes = [moment for rise in CLOCK_RISES for moment in (rise, rise + CLOCK_HIGH)]
+    clock = pwl(steps([0.0] + [VDD, 0.0] * len(CLOCK_RISES), clock_changes))
+
+    # Each wave crosses half the supply STEP / 2 after its change, so a delay runs from change to change.
+    outputs, load_waves, supply_waves = {}, {}, []
+    for port in ("q", "qb"):
+        changes, load_pulses = [], []
+        for number, rise in enumerate(CLOCK_RISES):
+            if CLOCKED_RISING[number] != port:
+                continue
+            up, down = rise + evaluate[number], rise + CLOCK_HIGH + precharge[number]
+            changes += [up, down]
+            load_pulses += [pulse(up, loads[number] * VDD), pulse(down, -loads[number] * VDD)]
+            supply_waves.append(pulse(up, (loads[number] + CLOCKED_OWN_C) * VDD))
+        outputs[port] = pwl(steps([0.0] + [VDD, 0.0] * (len(changes) // 2), changes))
+        load_waves[port] = add(*load_pulses)
+    supply = [-current - CLOCKED_LEAK for current in add(*supply_waves)]
+    return energy.Trace(time=[moment * PS for moment in TIMES], input=clock, supply=supply, outputs=outputs,
+                        loads=load_waves, clock=[0.0] * len(TIMES))
+
+
+@pytest.mark.parametrize("slow_first", [True, False], ids=["slow_evaluation_first", "slow_evaluation_last"])
+def test_clocked_delays_are_the_worst_cycle(slow_first):
+    # Each output's slower evaluation and slower precharge lie in different cycles, and the order swaps both.
+    # Cycle 0 is left out, so its slower edges and greater load must not show.
+    order = (lambda pair: pair) if slow_first else (lambda pair: pair[::-1])
+    q_evaluate, q_precharge, q_load = order((60, 35)), order((25, 50)), order((30e-15, 34e-15))
+    qb_evaluate, qb_precharge, qb_load = order((55, 30)), order((20, 45)), order((20e-15, 22e-15))
+    evaluate = (80, q_evaluate[0], qb_evaluate[0], q_evaluate[1], qb_evaluate[1])
+    precharge = (85, q_precharge[0], qb_precharge[0], q_precharge[1], qb_precharge[1])
+    loads = (50e-15, q_load[0], qb_load[0], q_load[1], qb_load[1])
+    print(f"synthetic clocked run, evaluation delays {evaluate} ps, precharge delays {precharge} ps by cycle")
+    figures = energy.figures("cell", synthetic_clocked(evaluate, precharge, loads), VDD)
+    print(f"  {figures}")
+
+    # The evaluation and precharge delays are each the worst of their own, from different cycles.
+    assert figures["delay_evaluate_ps_q_cell"] == pytest.approx(60, abs=1e-6)
+    assert figures["delay_precharge_ps_q_cell"] == pytest.approx(50, abs=1e-6)
+    assert figures["delay_evaluate_ps_qb_cell"] == pytest.approx(55, abs=1e-6)
+    assert figures["delay_precharge_ps_qb_cell"] == pytest.approx(45, abs=1e-6)
+    assert figures["load_ff_q_cell"] == pytest.approx(32, rel=1e-6)
+    assert figures["load_ff_qb_cell"] == pytest.approx(21, rel=1e-6)
