@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import energy  # noqa: E402
-from benches.tree import TreeError, commit  # noqa: E402
+from benches.tree import TreeError, report_commit  # noqa: E402
 from char import views  # noqa: E402
 from char.deck import model_header, spiceinit  # noqa: E402
 
@@ -424,7 +424,8 @@ def arguments(argv):
     parser.add_argument("--signoff", default="build/keeper_dxor4/signoff",
                         help="folder of a signoff sim of the bench, whose energy figure these runs must meet")
     parser.add_argument("--out", default="build/keeper_dxor4")
-    parser.add_argument("--report", default="reports/keeper_dxor4.md")
+    parser.add_argument("--report", default="build/keeper_dxor4/keeper_dxor4.md",
+                        help="the report; one in reports/ needs a tree without uncommitted changes")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     return parser.parse_args(argv)
 
@@ -433,6 +434,10 @@ def main(argv=None):
     args = arguments(argv)
     start = time.monotonic()
     try:
+        # The commit that the report names, checked before any run
+        report = ROOT / args.report
+        tree = report_commit(report)
+
         if shutil.which(NGSPICE) is None:
             raise KeeperError(f"{NGSPICE} is not on PATH")
         if not os.environ.get("PDK_ROOT"):
@@ -442,7 +447,6 @@ def main(argv=None):
         pdk_root = Path(os.environ["PDK_ROOT"])
         library = views.read_library(args.config, ROOT)
         corners = views.liberty_corners(library)
-        tree = commit()
 
         # Rewrite the extracted cell
         netlist = ROOT / args.netlist
@@ -488,7 +492,6 @@ def main(argv=None):
 
     # Report
     command = " ".join(["$PYTHON_EXE benches/keeper_dxor4.py"] + list(sys.argv[1:] if argv is None else argv))
-    report = ROOT / args.report
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(report_lines(command, tree, args, names, results)) + "\n")
     failed = [name for name, (share, reference) in results.items() if not agrees(share.cell, reference)]

@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.tree import TreeError, report_commit  # noqa: E402
 from cells import manifest  # noqa: E402
 from char.views import LIBERTY_CORNERS, ViewError, read_lef  # noqa: E402
 from ipvane import template as row_template  # noqa: E402
@@ -262,12 +263,11 @@ def cross_check(report, values_path, values):
 
 
 def header(title, context):
-    state = " with uncommitted changes" if context["changed"] else ""
     compared, others = context["inputs"]
     return [
         f"# {title}",
         "",
-        f"This file is generated. At commit {context['commit']}{state}, `{context['command']}` wrote it "
+        f"This file is generated. At commit {context['commit']}, `{context['command']}` wrote it "
         f"from the run folder of `signoff run {context['config']}`. "
         f"The run ended with `SIGNOFF {context['verdict']}`. "
         f"Of the {compared + others} input files that the run lists, the {compared} that git tracks equal "
@@ -320,10 +320,11 @@ def fo4_text(cells, context):
                       f"{cell.entry.kit_peer}, its kit peer in the library manifest."]
         if cell.clocked:
             lines += [f"{name} is clocked. Its evaluation and precharge delays run from the 50% point of PC rising "
-                      "and falling to the output's 50% point. Its energy is per cycle of PC, with one data pair "
-                      "moving in each precharge, and holds the C V^2 that PC draws from its driver, which the clock "
-                      "energy gives alone. Its internal energy leaves out the C V^2 of the load of the output that "
-                      "rises. Each peer's energy is per input event."]
+                      "and falling to the output's 50% point, each the worst over the cycles in which that output "
+                      "rises, and its load is the mean over those cycles. Its energy is per cycle of PC, with one "
+                      "data pair moving in each precharge, and holds the C V^2 that PC draws from its driver, which "
+                      "the clock energy gives alone. Its internal energy leaves out the C V^2 of the load of the "
+                      "output that rises. Each peer's energy is per input event."]
         lines += [""]
 
         # One pair of tables for each set of figure kinds, in the order of the devices
@@ -422,6 +423,10 @@ def command(args):
 
 def build(args):
     """The text of both files."""
+    try:
+        tree = report_commit(args.out)
+    except TreeError as error:
+        raise ReportError(str(error)) from error
     if not os.environ.get("PDK_ROOT"):
         raise ReportError("PDK_ROOT is not set; it names the folder that holds ihp-sg13g2")
     kit_lef = Path(os.environ["PDK_ROOT"]) / KIT_LEF
@@ -462,9 +467,7 @@ def build(args):
     sizes = cell_sizes(report, run / "report.json", cells, row)
 
     context = {"command": command(args), "config": args.config, "verdict": report["verdict"],
-               "commit": git("rev-parse", "--short", "HEAD").strip(),
-               "changed": bool(git("status", "--porcelain", "--untracked-files=no").strip()),
-               "inputs": compare_inputs(report, run)}
+               "commit": tree, "inputs": compare_inputs(report, run)}
     return {"fo4.md": fo4_text(cells, context), "area.md": area_text(cells, sizes, row, kit_lef, context)}
 
 

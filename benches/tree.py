@@ -1,20 +1,70 @@
 """Commit of a generated report."""
 
+import re
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# The folder of committed reports, which only a clean tree may write
+REPORTS = "reports"
+
+# How many changed files an error names
+LISTED = 5
+
 
 class TreeError(Exception):
-    """A tree whose commit git can't name."""
+    """A tree whose commit git can't name, or that differs from it where a report needs a clean tree."""
 
 
-def commit(root=ROOT):
-    """The short commit of the tree, and whether tracked files differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True,
-                            text=True)
-    if head.returncode != 0 or status.returncode != 0:
-        raise TreeError(f"git could not name the commit: {(head.stderr + status.stderr).strip()}")
-    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
+def git(root, *words):
+    """The output of one git command in root."""
+    try:
+        done = subprocess.run(["git", *words], cwd=root, capture_output=True, text=True)
+    except OSError as error:
+        raise TreeError(f"git could not name the commit: git could not run ({error})") from None
+    if done.returncode != 0:
+        raise TreeError(f"git could not name the commit: {done.stderr.strip()}")
+    return done.stdout
+
+
+def commit(root=None, clean=False):
+    """The short commit of the tree, and whether tracked files differ from it.
+
+    With clean, a tree whose tracked files differ from the commit raises TreeError instead. Untracked files
+    are not looked at.
+    """
+    root = ROOT if root is None else Path(root)
+    head = git(root, "rev-parse", "--short", "HEAD").strip()
+    if not re.fullmatch(r"[0-9a-f]{4,64}", head):
+        raise TreeError(f"git could not name the commit: it answered {head!r}")
+    changed = [line[3:] for line in git(root, "status", "--porcelain", "--untracked-files=no").splitlines()
+               if line.strip()]
+    if not changed:
+        return head
+    if clean:
+        more = f" and {len(changed) - LISTED} more" if len(changed) > LISTED else ""
+        raise TreeError(f"tracked files differ from commit {head}: {', '.join(changed[:LISTED])}{more}")
+    return f"{head} with uncommitted changes"
+
+
+def in_reports(path, root=None):
+    """Whether a path lies in the reports folder of the tree."""
+    root = ROOT if root is None else Path(root)
+    return Path(path).resolve().is_relative_to((root / REPORTS).resolve())
+
+
+def report_commit(path, root=None):
+    """The commit that a report written to path names.
+
+    A report in reports/ needs a clean tree and raises TreeError otherwise. A report elsewhere, such as under
+    build/, names a changed tree plainly.
+    """
+    root = ROOT if root is None else Path(root)
+    if not in_reports(path, root):
+        return commit(root)
+    try:
+        return commit(root, clean=True)
+    except TreeError as error:
+        raise TreeError(f"{error}; a report in {REPORTS}/ names a clean commit, so commit first or write it "
+                        "under build/") from None

@@ -6,8 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from benches import tree
 from char import views
 from tests.paths import ROOT, load_script
+from tests.test_tree import committed_repository
 
 SCRIPT = ROOT / "benches" / "keeper_dxor4.py"
 CASES = ROOT / "tests" / "cases" / "keeper_dxor4"
@@ -254,3 +256,32 @@ def test_agreement_limit(share, agrees):
     reference = 53.7373
     print(f"{share:+.2%} from signoff's figure: {'agrees' if agrees else 'disagrees'}")
     assert keeper.agrees(reference * (1 + share), reference) == agrees
+
+
+# The report and the commit it names
+
+def test_report_goes_under_build_by_default():
+    report = keeper.arguments([]).report
+    print(f"default report: {report}")
+    assert report == "build/keeper_dxor4/keeper_dxor4.md"
+    assert not tree.in_reports(ROOT / report)
+
+
+@pytest.mark.parametrize("changed, place, message", [
+    (True, "reports/keeper_dxor4.md", "a report in reports/ names a clean commit"),
+    (True, "build/keeper_dxor4/keeper_dxor4.md", "PDK_ROOT is not set"),
+    (False, "reports/keeper_dxor4.md", "PDK_ROOT is not set"),
+], ids=["changed_into_reports", "changed_into_build", "clean_into_reports"])
+def test_only_a_clean_tree_passes_the_check_for_reports(tmp_path, monkeypatch, capsys, changed, place, message):
+    # PDK_ROOT is unset, so a run that passes the tree's check stops at the next one, before any ngspice run.
+    repository = committed_repository(tmp_path / "tree")
+    if changed:
+        (repository / "a.txt").write_text("two\n")
+    monkeypatch.setattr(tree, "ROOT", repository)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    status = keeper.main(["--report", str(repository / place)])
+    printed = capsys.readouterr().out
+    print(f"{'changed' if changed else 'clean'} tree, report into {place}: {printed.strip()}")
+    assert status == 1
+    assert "keeper: FAILED" in printed and message in printed
+    assert not (repository / place).exists()

@@ -7,7 +7,9 @@ import shutil
 
 import pytest
 
+from benches import tree
 from tests.paths import ROOT, load_script
+from tests.test_tree import committed_repository
 
 SCRIPT = ROOT / "benches" / "report.py"
 CASE = ROOT / "tests" / "cases" / "report"
@@ -282,3 +284,27 @@ def test_bounded_row_figure_is_one_of_its_corners(case, capsys, figure, passes):
     assert status == (0 if passes else 1)
     if not passes:
         assert "the two come from different runs" in capsys.readouterr().err
+
+
+# The tree whose commit the report names: a repository of its own, clean or with a.txt changed
+@pytest.mark.parametrize("changed, place, written", [
+    (False, "reports", True), (True, "reports", False), (True, "build/reports", True), (False, "build/reports", True),
+], ids=["clean_into_reports", "changed_into_reports", "changed_into_build", "clean_into_build"])
+def test_only_a_clean_tree_writes_into_reports(case, tmp_path, monkeypatch, capsys, changed, place, written):
+    repository = committed_repository(tmp_path / "tree")
+    if changed:
+        (repository / "a.txt").write_text("two\n")
+    monkeypatch.setattr(tree, "ROOT", repository)
+    case.out = repository / place
+    print(f"{'changed' if changed else 'clean'} tree, report into {place}")
+    status, files = case.write()
+    error = capsys.readouterr().err
+    assert status == (0 if written else 1)
+    if not written:
+        print(error.strip())
+        assert "a report in reports/ names a clean commit" in error
+        assert files == {}
+        return
+    state = " with uncommitted changes" if changed else ""
+    assert re.search(rf"At commit [0-9a-f]{{4,}}{state}, `", files["fo4.md"])
+    assert re.search(rf"At commit [0-9a-f]{{4,}}{state}, `", files["area.md"])
