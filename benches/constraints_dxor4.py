@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from liberty.parser import parse_liberty  # noqa: E402
 
-from benches.tree import TreeError, commit  # noqa: E402
+from benches.tree import TreeError, report_commit  # noqa: E402
 from char import views  # noqa: E402
 from char.deck import model_header, spiceinit  # noqa: E402
 
@@ -30,6 +30,12 @@ PAIRS = ("A", "B", "C", "D")
 OUTPUTS = ("Q", "QB")
 NGSPICE = "ngspice"
 
+# The precharged node that falls as each output rises (Q = !N1, QB = !N2), by its name in the extracted netlist
+FALLING_NODE = {"Q": "n1", "QB": "n2"}
+
+# What each run writes: the pins, and the falling nodes inside the instance xdut
+PROBES = {"PC": "v(pc)", "Q": "v(q)", "QB": "v(qb)", **{node: f"v(xdut.{node})" for node in FALLING_NODE.values()}}
+
 # The middle index point of every constraint table, and the fast slew of the low-width runs, in ns
 SLEW_NS = 0.113
 FAST_SLEW_NS = 0.01
@@ -38,13 +44,14 @@ INDEX_POINTS_NS = (0.01, 0.113, 1.28)
 # Share of a straight ramp between its 20% and 80% points
 SLEW_SHARE = 0.6
 
-# What works: output levels as shares of VDD, and the delay against the settled run
+# What works: output levels as shares of VDD, and the delay against the settled run. The high width also
+# takes LOW_SHARE for the falling node and half of VDD for the selected output.
 HIGH_SHARE, LOW_SHARE, PUSHOUT = 0.9, 0.1, 1.10
 
 # Bisection: runs per value and brackets in ns, failing end first. Each bracket holds both corners.
 RUNS = 8
 SETUP_BRACKET = (-0.64, 0.64)
-HIGH_BRACKET = (0.0, 5.12)
+HIGH_BRACKET = (0.0, 2.56)
 LOW_BRACKET = (0.0, 1.28)
 
 # The settled runs that setup and the low width are held against, in ns
@@ -57,10 +64,10 @@ MARGIN_NS, SHARE = 0.002, 0.05
 # The characteriser's bisection step in ns. The Liberty does not state it; --liberty-step overrides it.
 LIBERTY_STEP_NS = 0.005
 
-# Run timing in ns: quiet lead, the settling of an evaluation by load, and the largest time step. Against a
+# Run timing in ns: quiet lead, the settling of an evaluation at FO1, and the largest time step. Against a
 # 2 ps step, 5 ps moved the delays of the setup and low-width runs tried by less than 0.3 ps.
 LEAD_NS = 0.2
-SETTLE_NS = {"fanout_one": 2.0, "max_load": 5.0}
+SETTLE_NS = 2.0
 STEP_NS = 0.005
 
 # The swap: PC stays high this long, and A/AB move this long after PC rises, each case with the corners
@@ -158,12 +165,11 @@ def pwl(points):
 
 @dataclass(frozen=True)
 class Setting:
-    """One Liberty corner with its loads in pF."""
+    """One Liberty corner with its FO1 load in pF, the load of every run."""
 
     corner: views.Corner
     fanout_one: float
-    max_load: float
-    loads_from: str
+    load_from: str
 
 
 def deck_text(setting, netlist, waves, load_pf, stop_ns, step_ns, pdk_root, spice):
@@ -185,7 +191,7 @@ def deck_text(setting, netlist, waves, load_pf, stop_ns, step_ns, pdk_root, spic
               "set num_threads=1",
               "set wr_singlescale",
               f"tran {step_ns:g}n {stop_ns:.6g}n 0 {step_ns:g}n",
-              "wrdata run.data v(pc) v(q) v(qb)",
+              f"wrdata run.data {' '.join(PROBES.values())}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -241,7 +247,7 @@ def run(folder, text, stop_ns):
 
 @dataclass
 class Trace:
-    """Times in ns and the levels of PC, Q and QB in V."""
+    """Times in ns and the levels of the probes in V, by the names of PROBES."""
 
     times: list
     signals: dict
@@ -269,12 +275,12 @@ class Trace:
 
 
 def read_trace(path, stop_ns):
-    """The waveforms that wrdata writes: time, then v(pc), v(q) and v(qb), up to the run's stop time."""
+    """The waveforms that wrdata writes: time, then each probe, up to the run's stop time."""
     try:
         rows = Path(path).read_text().split("\n")
     except OSError as error:
         raise ConstraintError(f"{path}: {error.strerror}") from None
-    times, columns = [], {name: [] for name in ("PC", "Q", "QB")}
+    times, columns = [], {name: [] for name in PROBES}
     for number, row in enumerate(rows, 1):
         if not row.strip():
             continue
@@ -282,8 +288,8 @@ def read_trace(path, stop_ns):
             values = [float(word) for word in row.split()]
         except ValueError:
             raise ConstraintError(f"{path}:{number}: unparsed line") from None
-        if len(values) != 4:
-            raise ConstraintError(f"{path}:{number}: {len(values)} columns, expected 4")
+        if len(values) != len(columns) + 1:
+            raise ConstraintError(f"{path}:{number}: {len(values)} columns, expected {len(columns) + 1}")
         times.append(values[0] * 1e9)
         for name, value in zip(columns, values[1:]):
             columns[name].append(value)
@@ -297,17 +303,38 @@ def read_trace(path, stop_ns):
 # Judgement
 
 def evaluation(trace, vdd, output, clock_ns):
-    """Whether an evaluation ends right, and its delay from PC at 50% to the last 50% rise of the output."""
+    """Whether an evaluation ends right, and its delay from PC at 50% until it is right.
+
+    The delay runs to the last 50% rise of the output or, where it comes later, the last fall of the other
+    output below LOW_SHARE of VDD, since a short low phase can leave the other output high beside the new one.
+    """
     other = "QB" if output == "Q" else "Q"
     end = trace.times[-1]
     right = trace.at(output, end) > HIGH_SHARE * vdd and trace.at(other, end) < LOW_SHARE * vdd
     rises = trace.crossings(output, vdd / 2, True, clock_ns)
-    return right, (rises[-1] - clock_ns if rises else None)
+    if not rises:
+        return right, None
+    falls = trace.crossings(other, LOW_SHARE * vdd, False, clock_ns)
+    return right, max([rises[-1]] + falls[-1:]) - clock_ns
 
 
 def works(right, delay, settled):
     """An evaluation works where it ends right and its delay is within the pushout of the settled one."""
     return right and delay is not None and delay <= PUSHOUT * settled
+
+
+def completion(trace, vdd, output, clock_ns):
+    """Time from PC at 50% until the evaluation is complete: the last 50% rise of the output and the last fall
+    of its falling node below LOW_SHARE of VDD, whichever comes later; None where either is missing."""
+    rises = trace.crossings(output, vdd / 2, True, clock_ns)
+    falls = trace.crossings(FALLING_NODE[output], LOW_SHARE * vdd, False, clock_ns)
+    return max(rises[-1], falls[-1]) - clock_ns if rises and falls else None
+
+
+def evaluated(trace, vdd, output, falls):
+    """Whether the cell's own evaluation is complete as PC falls through 50% at a time: the node that falls
+    below LOW_SHARE of VDD and the selected output past half of VDD."""
+    return trace.at(FALLING_NODE[output], falls) < LOW_SHARE * vdd and trace.at(output, falls) > vdd / 2
 
 
 def bisect(trial, bracket, runs=RUNS):
@@ -383,11 +410,11 @@ class LibertyCell:
 
     setups: dict
     widths: dict
-    loads: object
+    fanout_one: object
 
 
 def read_liberty(path):
-    """Setup and width values at the middle index point, and the loads, of the cell in a Liberty file.
+    """Setup and width values at the middle index point, and the FO1 load, of the cell in a Liberty file.
 
     A file that can't be read or parsed raises; a cell or table that is missing gives its reason in place of
     the value.
@@ -433,8 +460,8 @@ def constraint(pins, pin, kind, key, dimensions, path):
 
 
 def liberty_loads(pins, path):
-    """FO1, the least load of the delay tables from PC, and the greater max_capacitance of Q and QB, in pF."""
-    least, greatest = [], []
+    """FO1, the least load of the delay tables from PC to Q and QB, in pF."""
+    least = []
     for output in OUTPUTS:
         pin = pins.get(output)
         if pin is None:
@@ -445,16 +472,13 @@ def liberty_loads(pins, path):
                     for key in ("cell_rise", "cell_fall"):
                         for table in timing.get_groups(key):
                             least += [float(value) for value in table.get_array("index_2").flatten()]
-            if pin.get("max_capacitance") is None:
-                return f"no max_capacitance on {output}"
-            greatest.append(float(pin.get("max_capacitance")))
         except Exception as error:
             raise ConstraintError(f"{path}: {CELL} pin {output}: unreadable load ({error})") from None
     if not least:
         return "no delay tables from PC"
-    if min(least) <= 0 or min(greatest) <= 0:
+    if min(least) <= 0:
         raise ConstraintError(f"{path}: {CELL}: a load of zero or less")
-    return min(least), max(greatest)
+    return min(least)
 
 
 # Measurements
@@ -469,9 +493,9 @@ class Bench:
     spice: dict
     workers: Workers
 
-    def simulate(self, waves, load, stop_ns):
-        """One run with both outputs loaded with FO1 (load "fanout_one") or max_capacitance ("max_load")."""
-        text = deck_text(self.setting, self.netlist, waves, getattr(self.setting, load), stop_ns, STEP_NS,
+    def simulate(self, waves, stop_ns):
+        """One run with both outputs loaded with FO1."""
+        text = deck_text(self.setting, self.netlist, waves, self.setting.fanout_one, stop_ns, STEP_NS,
                          self.pdk_root, self.spice)
         return self.workers.simulate(text, stop_ns)
 
@@ -484,14 +508,15 @@ def clock(edges, slew_ns=SLEW_NS):
     return Wave(0, tuple(edges), ramp_of(slew_ns))
 
 
-def settled_delay(bench, state):
-    """Delay from PC at 50% to the selected output at 50% at max_capacitance, the data constant throughout."""
+def settled_completion(bench, state):
+    """Time from PC at 50% until the evaluation of a data state is complete, the data constant throughout."""
     clock_ns = LEAD_NS + ramp_of(SLEW_NS)
-    trace = bench.simulate({**data_waves(state), "PC": clock([clock_ns])}, "max_load", clock_ns + SETTLE_NS["max_load"])
-    right, delay = evaluation(trace, bench.vdd, selected(state), clock_ns)
-    if not right or delay is None:
+    trace = bench.simulate({**data_waves(state), "PC": clock([clock_ns])}, clock_ns + SETTLE_NS)
+    right, _ = evaluation(trace, bench.vdd, selected(state), clock_ns)
+    complete = completion(trace, bench.vdd, selected(state), clock_ns)
+    if not right or complete is None:
         raise ConstraintError(f"{state_text(state)} does not evaluate {selected(state)}")
-    return delay
+    return complete
 
 
 def setup_run(bench, pair, rising, side):
@@ -502,7 +527,7 @@ def setup_run(bench, pair, rising, side):
 
     def attempt(setup):
         waves = {**data_waves(old, {pair: [clock_ns - setup]}), "PC": clock([clock_ns])}
-        trace = bench.simulate(waves, "fanout_one", clock_ns + SETTLE_NS["fanout_one"])
+        trace = bench.simulate(waves, clock_ns + SETTLE_NS)
         return evaluation(trace, bench.vdd, selected(new), clock_ns)
     return attempt
 
@@ -511,12 +536,12 @@ def low_run(bench, first):
     """A run with A/AB flipping fast as PC falls and PC rising again after a low width (ns)."""
     second = {**first, "A": 1 - first["A"]}
     rises = LEAD_NS + ramp_of(SLEW_NS)
-    falls = rises + SETTLE_NS["max_load"]
+    falls = rises + SETTLE_NS
 
     def attempt(width):
         again = falls + width
         waves = {**data_waves(first, {"A": [falls]}, FAST_SLEW_NS), "PC": clock([rises, falls, again])}
-        trace = bench.simulate(waves, "max_load", again + SETTLE_NS["max_load"])
+        trace = bench.simulate(waves, again + SETTLE_NS)
         return evaluation(trace, bench.vdd, selected(second), again)
     return attempt
 
@@ -538,18 +563,21 @@ def low_value(bench, first):
     return settled_bisection(low_run(bench, first), LONG_LOW_NS, LOW_BRACKET, f"a low phase of {LONG_LOW_NS:g} ns")
 
 
-def high_value(bench, state):
-    """The high width at which the selected output passes 90% before PC falls back through 50%."""
+def high_run(bench, state):
+    """A run with PC high for a width (ns) from its rising to its falling 50% crossing; gives whether the
+    evaluation is complete as PC falls."""
     clock_ns = LEAD_NS + ramp_of(SLEW_NS)
     output = selected(state)
 
     def trial(width):
         falls = clock_ns + width
-        trace = bench.simulate({**data_waves(state), "PC": clock([clock_ns, falls])}, "max_load",
-                               falls + ramp_of(SLEW_NS))
-        passed = trace.crossings(output, HIGH_SHARE * bench.vdd, True, clock_ns)
-        return bool(passed) and passed[0] <= falls
-    return bisect(trial, HIGH_BRACKET)
+        trace = bench.simulate({**data_waves(state), "PC": clock([clock_ns, falls])}, falls + ramp_of(SLEW_NS))
+        return evaluated(trace, bench.vdd, output, falls)
+    return trial
+
+
+def high_value(bench, state):
+    return bisect(high_run(bench, state), HIGH_BRACKET)
 
 
 def swap_levels(bench, after):
@@ -559,8 +587,7 @@ def swap_levels(bench, after):
     rises = LEAD_NS + ramp_of(SLEW_NS)
     falls = rises + SWAP_HIGH_NS
     moves = {"A": [rises + after]} if after is not None else {}
-    trace = bench.simulate({**data_waves(state, moves), "PC": clock([rises, falls])}, "fanout_one",
-                           falls + ramp_of(SLEW_NS))
+    trace = bench.simulate({**data_waves(state, moves), "PC": clock([rises, falls])}, falls + ramp_of(SLEW_NS))
     before = falls - ramp_of(SLEW_NS) / 2
     return {output: trace.at(output, before) / bench.vdd for output in OUTPUTS}
 
@@ -606,9 +633,9 @@ def task(workers, label, function, *arguments):
     return result
 
 
-def slowest(delays, output):
-    """The state with the longest settled delay of an output, or the first failure among its states."""
-    chosen = {text: value for text, value in delays.items() if selected(parse_state(text)) == output}
+def slowest(times, output):
+    """The state of an output whose settled evaluation completes last, or the first failure among its states."""
+    chosen = {text: value for text, value in times.items() if selected(parse_state(text)) == output}
     failed = [f"{text}: {value}" for text, value in chosen.items() if isinstance(value, str)]
     if failed:
         raise ConstraintError(failed[0])
@@ -621,15 +648,16 @@ def measure(benches, workers, jobs):
         def submit(label, function, *arguments):
             return pool.submit(task, workers, label, function, *arguments)
 
-        # Settled delays at max_capacitance, for the slowest states, and the swap
-        delays, swaps = {}, {}
+        # Settled evaluations, for the slowest states, and the swap
+        complete, swaps = {}, {}
         for name, bench in benches.items():
-            delays[name] = {state_text(state): submit(f"{name} settled {state_text(state)}", settled_delay, bench,
-                                                      state) for state in states()}
+            complete[name] = {state_text(state): submit(f"{name} settled evaluation {state_text(state)}",
+                                                        settled_completion, bench, state) for state in states()}
             swaps[name] = {after: submit(f"{name} {'no swap' if after is None else f'swap at {after:g} ns'}",
                                          swap_levels, bench, after)
                            for after in [after for after, _ in SWAPS] + [None]}
-        delays = {name: {text: future.result() for text, future in found.items()} for name, found in delays.items()}
+        complete = {name: {text: future.result() for text, future in found.items()}
+                    for name, found in complete.items()}
 
         # Bisections, by figure and state
         runs = {}
@@ -642,7 +670,7 @@ def measure(benches, workers, jobs):
             runs[(name, "high")] = {}
             for output in OUTPUTS:
                 try:
-                    state = slowest(delays[name], output)
+                    state = slowest(complete[name], output)
                 except ConstraintError as error:
                     runs[(name, "high")][output] = f"no slowest state: {error}"
                     continue
@@ -699,19 +727,20 @@ def row(name, figure, liberty, liberty_step):
 def swap_rows(swap, corner):
     """Rows of the swap runs at a corner: (run, Q, QB, pass, counted), levels as shares of VDD.
 
-    A listed miss is shown but not counted in the verdict.
+    A listed miss is shown but not counted in the verdict, whether it fails or passes. A listed case whose run
+    failed is counted, because a run that can't give its levels is never a listed miss.
     """
     rows = []
-    cases = [(after, f"A/AB swapped {after:g} ns after PC rises", corner not in misses) for after, misses in SWAPS]
-    for after, name, counted in cases + [(None, "no swap", True)]:
+    cases = [(after, f"A/AB swapped {after:g} ns after PC rises", corner in misses) for after, misses in SWAPS]
+    for after, name, listed in cases + [(None, "no swap", False)]:
         levels = swap[after]
-        if not counted:
+        if listed:
             name += " (listed miss)"
         if isinstance(levels, str):
-            rows.append((name, f"failed: {levels}", "", False, counted))
+            rows.append((name, f"failed: {levels}", "", False, True))
         else:
             rows.append((name, f"{levels['Q']:.3f}", f"{levels['QB']:.3f}", swap_passes(levels, after is not None),
-                         counted))
+                         not listed))
     return rows
 
 
@@ -719,24 +748,39 @@ def mark(passed):
     return "yes" if passed else "no"
 
 
-def report_lines(command, sections, liberty_step):
-    """The Markdown report; sections hold (corner, text, rows, swap rows)."""
+def swap_mark(passed, counted):
+    """The pass column of a swap row; a listed miss says whether it still misses."""
+    if counted:
+        return mark(passed)
+    return "yes, unexpected pass" if passed else "no, listed miss"
+
+
+def report_lines(command, sections, liberty_step, tree):
+    """The Markdown report and its verdict; sections hold (corner, text, rows, swap rows), tree names the commit."""
     lines = ["# Constraints of ipv_dxor4_1", "",
-             f"This file is generated. At commit {commit()}, `{command}` wrote it from its own ngspice runs on the "
+             f"This file is generated. At commit {tree}, `{command}` wrote it from its own ngspice runs on the "
              f"extracted netlist of {CELL}, one run folder per worker and one thread per run.", "",
              "## Method", "",
              f"Each setup is measured at a data slew and a PC slew of {SLEW_NS} ns, and each width at a PC slew of "
-             f"{SLEW_NS} ns, the middle index point of each table. Setup is measured for each pair in both "
-             "directions at all eight states of the other pairs, and the low width from all sixteen data states. "
-             "The high width is measured at the slowest state of each output. The worst value stands.", "",
+             f"{SLEW_NS} ns, the middle index point of each table. Every run loads Q and QB with FO1, the least load "
+             "of the delay tables from PC. Setup is measured for each pair in both directions at all eight states "
+             "of the other pairs, and the low width from all sixteen data states. The worst value stands.", "",
+             "The high width is the shortest high phase of PC, from its rising to its falling 50% crossing, after "
+             "which the cell's own evaluation is complete. At the falling 50% crossing of PC the node that falls "
+             f"(N1 where Q is selected, N2 where QB is) must be below {LOW_SHARE:.0%} of VDD and the selected output "
+             "past 50% of VDD. It is measured at the slowest data state of each output, the state whose evaluation "
+             "completes last in a run with PC held high, and the greater of the two outputs stands.", "",
              f"Each value is bisected in {RUNS} runs, which run neither end of the bracket. Setup and the low width "
              f"also take one run at a settled value, with the data edge {SETTLED_SETUP_NS:g} ns before PC or a low "
-             f"phase of {LONG_LOW_NS:g} ns, whose delay the trials must keep within {PUSHOUT - 1:.0%}. The bisection "
-             f"steps are {step_ps(SETUP_BRACKET)} ps for setup, {step_ps(HIGH_BRACKET)} ps for the high width and "
-             f"{step_ps(LOW_BRACKET)} ps for the low width, and the characteriser's step is taken as "
+             f"phase of {LONG_LOW_NS:g} ns, whose delay the trials must keep within {PUSHOUT - 1:.0%}. The delay "
+             f"runs until the selected output has passed 50% of VDD and the other is below {LOW_SHARE:.0%}. "
+             f"The bisection steps are {step_ps(SETUP_BRACKET)} ps for setup, {step_ps(HIGH_BRACKET)} ps for the high "
+             f"width and {step_ps(LOW_BRACKET)} ps for the low width, and the characteriser's step is taken as "
              f"{liberty_step * 1000:g} ps.", "",
              "A measured value agrees with the Liberty value where they differ by no more than the sum of both "
-             f"steps plus {MARGIN_NS * 1000:g} ps, or {SHARE:.0%} of the Liberty value, whichever is larger.", ""]
+             f"steps plus {MARGIN_NS * 1000:g} ps, or {SHARE:.0%} of the Liberty value, whichever is larger. A swap "
+             "run that is a listed miss at a corner is shown but does not decide the verdict; where it passes, its "
+             "row says so as an unexpected pass.", ""]
     for corner, text, rows, swap in sections:
         lines += [f"## {corner}", "", text, ""]
         if rows:
@@ -747,10 +791,10 @@ def report_lines(command, sections, liberty_step):
         if swap:
             lines += ["The swap holds B, C and D low and reads Q and QB as PC starts to fall, at FO1.", "",
                       "| Run | Q (share of VDD) | QB (share of VDD) | Pass |", "|---|---|---|---|"]
-            lines += [f"| {' | '.join(cells)} | {mark(passed)} |" for *cells, passed, _ in swap]
+            lines += [f"| {' | '.join(cells)} | {swap_mark(passed, counted)} |" for *cells, passed, counted in swap]
             lines.append("")
     verdict = passes(sections)
-    lines.append("Every figure agrees." if verdict else "At least one figure disagrees, failed or was not measured.")
+    lines.append(tally(sections) + ".")
     return lines, verdict
 
 
@@ -759,6 +803,31 @@ def passes(sections):
     return bool(sections) and all(rows and swap and all(passed for *_, passed in rows)
                                   and all(passed for *_, passed, counted in swap if counted)
                                   for _, _, rows, swap in sections)
+
+
+def counted_text(count, total, noun, verbs):
+    """For example "1 of 2 counted swap runs passes"; verbs holds the singular and the plural form."""
+    return f"{count} of {total} {noun}{'' if total == 1 else 's'} {verbs[0] if count == 1 else verbs[1]}"
+
+
+def plural(count, singular, many):
+    return f"{count} {singular if count == 1 else many}"
+
+
+def tally(sections):
+    """Agreements, counted swap runs, listed misses and unexpected passes over every corner."""
+    rows = [passed for _, _, found, _ in sections for *_, passed in found]
+    swap = [(passed, counted) for _, _, _, found in sections for *_, passed, counted in found]
+    counted = [passed for passed, is_counted in swap if is_counted]
+    listed = [passed for passed, is_counted in swap if not is_counted]
+    text = (f"{counted_text(sum(rows), len(rows), 'figure', ('agrees', 'agree'))}; "
+            f"{counted_text(sum(counted), len(counted), 'counted swap run', ('passes', 'pass'))}; "
+            f"{plural(listed.count(False), 'listed miss', 'listed misses')}, "
+            f"{plural(listed.count(True), 'unexpected pass', 'unexpected passes')}")
+    unmeasured = sum(1 for _, _, found, _ in sections if not found)
+    if unmeasured:
+        text += f"; {plural(unmeasured, 'corner', 'corners')} not measured"
+    return text
 
 
 def step_ps(bracket):
@@ -775,18 +844,21 @@ def arguments(argv):
     parser.add_argument("--netlist", default=f"build/extracted/{CELL}.spice")
     parser.add_argument("--lib", default="lib", help="folder of the Liberty files ipvane_<corner>.lib")
     parser.add_argument("--out", default="build/constraints_dxor4")
-    parser.add_argument("--report", default="reports/constraints_dxor4.md")
+    parser.add_argument("--report", default="build/constraints_dxor4/constraints_dxor4.md",
+                        help="the report; one under reports/ needs a clean tree")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                         help="ngspice processes at once (default: one per free core)")
     parser.add_argument("--corner", action="append", help="a Liberty corner (default: both)")
     parser.add_argument("--liberty-step", type=float, default=LIBERTY_STEP_NS,
                         help="the characteriser's bisection step in ns")
-    parser.add_argument("--loads", type=float, nargs=2, metavar=("FO1", "MAX"),
-                        help="loads in pF for a Liberty without the cell; the values are measured and the run fails")
+    parser.add_argument("--load", type=float, metavar="FO1",
+                        help="the FO1 load in pF for a Liberty without the cell; the values are measured and the run "
+                             "fails")
     return parser.parse_args(argv)
 
 
 def check_netlist(path):
+    """The cell's subcircuit with its ports and the internal nodes that the high width probes."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -794,10 +866,25 @@ def check_netlist(path):
     header = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", text, flags=re.M | re.I)
     if header is None or header.group(1).split() != PORTS:
         raise ConstraintError(f"{path}: no subcircuit {CELL} with the ports {' '.join(PORTS)}")
+    end = re.search(r"^\.ends\b", text[header.end():], flags=re.M | re.I)
+    if end is None:
+        raise ConstraintError(f"{path}: the subcircuit {CELL} has no .ends")
+
+    # Nodes of the body: every word of an element line but its name and its parameters
+    nodes = set()
+    for line in text[header.end():header.end() + end.start()].splitlines():
+        words = line.split()
+        if words and not words[0].startswith(("*", ".")):
+            nodes |= {word.lower() for word in words[1:] if "=" not in word}
+    missing = [node for node in FALLING_NODE.values() if node not in nodes]
+    if missing:
+        raise ConstraintError(f"{path}: the subcircuit {CELL} has no node {' or '.join(missing)}, which the high "
+                              "width probes as the falling node of " +
+                              " and ".join(output for output, node in FALLING_NODE.items() if node in missing))
 
 
 def prepare(args):
-    """Corners, their Liberty figures and the run setting of each corner that has loads."""
+    """Corners, their Liberty figures and the run setting of each corner that has a load."""
     if shutil.which(NGSPICE) is None:
         raise ConstraintError(f"{NGSPICE} is not on PATH")
     if not os.environ.get("PDK_ROOT"):
@@ -809,17 +896,17 @@ def prepare(args):
     check_netlist(ROOT / args.netlist)
     liberty = {corner.name: read_liberty(ROOT / args.lib / f"ipvane_{corner.name}.lib") for corner in corners}
 
-    # Loads from the Liberty, or from --loads where it lacks them
+    # FO1 from the Liberty, or from --load where it lacks it
     settings = {}
     for corner in corners:
-        loads = liberty[corner.name].loads
-        if not isinstance(loads, str):
-            settings[corner.name] = Setting(corner, *loads, "the Liberty")
-        elif args.loads:
-            settings[corner.name] = Setting(corner, *args.loads, "--loads")
-        log(f"{corner.name}: " + (f"loads {settings[corner.name].fanout_one:g} and {settings[corner.name].max_load:g} "
-                                  f"pF from {settings[corner.name].loads_from}" if corner.name in settings
-                                  else f"{loads}; not measured without --loads"))
+        load = liberty[corner.name].fanout_one
+        if not isinstance(load, str):
+            settings[corner.name] = Setting(corner, load, "the Liberty")
+        elif args.load:
+            settings[corner.name] = Setting(corner, args.load, "--load")
+        log(f"{corner.name}: " + (f"FO1 {settings[corner.name].fanout_one:g} pF from "
+                                  f"{settings[corner.name].load_from}" if corner.name in settings
+                                  else f"{load}; not measured without --load"))
     return library, corners, liberty, settings
 
 
@@ -827,21 +914,35 @@ def section(corner, args, liberty, setting, figures):
     """One corner's part of the report."""
     source = f"{args.lib}/ipvane_{corner.name}.lib"
     if setting is None:
-        return (corner.name, f"Not measured, because {source} gives no loads: {liberty.loads}.", [], [])
-    text = (f"The Liberty values are read from {source}. The runs load Q and QB with {setting.fanout_one:g} pF (FO1) "
-            f"for setup and the swap, and with {setting.max_load:g} pF (max_capacitance) for the widths, both from "
-            f"{setting.loads_from}.")
-    if isinstance(liberty.loads, str):
-        text += f" The Liberty gives no loads: {liberty.loads}."
+        return (corner.name, f"Not measured, because {source} gives no FO1 load: {liberty.fanout_one}.", [], [])
+    text = (f"The Liberty values are read from {source}. Every run, for setup, both widths and the swap, loads Q and "
+            f"QB with {setting.fanout_one:g} pF (FO1) from {setting.load_from}.")
+    if isinstance(liberty.fanout_one, str):
+        text += f" The Liberty gives no FO1 load: {liberty.fanout_one}."
     return (corner.name, text, compare(figures, liberty, args.liberty_step), swap_rows(figures["swap"], corner.name))
+
+
+def outcome_lines(sections):
+    """A log line for every row: pass or FAIL, and for a listed miss whether it still misses."""
+    lines = []
+    for corner, _, rows, swap in sections:
+        for name, state, measured, value, *_, passed in rows:
+            lines.append(f"{corner} {name}: measured {measured} ({state}), Liberty {value}: "
+                         f"{'pass' if passed else 'FAIL'}")
+        for name, q, qb, passed, counted in swap:
+            outcome = ("pass" if passed else "FAIL") if counted else ("unexpected pass" if passed else "listed miss")
+            lines.append(f"{corner} {name}: Q {q}, QB {qb} of VDD: {outcome}")
+    return lines
 
 
 def main(argv=None):
     args = arguments(argv)
     start = time.monotonic()
+    report = ROOT / args.report
     try:
+        report_commit(report)
         library, corners, liberty, settings = prepare(args)
-    except (ConstraintError, views.ViewError) as error:
+    except (ConstraintError, views.ViewError, TreeError) as error:
         log(f"FAILED {error}")
         return 1
 
@@ -853,24 +954,25 @@ def main(argv=None):
     log(f"{len(benches)} corners, {args.jobs} jobs, run folders in {args.out}")
     figures = measure(benches, workers, args.jobs)
 
-    # Compare and report
+    # Compare
     sections = [section(corner, args, liberty[corner.name], settings.get(corner.name), figures.get(corner.name))
                 for corner in corners]
+    for line in outcome_lines(sections):
+        log(line)
+
+    # Report, naming the commit again in case the tree changed during the runs
     command = " ".join(["$PYTHON_EXE benches/constraints_dxor4.py"] + list(sys.argv[1:] if argv is None else argv))
     try:
-        lines, verdict = report_lines(command, sections, args.liberty_step)
+        lines, verdict = report_lines(command, sections, args.liberty_step, report_commit(report))
     except TreeError as error:
-        log(f"FAILED: {error}; no report written")
+        log(f"FAILED {error}; no report written")
         return 1
-    (ROOT / args.report).parent.mkdir(parents=True, exist_ok=True)
-    (ROOT / args.report).write_text("\n".join(lines) + "\n")
-    for corner, _, rows, swap in sections:
-        for name, state, measured, value, *_, passed in rows:
-            log(f"{corner} {name}: measured {measured} ({state}), Liberty {value}: {'pass' if passed else 'FAIL'}")
-        for name, q, qb, passed, _ in swap:
-            log(f"{corner} {name}: Q {q}, QB {qb} of VDD: {'pass' if passed else 'FAIL'}")
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines) + "\n")
     log(f"wrote {args.report}; {workers.runs} runs in {time.monotonic() - start:.0f} s")
-    log("every figure agrees" if verdict else "FAILED: at least one figure disagrees, failed or was not measured")
+    log(tally(sections))
+    if not verdict:
+        log("FAILED: a figure disagrees, failed or was not measured, or a counted swap run fails")
     return 0 if verdict else 1
 
 

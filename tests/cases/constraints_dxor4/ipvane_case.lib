@@ -158,7 +158,7 @@ library (ipvane_case) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.01, 0.113, 1.28");
-          values ("1.9, 2.04, 2.3");
+          values ("0.38, 0.44, 0.61");
         }
         fall_constraint (width_3) {
           index_1 ("0.01, 0.113, 1.28");
