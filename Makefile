@@ -38,25 +38,31 @@ views: lef lib
 	$(PYTHON) -m char.specify --liberty lib/ipvane_typ_1p20V_25C.lib --verilog cells/verilog
 
 # Measure setup, pulse widths and the swap of ipv_dxor4_1 on its extracted netlist, against the committed Liberty.
-# The characteriser's largest bisection step at the middle table point is 12 ps, that of the high phase of
-# PC at the slow corner.
+# The characteriser's largest bisection step at the middle table point is that of the low phase of PC, a
+# geometric search from 1 ps to 8.94 ns in seven rounds, whose answer lies within 6.9% above the boundary:
+# 11.5 ps at the slow corner's 0.167 ns. The bench takes 12 ps.
+CONSTRAINTS_REPORT ?= build/constraints_dxor4/constraints_dxor4.md
 constraints: lib
-	$(call timed,$(PYTHON) benches/constraints_dxor4.py --liberty-step 0.012 $(if $(JOBS),--jobs $(JOBS)),constraints)
+	$(call timed,$(PYTHON) benches/constraints_dxor4.py --liberty-step 0.012 --report $(CONSTRAINTS_REPORT) $(if $(JOBS),--jobs $(JOBS)),constraints)
 
 # Measure the energy per cycle of ipv_dxor4_1 through its feedback PMOS T1 and T2 in the FO4 bench, on the
 # extracted cell, beside signoff's own run of the unchanged bench, whose energy figure it must meet.
 KEEPER_OUT = build/keeper_dxor4
+KEEPER_REPORT ?= $(KEEPER_OUT)/keeper_dxor4.md
 keeper: cells lef
 	$(call timed,signoff extract -j $(or $(JOBS),2) --out $(KEEPER_OUT)/extract $(SIGNOFF_CONFIG) ipv_dxor4_1 sg13g2_buf_1 sg13g2_xor2_1,keeper extract)
 	$(call timed,signoff sim -j $(or $(JOBS),2) --out $(KEEPER_OUT)/signoff $(SIGNOFF_CONFIG) fo4_dxor4_1,keeper signoff sim)
-	$(call timed,$(PYTHON) benches/keeper_dxor4.py --signoff $(KEEPER_OUT)/signoff --out $(KEEPER_OUT) $(if $(JOBS),--jobs $(JOBS)),keeper)
+	$(call timed,$(PYTHON) benches/keeper_dxor4.py --signoff $(KEEPER_OUT)/signoff --out $(KEEPER_OUT) --report $(KEEPER_REPORT) $(if $(JOBS),--jobs $(JOBS)),keeper)
 
 signoff: cells lef lib
 	$(call timed,signoff run $(SIGNOFF_CONFIG),signoff)
 
-# Write the FO4 and area tables in reports/ from a fresh sign-off run.
+# Rewrite reports/ from fresh runs. Each report names the commit it was made at, so commit first: the
+# scripts refuse to write into reports/ from a tree with changed tracked files.
 reports: signoff
 	$(call timed,$(PYTHON) benches/report.py --run $(SIGNOFF_RUN) --out reports --config $(SIGNOFF_CONFIG),reports)
+	$(MAKE) --no-print-directory constraints CONSTRAINTS_REPORT=reports/constraints_dxor4.md
+	$(MAKE) --no-print-directory keeper KEEPER_REPORT=reports/keeper_dxor4.md
 
 pytest:
 	$(call timed,$(PYTHON) -m pytest -v tests,pytest)

@@ -8,10 +8,10 @@ Voltage Switch Logic (CVSL) cells, which follow the circuits of "Cascode
 Voltage Switch Logic: A Differential CMOS Logic Family" (Heller, Griffin,
 Davis and Thoma, ISSCC 1984, paper WAM 1.3), Figures 1, 5 and 6.
 
-The library holds ``ipv_tap``, ``ipv_inv_8``, ``ipv_buf_16`` and the CVSL
-buffer ``ipv_dbuf_2``, with their LEF, Liberty and Verilog views. The other
-cells of the specification are not built yet, and each stands as a row in
-``signoff/pending``.
+The library holds ``ipv_tap``, ``ipv_inv_8``, ``ipv_buf_16``, the CVSL
+buffer ``ipv_dbuf_2`` and the clocked CVSL 4-way XOR ``ipv_dxor4_1``, with
+their LEF, Liberty and Verilog views. The other cells of the specification are
+not built yet, and each stands as a row in ``signoff/pending``.
 
 The row
 -------
@@ -117,7 +117,7 @@ CDL (``*.DIFFPAIR``), the LEF (``PROPERTY DIFFPAIR``) and the Liberty view
      - Clocked CVSL 4-way XOR with precharge on PC and feedback devices T1
        and T2
      - three ``sg13g2_xor2_1``
-     - Drawn and sized, not characterised yet
+     - Built
    * - ``ipv_inv_2``, ``ipv_inv_16``
      - A, Y
      - Y = !A
@@ -153,6 +153,8 @@ Drive both rails of every input pair of a CVSL cell, switching together with
 complementary levels. An input state with both rails low is not legal. With
 both rails high, both trees of ``ipv_dbuf_2`` conduct and both outputs are
 high, which its Liberty functions ``Q = A | !AB`` and ``QB = AB | !A`` state.
+The data of ``ipv_dxor4_1`` must also stay unchanged while PC is high, as its
+timing contract below states.
 
 Drawing the cells
 -----------------
@@ -359,6 +361,12 @@ false slew violation. The Liberty writer refuses a library whose tables use
 two axes, or whose slowest output transition at ``max_capacitance`` passes
 the inputs' ``max_transition``.
 
+Every table template carries its ``index_1`` and ``index_2``, as the kit's
+templates do, because Yosys's ABC cannot read a template without them. Each
+template takes the indices of the least table of its shape, and every table
+still states its own. ``tests/test_abc.py`` maps a small design with
+``abc -liberty`` on the typical Liberty, alone and together with the kit's.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -369,10 +377,13 @@ the inputs' ``max_transition``.
      - Seven loads in equal ratios from one input of the same cell (FO1) to
        FO32, so that the loads scale with the cell's drive. A short pre-run
        measures FO1, and every load is rounded to three significant figures,
-       so a rebuild gives the same index. ``max_capacitance`` is the largest
-       load at which every output transition of the cell stays within the
-       last input slew. It is the last load for every cell but
-       ``ipv_dxor4_1``, whose weak outputs reach that slew short of FO32.
+       so a rebuild gives the same index. ``max_capacitance`` is the load at
+       which the slowest output transition of the cell reaches the last input
+       slew, interpolated between the two table loads around it and rounded
+       down. Where the transition stays within that slew across the whole
+       table, it is the last table load, never an extrapolation. Only the
+       outputs of ``ipv_dxor4_1`` at the slow corner reach that slew inside
+       the table.
    * - Delay and transition
      - 50% of the supply on input and output, and 20% to 80% for
        transitions, as in the kit's Liberty. The input slew is the 20% to 80%
@@ -444,12 +455,16 @@ are complementary pairs. The characteriser times it in these steps.
        reference run and seven trials. The worst state of the other pairs is
        found first, at the middle point, with six trials each.
    * - Pulse widths
-     - ``min_pulse_width`` on PC at the same three PC slews, with each
-       output's slowest data state and both outputs at ``max_capacitance``.
+     - ``min_pulse_width`` on PC at the same three PC slews, with both
+       outputs at the least load of the tables. The high width takes each
+       output's data state with the latest evaluation at the middle slew, and
+       the low width each output's state with the slowest rise.
 
 A trial works when the output that the new data selects ends above 90% of
-the supply, the other ends below 10%, and the delay from PC to the selected
-output is at most 10% longer than with the data settled long before PC.
+the supply and the other below 10%, and when, 10% later than the delay from
+PC with the data settled long before, the selected output is past 50% and
+the other below 10%. The second reading catches an output of the earlier data
+that stays high beside the new one after a short low phase.
 
 .. list-table::
    :header-rows: 1
@@ -462,13 +477,19 @@ output is at most 10% longer than with the data settled long before PC.
        moves the cell from one output to the other. Both outputs carry FO1,
        where the delay is shortest and its 10% allowance least.
    * - High phase
-     - PC stays high for the trial width, 50% to 50%. The output must pass
-       90% of the supply before PC falls through 50%.
+     - PC stays high for the trial width, 50% to 50%. As PC falls through
+       50%, the selected output must be past 50% of the supply and the node
+       that it inverts (N1 for Q, N2 for QB, named in the library manifest)
+       below 10%. This is the cell's own evaluation. Whether the output stays
+       valid long enough at a larger load is a path that STA times through
+       the arc from PC.
    * - Low phase
      - After a full evaluation PC falls, pair A switches at that 50% crossing
        with the fastest slew, and PC rises again after the trial width. The
        second evaluation must work. The search is geometric, since the width
-       spans decades.
+       spans decades. Its floor is 1 ps, and where a phase that short still
+       works, as it can at the slowest PC slew, whose edge holds PC near the
+       middle for most of its length, 1 ps stands.
 
 The supply current of a clocked cell never settles within a run. After PC
 falls, the tree's internal nodes charge again through devices that barely
@@ -485,10 +506,14 @@ typical Liberty. Each delay is the ``cell_rise`` and ``cell_fall`` at the
 middle index point of its tables, which the block's comment states.
 
 The block of a clocked cell also holds timing checks at the middle index
-point of their tables. Each data pin gets a ``$setup`` against the rising
-edge of the clock, the larger of its ``setup_rising`` rise and fall
-constraints. The clock gets a ``$width`` for its high phase and one for its
-low phase, from its ``min_pulse_width`` rise and fall constraints. The checks
+point of their tables. The clock gets a ``$width`` for its high phase and one
+for its low phase, from its ``min_pulse_width`` rise and fall constraints.
+Each data pin gets a ``$setuphold`` against the rising edge of the clock. Its
+setup is the larger of the pin's ``setup_rising`` rise and fall constraints,
+and its hold is the high width, since data must stay for the whole high
+phase. The setups of ``ipv_dxor4_1`` are negative, and a simulator honours a
+negative limit only in ``$setuphold``, where ``$setup`` would read it as
+zero. The writer refuses a setup and hold that leave no window. The checks
 have no notifier. Icarus Verilog compiled with ``-gspecify`` skips them with a
 warning each. Yosys has no ``$width`` in a ``specify`` block, so it reads
 such a model only with the block skipped. The X of ``ipv_dxor4_1`` after a
@@ -933,9 +958,11 @@ flows in precharge, while the same keeper helps to recharge that node.
      - 5.69
      - 1.25
 
-The run of ``make keeper`` at commit 02c7780 wrote these figures to ``reports/keeper_dxor4.md``,
-and its cell energy equals that of ``signoff sim`` of the unchanged bench in
-the same run of ``make keeper``. ``tests/test_keeper_dxor4.py`` compares the
+A run of ``make keeper`` at commit 02c7780 gave these figures, and
+``reports/keeper_dxor4.md`` holds its report. Its cell energy equals that of
+``signoff sim`` of the unchanged bench in the same run. ``make keeper`` writes
+its report under ``build/``, and ``make reports`` rewrites the one in
+``reports/``. ``tests/test_keeper_dxor4.py`` compares the
 integration with a hand calculation on resistors that fight ideal switches.
 
 .. list-table::
@@ -1004,8 +1031,7 @@ limit, a size that is not committed, it passes drc and abutment.
 Timing rules
 ~~~~~~~~~~~~
 
-This part states the timing rules that the views of ``ipv_dxor4_1`` will
-follow.
+The views of ``ipv_dxor4_1`` follow these timing rules.
 
 While PC is low, the cell precharges and both outputs are low. When PC rises,
 the cell evaluates and one output rises. The Liberty function is
@@ -1014,7 +1040,18 @@ delay arc starts at PC.
 
 Data must be valid and complementary before PC rises and must stay unchanged
 until PC falls. A data change while PC is high discharges the second node as
-well, nothing recharges it before PC falls, and Q and QB are then both high.
+well, and nothing recharges it before PC falls, so the outputs no longer show
+the data that was valid when PC rose. The constraint bench below shows what a
+swap of A and AB does.
+
+One ``ipv_dxor4_1`` therefore cannot yet feed another on the same phase of
+PC. The first cell's outputs rise during evaluation, which is a data change at
+the inputs of the second cell while its PC is high. The paper chains its
+clocked stages in a domino mode, in which both rails of a pair wait low and
+one of them rises once. That mode is step 13 of the plan, and
+``signoff/pending`` holds it. Until it is built, feed the data pins from logic
+that changes only while PC is low, such as registers on the falling edge of
+PC.
 
 .. list-table::
    :header-rows: 1
@@ -1026,24 +1063,51 @@ well, nothing recharges it before PC falls, and Q and QB are then both high.
      - Each data pin has a ``setup_rising`` check against PC. OpenSTA times no
        nochange check, and it infers no clock-gating check on a cell whose
        arcs all start at PC, so the Liberty holds no hold check.
-   * - Block constraints
-     - The data must stay unchanged from PC rising to PC falling. The block's
-       SDC calls ``ipvane_dxor4_nochange`` from ``lib/ipvane_constraints.tcl``,
-       described below. An ordinary hold against the falling edge would be
-       timed against the falling edge of the cycle before, so data launched
-       by the rising edge of PC would pass. A test with data launched by the
-       rising edge of PC must report a violation.
    * - Liberty, PC
      - ``min_pulse_width`` for the high and the low phase of PC, measured at
-       both corners with worst-case data and load. A low phase that is too
-       short leaves the nodes without precharge, and a high phase shorter than
-       the discharge of the tall stack leaves the evaluation unfinished. Either
-       gives Q = QB = 1 with setup and hold met.
+       both corners with the worst data state and both outputs at the least
+       load of the tables. A high phase shorter than its width ends before
+       the evaluation has finished, and a low phase shorter than its width
+       leaves the nodes short of their precharge, so that the next evaluation
+       is late or wrong. In each bisection, the trials under the width failed
+       these judges.
+   * - Block constraints
+     - The data must stay unchanged from PC rising to PC falling, and both
+       phases of the clock on PC must be at least their widths at both
+       corners. The block's SDC calls ``ipvane_dxor4_nochange`` from
+       ``lib/ipvane_constraints.tcl``, described below. An ordinary hold
+       against the falling edge would be timed against the falling edge of
+       the cycle before, so data launched by the rising edge of PC would
+       pass. A test with data launched by the rising edge of PC must report
+       a violation.
    * - Verilog model
      - Both outputs go to X when data moves while PC is high.
        ``tests/test_dxor4_model.py`` shows this, and the sign-off fault
        ``dxor4_1_swap_in_evaluation`` plants a model without it, which the
-       test must catch.
+       test must catch. The ``specify`` block holds the setups, the hold
+       through the high width and both widths.
+
+The widths at the middle PC slew of 0.113 ns, as the committed Liberty gives
+them, are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - High phase (ns)
+     - Low phase (ns)
+   * - ``typ_1p20V_25C``
+     - 0.429
+     - 0.126
+   * - ``slow_1p08V_125C``
+     - 0.638
+     - 0.167
+
+The first Liberty of the cell took the high width with both outputs at
+``max_capacitance``. That gave 2.09 ns at the typical corner, seven times the
+FO4 evaluation delay, so the model's ``$width`` check failed every cycle of a
+500 MHz clock (design review, finding 22).
 
 ``signoff``'s arcs check does not simulate the setup or the pulse widths of
 ``ipv_dxor4_1``. It reports them as not simulated, since no input sequence
@@ -1057,9 +1121,14 @@ Constraint bench
 again with its own decks and its own bisection, on the extracted netlist at
 both Liberty corners, and compares each figure with the committed Liberty at
 the middle point of its table. ``make constraints`` runs it after the Liberty
-is built, and ``make test`` runs it too. It writes
-``reports/constraints_dxor4.md`` and exits non-zero when a figure disagrees or
-can't be measured.
+is built, and ``make test`` runs it too. It writes its report to
+``build/constraints_dxor4/constraints_dxor4.md`` and exits non-zero when a
+figure disagrees or can't be measured. ``make reports`` writes the same
+report to ``reports/constraints_dxor4.md``, and only from a tree whose
+tracked files equal their commit, which the report names with the command.
+
+Every run loads Q and QB with FO1, the least load of the Liberty's delay
+tables from PC.
 
 .. list-table::
    :header-rows: 1
@@ -1071,9 +1140,13 @@ can't be measured.
      - Each pair in both directions, at all eight states of the other pairs.
        The worst state stands.
    * - High phase
-     - At the slowest state of each output, at ``max_capacitance``.
+     - At the data state of each output whose evaluation completes last with
+       PC held high. As PC falls through 50%, the selected output must be
+       past 50% and its node below 10% of the supply.
    * - Low phase
-     - From all sixteen data states, at ``max_capacitance``.
+     - From all sixteen data states. The second evaluation must end right,
+       and within 10% more than its delay after a long low phase the new
+       output must be past 50% and the old one below 10% of the supply.
    * - Swap
      - A/AB swapped 1.0 ns after PC rises, when the first evaluation has
        finished at both corners, must leave Q and QB both above 90% of the
@@ -1083,12 +1156,14 @@ can't be measured.
 A figure agrees where it lies within the sum of both bisection steps plus
 2 ps, or within 5% of the Liberty value, whichever is larger. The bench's
 bisection never runs the ends of its bracket, so each agreement also shows a
-trial just below the width or setup that failed. The report states the
-figures of the run that wrote it.
+trial just below the width or setup that failed. The report's last line
+counts the figures that agree, the counted swap runs that pass, the listed
+misses and the unexpected passes.
 
 Two swap cases fail and stay as listed misses, which the report shows but
 which do not decide its verdict, and ``tests/test_constraints_dxor4.py``
-keeps each as an expected failure.
+keeps each as an expected failure. A listed miss that passes is shown and
+logged as an unexpected pass, without failing the run.
 
 .. list-table::
    :header-rows: 1
@@ -1111,8 +1186,12 @@ Constraints in a block
 
 Source ``lib/ipvane_constraints.tcl`` in the block's SDC after
 ``create_clock``, and call ``ipvane_dxor4_nochange`` with the name of the
-clock on PC. For each data pin of every ``ipv_dxor4_1`` in the design it sets
-three constraints.
+clock on PC and the Ipvane Liberty of every corner, for example::
+
+   ipvane_dxor4_nochange clk [list lib/ipvane_typ_1p20V_25C.lib lib/ipvane_slow_1p08V_125C.lib]
+
+For each data pin of every ``ipv_dxor4_1`` in the design it sets three
+constraints.
 
 .. list-table::
    :header-rows: 1
@@ -1130,16 +1209,44 @@ three constraints.
        the launching edge itself.
 
 Data launched by the rising edge of PC then arrives inside the high phase and
-violates the hold, and data launched by the falling edge meets it. The
-procedure reads the high phase from the clock's waveform, so PC must carry the
-clock in its own sense, through buffers only. It stops with an error when the
-clock does not exist, when the design holds no ``ipv_dxor4_1``, when an
-instance has no Liberty cell, or when PC does not carry the clock.
+violates the hold, and data launched by the falling edge meets it. For an
+ideal clock the high phase is that of the clock's waveform. For a propagated
+clock it is the latest falling arrival at PC less the earliest rising one.
+
+The procedure then compares both phases of the clock at each PC with the
+``min_pulse_width`` of PC in every Liberty file that you give. OpenSTA 3.1
+checks no pulse width on this pin, and ``signoff`` reads widths only at the
+clock pins of registers, so nothing else checks them. The width is
+interpolated at the slew of PC, and the check resolves 1 ps. For each corner
+and phase the procedure prints a ``VIOLATED`` line for every PC under its
+width, or a ``met`` line with the least margin. After a violation it ends
+with an error, so a flow that sources the SDC stops there.
+
+The procedure stops with an error in these cases.
+
+* The clock does not exist, or the design holds no ``ipv_dxor4_1``.
+* An instance has no Liberty cell, or PC does not carry the clock.
+* PC takes the clock inverted, in both senses (through an XOR, for example),
+  or together with another clock. A path through buffers or an even number of
+  inverters is accepted.
+* A Liberty file is missing, garbled or given twice, or lacks the widths.
+
+It does not check these. With only the typical Liberty loaded, the slow width
+is read at the typical slew. Clock uncertainty, and a latency set apart for
+the rising and falling edge of an ideal clock, are not taken off the phases.
+The check runs when the SDC is read, so a clock propagated later needs another
+call.
 
 ``tests/test_sta.py`` feeds one ``ipv_dxor4_1`` from flops of the kit on the
 rising edge of PC and another from flops on the falling edge, with a high
-phase of 1.5 ns in a 4 ns period. The first must violate the hold on every
+phase of 2.5 ns in a 4 ns period. The first must violate the hold on every
 data pin and the second must meet it. The setup of data launched one period
 earlier must meet the Liberty's ``setup_rising``, and a period 10 ps shorter
-than the least that meets it must violate. These tests need the Liberty of
-``ipv_dxor4_1`` and fail until it is committed.
+than the least that meets it must violate. Each phase of PC at its width
+must pass and 1 ps under it must fail, at slews under, between, on and past
+the table points, and a phase between the two corners' widths must be caught
+by the greater one. The short low phase of design review finding 25, a 1 GHz
+clock with waveform {0 0.88}, must be reported. A PC through a buffer or two
+inverters must be accepted, and a PC through one inverter, an XOR or a
+multiplexer of two clocks refused. A propagated clock's phases and slew at PC
+are compared with a hand calculation from its buffer's delays.

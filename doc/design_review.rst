@@ -11,7 +11,10 @@ The plan was reviewed before any design work, in three passes that each
 hunted one kind of failure (ordinary operation, limits and mode changes, and
 budgets), and a second reading added findings 12 to 16. A review of the
 repaired plan added findings 17 to 20. A review of the built library found
-the faults L1 to L8.
+the faults L1 to L8. A read of the views of ``ipv_dxor4_1`` with the tools
+that a user of the library runs added findings 22, 23 and 25. Findings 21
+and 24 to 29 of that review belong to later steps and are not on this page
+yet.
 
 First review
 ------------
@@ -43,8 +46,8 @@ First review
        ``signoff`` does not simulate it.
      - high
      - A data swap during evaluation discharges the second node, and nothing
-       recharges it before PC falls. Q and QB are then both high, while a short
-       hold after the rising edge of PC reads as met.
+       recharges it before PC falls, so the outputs no longer show the data,
+       while a short hold after the rising edge of PC reads as met.
      - Delay arcs from PC only, a setup on each data pin against PC rising,
        data held through the high phase (finding 12), a Verilog model that
        gives X when data moves while PC is high, the cell's own constraint
@@ -53,8 +56,11 @@ First review
        during evaluation until PC falls, and the sign-off fault
        ``dxor4_1_swap_in_evaluation`` plants a model without the X, which
        the test must catch. ``benches/constraints_dxor4.py`` measures each
-       setup again at both corners, agrees with the Liberty, and shows Q and
-       QB both high after a swap 1.0 ns into evaluation.
+       setup again at both corners and agrees with the Liberty. After a swap
+       of A and AB 1.0 ns into evaluation it shows Q at the supply and QB at
+       0.933 of it at the slow corner. At the typical corner QB ends at 0.899,
+       under the 90% that the bench counts as high, and that case stays a
+       listed miss.
        ``tests/test_sta.py`` covers the data held through the high phase.
      - Built
    * - 3
@@ -69,8 +75,9 @@ First review
        the four cells at both corners took 156 s in a run of ``.ci/run`` held
        to two cores with ``taskset`` at commit 515c72f, and 86 s on eight cores
        with the library's slew axis at commit b865008.
-     - Built for the four cells. ``ipv_dxor4_1`` and its constraints are not
-       built yet.
+     - Built for the five central cells. Characterisation of all five,
+       ``ipv_dxor4_1`` and its constraints among them, took 941 s in a run of
+       ``.ci/run`` held to two cores with ``taskset`` at commit 5610189.
    * - 4
      - The ORFS platform overrides the block's site and cell names.
      - medium
@@ -203,8 +210,8 @@ Second reading
      - high
      - STA pairs an ordinary hold against the falling edge with the fall one
        cycle earlier, so data launched by the rising edge of PC passes hold by
-       most of a cycle, while in the circuit it changes during evaluation and
-       gives Q = QB = 1.
+       most of a cycle, while in the circuit it changes during evaluation,
+       after which the outputs no longer show the data.
      - The data pins are timed so that data stays stable through the high
        phase of PC that it entered. OpenSTA times no non-change check and
        infers no clock-gating check on this cell, so the block's constraints
@@ -237,15 +244,17 @@ Second reading
    * - 14
      - PC has no minimum pulse width.
      - high
-     - A low phase too short to precharge, or a high phase shorter than the
-       discharge of the tall stack, gives Q = QB = 1 with setup and hold met.
+     - A low phase too short to precharge leaves N1 or N2 short of the
+       supply, and a high phase shorter than the discharge of the tall stack
+       ends the evaluation unfinished, with setup and hold met either way.
      - ``min_pulse_width`` on PC for both phases, measured at both corners
-       with worst-case data and load.
+       with the worst data state. Finding 22 sets the load and the judge of
+       the high phase, and finding 25 the check in a block.
      - ``benches/constraints_dxor4.py`` measures both widths again at both
-       corners with its own bisection, which tries a width just below each,
-       and agrees with the Liberty. ``signoff``'s arcs check does not
-       simulate them for this cell, since no input sequence that its
-       precharge rule allows shows them.
+       corners with its own bisection, whose trials just under each width
+       fail, and compares them with the Liberty. ``signoff``'s arcs check
+       does not simulate them for this cell, since no input sequence that
+       its precharge rule allows shows them.
      - Built
    * - 15
      - ``cvsl.mirror`` passes an unbalanced XOR tree by swapping only the top
@@ -322,7 +331,8 @@ Review of the repaired plan
        keeper`` runs. In the same run ``benches/keeper_dxor4.py`` measures the
        energy per cycle through T1 and T2 of the extracted cell in that bench
        at both corners, most of it in evaluation, and writes it with its
-       share to ``reports/keeper_dxor4.md``. The cell guide gives the
+       share to a report, which ``make reports`` puts in
+       ``reports/keeper_dxor4.md``. The cell guide gives the
        figures. ``tests/test_keeper_dxor4.py`` checks that measurement
        against a hand calculation on resistors that fight ideal switches. The
        sizing sweep shows the cost of wider T1 and T2, 7.28 fJ more per cycle
@@ -339,6 +349,72 @@ Review of the repaired plan
      - The tap distance on the routed block, with the script's test one site
        past the limit.
      - Not built yet.
+
+Review of the clocked XOR4
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 7 22 22 22 9
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - 22
+     - The high pulse width of PC was measured at ``max_capacitance``, and no
+       timer enforced it.
+     - high
+     - The first Liberty gave 2.086 ns at the typical corner, seven times the
+       FO4 evaluation, so the model's ``$width`` failed every cycle of a
+       500 MHz clock. At the slow corner ``max_capacitance`` was rounded down
+       to a table load, which made the slow width smaller than the typical.
+     - The high width is the cell's own evaluation: as PC falls, the
+       selected output is past 50% and its node below 10% of the supply, at
+       the least load of the tables, with the worst data state.
+       ``max_capacitance`` is interpolated at the slew limit and is never an
+       extrapolation. The ``specify`` block writes each setup in a
+       ``$setuphold``, which honours a negative limit.
+     - ``tests/test_clocked_limits.py`` tests the judge one step on each side
+       of both levels, and the pick of the worst state in both orders.
+       ``tests/test_clocked.py`` tests the interpolation of
+       ``max_capacitance`` against a hand value. ``benches/constraints_dxor4.py``
+       measures the high width again with its own decks and compares it with
+       the Liberty.
+     - Built. The committed Liberty gives 0.429 ns at the typical corner and
+       the middle PC slew.
+   * - 23
+     - Yosys's ABC fails on the committed Liberty.
+     - high
+     - ``abc -liberty`` on a one-inverter design ended in ``ABC failed with
+       status B``, with our Liberty alone or merged with the kit's, because
+       the table templates had no ``index_1`` or ``index_2``.
+     - Every template carries its indices, as the kit's do.
+     - ``tests/test_abc.py`` maps a small design on the committed typical
+       Liberty, alone and merged with the kit's, and shows that the same
+       Liberty without template indices fails.
+     - Built.
+   * - 25
+     - Nothing checks the low phase of PC, and an inverted PC passed the
+       constraint script.
+     - high
+     - A 1 GHz clock with waveform {0 0.88} leaves a 0.12 ns low phase, under
+       the low width, and every report stayed clean, because OpenSTA 3.1
+       checks no pulse width on PC and ``signoff`` reads widths only at
+       register clock pins. With PC driven through an inverter, the script
+       applied a hold of the clock's 1.5 ns high phase where PC is high for
+       2.5 ns.
+     - ``ipvane_dxor4_nochange`` compares both phases of the clock at each PC
+       with the Liberty widths at every corner that it is given, ends with an
+       error on a violation, and refuses a PC that takes the clock inverted.
+     - ``tests/test_sta.py``: each phase at its width passes and 1 ps under
+       it fails, a phase between the two corners' widths is caught by the
+       greater, the clock of the failing case is reported, and an inverted
+       PC is refused.
+     - Built.
 
 Review of the built library
 ---------------------------

@@ -2,7 +2,7 @@
 
 Ipvane is a set of KLayout QA decks for IHP SG13G2 cell libraries. The decks check what the kit's own DRC and LVS decks leave out: the row template, pin access, tap distance, guard rings, and the circuit rules of differential Cascode Voltage Switch Logic (CVSL). You prove the decks on a tall-row library of our own, with 5.04 um rows, which is built from source and signed off in every CI run.
 
-The library holds the tap `ipv_tap`, the inverter `ipv_inv_8` and the buffer `ipv_buf_16`, whose NMOS lie in guard rings, and the CVSL differential buffer `ipv_dbuf_2`. The decks are not built yet. Everything of the specification that is not built or not met stands as a row in `signoff/pending`, which every run prints.
+The library holds the tap `ipv_tap`, the inverter `ipv_inv_8` and the buffer `ipv_buf_16`, whose NMOS lie in guard rings, the CVSL differential buffer `ipv_dbuf_2` and the clocked CVSL 4-way XOR `ipv_dxor4_1`. The decks are not built yet. Everything of the specification that is not built or not met stands as a row in `signoff/pending`, which every run prints.
 
 ## Set-up
 
@@ -19,10 +19,10 @@ Then these commands do the work.
 |---|---|
 | `make` | Builds the library from source and signs it off |
 | `make test` | Builds and characterises the library, runs the tests, signs off, runs the constraint bench, prints the pending list and each step's wall time |
-| `make constraints` | Measures the setup and pulse widths of `ipv_dxor4_1` again with its own bench and compares them with the Liberty |
-| `make keeper` | Measures the energy per cycle of `ipv_dxor4_1` that flows through its feedback PMOS T1 and T2 |
+| `make constraints` | Measures the setup and pulse widths of `ipv_dxor4_1` again with its own bench, compares them with the Liberty and writes its report under `build/` |
+| `make keeper` | Measures the energy per cycle of `ipv_dxor4_1` that flows through its feedback PMOS T1 and T2, with its report under `build/` |
 | `make views` | Copies the rebuilt LEF and Liberty over the committed ones and writes the Verilog delays, after you have read the difference |
-| `make reports` | Signs off, then writes the FO4 and area tables in `reports/` from that run |
+| `make reports` | Signs off, then rewrites every report in `reports/` from fresh runs. Commit first, because each report names the clean commit that made it |
 
 `make test` needs pytest and the `liberty-parser` package. CI installs both with `bash .ci/run`, which then calls `make test`.
 
@@ -59,7 +59,7 @@ The row template `templates/ipvane_tall.toml` is the specification of the row. E
 | `lef/` | Committed LEF, written by `python -m cells.lef` |
 | `lib/` | Committed Liberty at both Liberty corners, written by `python -m char.liberty`, and the timing constraints that a block's SDC sources |
 | `benches/` | ngspice decks that `signoff` runs at every corner, the energy measurement that reads their waveforms, and the report script |
-| `reports/` | FO4 and area tables of a sign-off run, written by `benches/report.py`, the sizing sweep and the constraint bench of `ipv_dxor4_1` |
+| `reports/` | FO4 and area tables of a sign-off run, written by `benches/report.py`, and the reports of the sizing sweep, the constraint bench and the keeper bench of `ipv_dxor4_1`, each naming the commit and command that made it |
 | `signoff/` | Sign-off configuration, specification and the pending list |
 | `tests/` | pytest suites, with the project's own test inputs in `tests/cases/` |
 | `doc/` | Cell guide, rule reference and design review |
