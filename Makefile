@@ -58,7 +58,7 @@ signoff: cells lef lib
 	$(call timed,signoff run $(SIGNOFF_CONFIG),signoff)
 
 # Rewrite reports/ from fresh runs. Each report names the commit it was made at, so commit first: the
-# scripts refuse to write into reports/ from a tree with changed tracked files.
+# scripts refuse to write into reports/ where a tracked file outside reports/ differs from its commit.
 reports: signoff
 	$(call timed,$(PYTHON) benches/report.py --run $(SIGNOFF_RUN) --out reports --config $(SIGNOFF_CONFIG),reports)
 	$(MAKE) --no-print-directory constraints CONSTRAINTS_REPORT=reports/constraints_dxor4.md

@@ -28,11 +28,12 @@ def git(root, *words):
     return done.stdout
 
 
-def commit(root=None, clean=False):
+def commit(root=None, clean=False, apart=None):
     """The short commit of the tree, and whether tracked files differ from it.
 
-    With clean, a tree whose tracked files differ from the commit raises TreeError instead. Untracked files
-    are not looked at.
+    With clean, a tree whose tracked files differ from the commit raises TreeError instead. Changes in the
+    folder apart do not count then, so that one report of a run may follow another. Untracked files are not
+    looked at.
     """
     root = ROOT if root is None else Path(root)
     head = git(root, "rev-parse", "--short", "HEAD").strip()
@@ -40,6 +41,8 @@ def commit(root=None, clean=False):
         raise TreeError(f"git could not name the commit: it answered {head!r}")
     changed = [line[3:] for line in git(root, "status", "--porcelain", "--untracked-files=no").splitlines()
                if line.strip()]
+    if clean and apart:
+        changed = [path for path in changed if not path.startswith(f"{apart}/")]
     if not changed:
         return head
     if clean:
@@ -57,14 +60,14 @@ def in_reports(path, root=None):
 def report_commit(path, root=None):
     """The commit that a report written to path names.
 
-    A report in reports/ needs a clean tree and raises TreeError otherwise. A report elsewhere, such as under
-    build/, names a changed tree plainly.
+    A report in reports/ needs a tree whose tracked files outside reports/ equal the commit, and raises
+    TreeError otherwise. A report elsewhere, such as under build/, names a changed tree plainly.
     """
     root = ROOT if root is None else Path(root)
     if not in_reports(path, root):
         return commit(root)
     try:
-        return commit(root, clean=True)
+        return commit(root, clean=True, apart=REPORTS)
     except TreeError as error:
         raise TreeError(f"{error}; a report in {REPORTS}/ names a clean commit, so commit first or write it "
                         "under build/") from None

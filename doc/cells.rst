@@ -1125,7 +1125,8 @@ is built, and ``make test`` runs it too. It writes its report to
 ``build/constraints_dxor4/constraints_dxor4.md`` and exits non-zero when a
 figure disagrees or can't be measured. ``make reports`` writes the same
 report to ``reports/constraints_dxor4.md``, and only from a tree whose
-tracked files equal their commit, which the report names with the command.
+tracked files outside ``reports/`` equal their commit, which the report names
+with the command.
 
 Every run loads Q and QB with FO1, the least load of the Liberty's delay
 tables from PC.

@@ -140,3 +140,23 @@ def test_commit_that_git_cannot_name_fails(tmp_path, monkeypatch, case, clean):
     with pytest.raises(TreeError, match=message) as error:
         commit(tree, clean=clean)
     print(f"{case}: {error.value}")
+
+
+@pytest.mark.parametrize("changed, refused", [("reports/fo4.md", False), ("reports_old/fo4.md", True),
+                                              ("a.txt", True)])
+def test_report_may_follow_another_report_of_the_run(repository, changed, refused):
+    # A report rewritten in reports/ by an earlier step of make reports does not count as a changed source
+    for name in ("reports/fo4.md", "reports_old/fo4.md"):
+        (repository / name).parent.mkdir(exist_ok=True)
+        (repository / name).write_text("one\n")
+    git(repository, "add", "reports", "reports_old")
+    git(repository, *IDENTITY, "commit", "-q", "-m", "reports")
+    head = commit(repository)
+    (repository / changed).write_text("two\n")
+    print(f"{changed} changed: {'refused' if refused else 'accepted'} for a report in reports/")
+    if refused:
+        with pytest.raises(TreeError, match=changed):
+            report_commit(repository / "reports" / "area.md", repository)
+    else:
+        assert report_commit(repository / "reports" / "area.md", repository) == head
+    assert report_commit(repository / "build" / "area.md", repository) == f"{head} with uncommitted changes"
