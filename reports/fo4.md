@@ -1,6 +1,6 @@
 # FO4 delay and energy beside the kit peers
 
-This file is generated. At commit 78edbc8, `$PYTHON_EXE benches/report.py --run build/signoff/ipvane --out reports` wrote it from the run folder of `signoff run signoff/ipvane.toml`. The run ended with `SIGNOFF OPEN`. Of the 37 input files that the run lists, the 24 that git tracks equal this tree's files, and the other 13 were not compared.
+This file is generated. At commit bf4cf39, `$PYTHON_EXE benches/report.py --run build/signoff/ipvane --out reports` wrote it from the run folder of `signoff run signoff/ipvane.toml`. The run ended with `SIGNOFF OPEN`. Of the 37 input files that the run lists, the 24 that git tracks equal this tree's files, and the other 13 were not compared.
 
 Every figure comes from the sign-off benches at a fanout of 4, at both Liberty corners. The load is the charge into the four load inputs in the output's rise, over VDD. A delay runs from the input's 50% point, or the crossing of the two input rails of a differential cell, to the output's 50% point. Total energy is the energy drawn from the cell's VDD per input event, less leakage. Internal energy also leaves out the C V^2 of each output's load in the event where that output rises.
 
@@ -73,14 +73,14 @@ It also stands beside sg13g2_buf_2_pair, two sg13g2_buf_2 with one on each rail.
 
 ipv_dxor4_1 stands beside sg13g2_xor2_1_tree, an XOR4 tree of three sg13g2_xor2_1 in two levels.
 The kit has no cell of its function, so sg13g2_xor2_1_tree stands in place of sg13g2_xor2_1, its kit peer in the library manifest.
-ipv_dxor4_1 is clocked. Its evaluation and precharge delays run from the 50% point of PC rising and falling to the output's 50% point. Its energy is per cycle of PC, with one data pair moving in each precharge, and holds the C V^2 that PC draws from its driver, which the clock energy gives alone. Its internal energy leaves out the C V^2 of the load of the output that rises. Each peer's energy is per input event.
+ipv_dxor4_1 is clocked. Its evaluation and precharge delays run from the 50% point of PC rising and falling to the output's 50% point, each the worst over the cycles in which that output rises, and its load is the mean over those cycles. Its energy is per cycle of PC, with one data pair moving in each precharge, and holds the C V^2 that PC draws from its driver, which the clock energy gives alone. Its internal energy leaves out the C V^2 of the load of the output that rises. Each peer's energy is per input event.
 
 | Corner | Cell | Load (fF) | Evaluation delay (ps) | Precharge delay (ps) |
 |---|---|---|---|---|
-| typ_1p20V_25C | ipv_dxor4_1 Q | 8.03 | 298.83 | 243.40 |
-| typ_1p20V_25C | ipv_dxor4_1 QB | 8.49 | 336.07 | 273.59 |
-| slow_1p08V_125C | ipv_dxor4_1 Q | 7.93 | 472.10 | 392.94 |
-| slow_1p08V_125C | ipv_dxor4_1 QB | 8.39 | 531.96 | 443.33 |
+| typ_1p20V_25C | ipv_dxor4_1 Q | 8.00 | 298.83 | 243.40 |
+| typ_1p20V_25C | ipv_dxor4_1 QB | 8.48 | 336.07 | 273.59 |
+| slow_1p08V_125C | ipv_dxor4_1 Q | 7.90 | 472.10 | 392.94 |
+| slow_1p08V_125C | ipv_dxor4_1 QB | 8.37 | 531.96 | 443.33 |
 
 | Corner | Cell | Total energy (fJ) | Internal energy (fJ) | Clock energy (fJ) |
 |---|---|---|---|---|
