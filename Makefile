@@ -41,9 +41,9 @@ views: lef lib
 # The characteriser's largest bisection step at the middle table point is that of the low phase of PC, a
 # geometric search from 1 ps to 8.94 ns in seven rounds, whose answer lies within 6.9% above the boundary:
 # 11.5 ps at the slow corner's 0.167 ns. The bench takes 12 ps.
-CONSTRAINTS_REPORT ?= build/constraints_dxor4/constraints_dxor4.md
+CONSTRAINTS = $(PYTHON) benches/constraints_dxor4.py --liberty-step 0.012 $(if $(JOBS),--jobs $(JOBS))
 constraints: lib
-	$(call timed,$(PYTHON) benches/constraints_dxor4.py --liberty-step 0.012 --report $(CONSTRAINTS_REPORT) $(if $(JOBS),--jobs $(JOBS)),constraints)
+	$(call timed,$(CONSTRAINTS) --report build/constraints_dxor4/constraints_dxor4.md,constraints)
 
 # Measure the energy per cycle of ipv_dxor4_1 through its feedback PMOS T1 and T2 in the FO4 bench, on the
 # extracted cell, beside signoff's own run of the unchanged bench, whose energy figure it must meet.
@@ -61,7 +61,7 @@ signoff: cells lef lib
 # scripts refuse to write into reports/ where a tracked file outside reports/ differs from its commit.
 reports: signoff
 	$(call timed,$(PYTHON) benches/report.py --run $(SIGNOFF_RUN) --out reports --config $(SIGNOFF_CONFIG),reports)
-	$(MAKE) --no-print-directory constraints CONSTRAINTS_REPORT=reports/constraints_dxor4.md
+	$(call timed,$(CONSTRAINTS) --report reports/constraints_dxor4.md,constraints)
 	$(MAKE) --no-print-directory keeper KEEPER_REPORT=reports/keeper_dxor4.md
 
 pytest:

@@ -958,9 +958,9 @@ flows in precharge, while the same keeper helps to recharge that node.
      - 5.69
      - 1.25
 
-A run of ``make keeper`` at commit 02c7780 gave these figures, and
-``reports/keeper_dxor4.md`` holds its report. Its cell energy equals that of
-``signoff sim`` of the unchanged bench in the same run. ``make keeper`` writes
+The run of ``make reports`` at commit bf4cf39 wrote these figures to
+``reports/keeper_dxor4.md``, and its cell energy equals that of ``signoff
+sim`` of the unchanged bench in the same run. ``make keeper`` writes
 its report under ``build/``, and ``make reports`` rewrites the one in
 ``reports/``. ``tests/test_keeper_dxor4.py`` compares the
 integration with a hand calculation on resistors that fight ideal switches.
