@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from liberty.parser import parse_liberty  # noqa: E402
 
-from benches.tree import TreeError, report_commit  # noqa: E402
+from benches.tree import REPORT_HELP, TreeError, report_commit  # noqa: E402
 from char import views  # noqa: E402
 from char.deck import model_header, spiceinit  # noqa: E402
 
@@ -845,7 +845,7 @@ def arguments(argv):
     parser.add_argument("--lib", default="lib", help="folder of the Liberty files ipvane_<corner>.lib")
     parser.add_argument("--out", default="build/constraints_dxor4")
     parser.add_argument("--report", default="build/constraints_dxor4/constraints_dxor4.md",
-                        help="the report; one under reports/ needs a clean tree")
+                        help=REPORT_HELP)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                         help="ngspice processes at once (default: one per free core)")
     parser.add_argument("--corner", action="append", help="a Liberty corner (default: both)")

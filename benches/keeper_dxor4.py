@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import energy  # noqa: E402
-from benches.tree import TreeError, report_commit  # noqa: E402
+from benches.tree import REPORT_HELP, TreeError, report_commit  # noqa: E402
 from char import views  # noqa: E402
 from char.deck import model_header, spiceinit  # noqa: E402
 
@@ -425,7 +425,7 @@ def arguments(argv):
                         help="folder of a signoff sim of the bench, whose energy figure these runs must meet")
     parser.add_argument("--out", default="build/keeper_dxor4")
     parser.add_argument("--report", default="build/keeper_dxor4/keeper_dxor4.md",
-                        help="the report; one in reports/ needs a tree without uncommitted changes")
+                        help=REPORT_HELP)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     return parser.parse_args(argv)
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import energy  # noqa: E402
-from benches.tree import TreeError, report_commit  # noqa: E402
+from benches.tree import REPORT_HELP, TreeError, report_commit  # noqa: E402
 from char import deck, views  # noqa: E402
 
 CELL = "ipv_dxor4_1"
@@ -248,7 +248,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/ipvane.toml")
     parser.add_argument("--out", default="build/size_dxor4")
     parser.add_argument("--report", default="build/size_dxor4/size_dxor4.md",
-                        help="the report; one in reports/ needs a clean tree")
+                        help=REPORT_HELP)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--reuse", action="store_true", help="keep finished runs whose decks are unchanged")
     args = parser.parse_args(argv)

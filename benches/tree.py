@@ -9,6 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # The folder of committed reports, which only a clean tree may write
 REPORTS = "reports"
 
+# The help of a script's --report option
+REPORT_HELP = f"the report; one in {REPORTS}/ needs every tracked file outside {REPORTS}/ to equal its commit"
+
 # How many changed files an error names
 LISTED = 5
 
