@@ -15,9 +15,9 @@ SIGNOFF_RUN = build/signoff/$(basename $(notdir $(SIGNOFF_CONFIG)))
 timed = @start=$$(date +%s); $(1); status=$$?; \
 	echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef char lib views constraints keeper signoff reports pytest pending test clean
+.PHONY: all cells lef char lib views constraints keeper block signoff reports pytest pending test clean
 
-all: cells lef lib signoff pending
+all: cells lef lib block signoff pending
 
 cells:
 	$(call timed,$(PYTHON) -m cells.build --template $(TEMPLATE) --out $(BUILD),cells)
@@ -54,13 +54,36 @@ keeper: cells lef
 	$(call timed,signoff sim -j $(or $(JOBS),2) --out $(KEEPER_OUT)/signoff $(SIGNOFF_CONFIG) fo4_dxor4_1,keeper signoff sim)
 	$(call timed,$(PYTHON) benches/keeper_dxor4.py --signoff $(KEEPER_OUT)/signoff --out $(KEEPER_OUT) --report $(KEEPER_REPORT) $(if $(JOBS),--jobs $(JOBS)),keeper)
 
-signoff: cells lef lib
+# Place and route the block of every row cell, time it at both Liberty corners and measure its tap distance.
+# The flow's folders are fixed in block/config.mk, so the block reads build/lef and build/gds and always goes
+# to build/block. Its log is build/block/flow.log, whose end is printed when the flow fails, and its wall time
+# is build/block/flow_seconds.
+BLOCK_OUT = build/block
+BLOCK_REPORT ?= $(BLOCK_OUT)/block.md
+block: cells lef
+	rm -rf $(BLOCK_OUT)
+	$(call timed,$(PYTHON) -m block.rows --template $(TEMPLATE) --out $(BLOCK_OUT)/rows.tcl,block rows)
+	@start=$$(date +%s); $(MAKE) --no-print-directory -C block finish > $(BLOCK_OUT)/flow.log 2>&1 \
+		|| { tail -n 40 $(BLOCK_OUT)/flow.log; exit 1; }; \
+		seconds=$$(( $$(date +%s) - start )); echo $$seconds > $(BLOCK_OUT)/flow_seconds; \
+		echo "time: block flow $$seconds s"
+	$(call timed,for corner in typ slow; do \
+		IPVANE_ROOT=$(CURDIR) IPVANE_BUILD=$(CURDIR)/$(BLOCK_OUT) IPVANE_CORNER=$$corner \
+		sta -no_init -exit block/sta.tcl > $(BLOCK_OUT)/sta_$$corner.log 2>&1 \
+		|| { tail -n 20 $(BLOCK_OUT)/sta_$$corner.log; exit 1; }; \
+		grep -h '^ipvane_dxor4_nochange\|^block_sta' $(BLOCK_OUT)/sta_$$corner.log; done,block sta)
+	$(call timed,$(PYTHON) -m block.taps --template $(TEMPLATE) --def $(BLOCK_OUT)/6_final.def \
+		--gds build/gds --json $(BLOCK_OUT)/taps.json,block taps)
+	$(call timed,$(PYTHON) -m block.report --build $(BLOCK_OUT) --report $(BLOCK_REPORT),block report)
+
+signoff: cells lef lib block
 	$(call timed,signoff run $(SIGNOFF_CONFIG),signoff)
 
 # Rewrite reports/ from fresh runs. Each report names the commit it was made at, so commit first: the
 # scripts refuse to write into reports/ where a tracked file outside reports/ differs from its commit.
 reports: signoff
 	$(call timed,$(PYTHON) benches/report.py --run $(SIGNOFF_RUN) --out reports --config $(SIGNOFF_CONFIG),reports)
+	$(call timed,$(PYTHON) -m block.report --build $(BLOCK_OUT) --report reports/block.md,block report)
 	$(call timed,$(CONSTRAINTS) --report reports/constraints_dxor4.md,constraints)
 	$(MAKE) --no-print-directory keeper KEEPER_REPORT=reports/keeper_dxor4.md
 
@@ -73,7 +96,7 @@ pending:
 
 test:
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory cells lef lib pytest signoff constraints pending; status=$$?; \
+	$(MAKE) --no-print-directory cells lef lib pytest block signoff constraints pending; status=$$?; \
 	echo "time: test $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:

@@ -4,6 +4,7 @@
 # DRC deck judges the drawn cells; these values only place shapes.
 
 ACTIV_SPACE = 210            # Act.b
+ACTIV_AREA = 122000          # Act.d, in nm2
 GATPOLY_WIDTH = 130          # Gat.a
 GATPOLY_SPACE = 180          # Gat.b
 GATPOLY_ENDCAP = 180         # Gat.c

@@ -8,10 +8,11 @@ Voltage Switch Logic (CVSL) cells, which follow the circuits of "Cascode
 Voltage Switch Logic: A Differential CMOS Logic Family" (Heller, Griffin,
 Davis and Thoma, ISSCC 1984, paper WAM 1.3), Figures 1, 5 and 6.
 
-The library holds ``ipv_tap``, ``ipv_inv_8``, ``ipv_buf_16``, the CVSL
-buffer ``ipv_dbuf_2`` and the clocked CVSL 4-way XOR ``ipv_dxor4_1``, with
-their LEF, Liberty and Verilog views. The other cells of the specification are
-not built yet, and each stands as a row in ``signoff/pending``.
+The library holds the tap ``ipv_tap``, the fill cells ``ipv_fill_1`` and
+``ipv_fill_2``, ``ipv_inv_8``, ``ipv_buf_16``, the CVSL buffer ``ipv_dbuf_2``
+and the clocked CVSL 4-way XOR ``ipv_dxor4_1``, with their LEF, Liberty and
+Verilog views. The other cells of the specification are not built yet, and
+each stands as a row in ``signoff/pending``.
 
 The row
 -------
@@ -62,11 +63,13 @@ template's ``ties.nwell_inset_um`` of 0.27 um, so the first tap lies within
 19.73 um of each row end and taps lie at most 39.46 um apart. OpenROAD's
 ``tapcell`` lays a checkerboard, in which an odd row's first tap and the
 spacing in a row are twice its distance argument, so give it (20 - d) / 2,
-which is 9.865 um.
+which is 9.865 um, rounded down to a whole number of sites. The routed block
+(:doc:`block`) computes it so from the template.
 
-Fill every gap in a placed row. A gap of two sites or more takes
-``ipv_tap``, which is two sites wide. A gap of one site needs no filler for
-the wells, because the NWell overhangs of the two cells beside it meet.
+Fill every gap in a placed row. A gap takes ``ipv_fill_2`` and, where its
+width is an odd number of sites, one ``ipv_fill_1``. The block's filler pass
+puts them. Each fill cell carries the rails, the bands and the substrate tie,
+so all of them run unbroken along the row.
 
 A cell whose NMOS driver group (the fingers that share one gate net and one
 drain net) reaches the template's ring width lies in a closed P+ substrate-tie
@@ -92,9 +95,13 @@ CDL (``*.DIFFPAIR``), the LEF (``PROPERTY DIFFPAIR``) and the Liberty view
      - State
    * - ``ipv_tap``
      - none
-     - NWell and substrate ties, two sites wide. It also fills gaps until
-       the fill cells exist.
+     - NWell and substrate ties, two sites wide
      - none
+     - Built
+   * - ``ipv_fill_1``, ``ipv_fill_2``
+     - none
+     - Fill of one and two sites, with the substrate tie
+     - ``sg13g2_fill_1``, ``sg13g2_fill_2``
      - Built
    * - ``ipv_inv_8``
      - A, Y
@@ -143,11 +150,6 @@ CDL (``*.DIFFPAIR``), the LEF (``PROPERTY DIFFPAIR``) and the Liberty view
      - Constant high and low
      - ``sg13g2_tiehi``, ``sg13g2_tielo``
      - Not built yet
-   * - ``ipv_fill_1``, ``ipv_fill_2``
-     - none
-     - Fill
-     - ``sg13g2_fill_1``, ``sg13g2_fill_2``
-     - Not built yet
 
 Drive both rails of every input pair of a CVSL cell, switching together with
 complementary levels. An input state with both rails low is not legal. With
@@ -176,6 +178,24 @@ hole must keep pSD.a, and the hole must keep pSD.d1 to the tie. One site
 cannot hold both pSD strips and a contacted tie Activ between them, so the tap
 is two sites wide. The generator refuses a template whose tie would break
 pSD.a, pSD.d1 or NW.e.
+
+The fill cells
+~~~~~~~~~~~~~~
+
+``cells/fill.py`` draws ``ipv_fill_1`` and ``ipv_fill_2``, and the number at
+the end of the name gives the width in sites. A fill cell holds the boundary,
+the NWell and pSD bands with their side overhangs, the substrate tie under VSS
+with a contact at each site centre, and the rails as pins. It has no
+transistor and no NWell tie.
+
+One site holds a contacted tie. The contact keeps Cnt.c inside the tie's
+Activ, and the Activ of one site keeps Act.d. The generator refuses a template
+whose tie holds no contact or breaks Act.d in one site.
+
+On its own, ``ipv_fill_1`` breaks pSD.k, because its lower pSD band is under
+the least pSD area. In a row the band merges with the bands of the cells
+beside it, so the rule holds there, and ``signoff`` checks a fill cell only
+between other cells.
 
 A ringed stage
 ~~~~~~~~~~~~~~
@@ -345,9 +365,11 @@ ngspice processes.
 
 The characteriser simulates the netlist that ``signoff extract`` writes for
 each cell, with the device-model header that ``signoff`` uses. Ports, pairs,
-functions and areas come from the CDL, the Verilog model and the LEF. Each
-cell at each corner is one ngspice process with one thread, in its own folder
-under ``build/char``, and a pool runs one process per free core. Each process
+functions and areas come from the CDL, the Verilog model and the LEF. A cell
+with no signal pin, such as the tap or a fill cell, is not simulated, and its
+Liberty cell holds only its area and its supply pins. Each cell at each
+corner is one ngspice process with one thread, in its own folder under
+``build/char``, and a pool runs one process per free core. Each process
 sweeps the whole table in one ``.control`` loop. Every point applies a rising
 and then a falling input as a straight ramp, so one point gives both output
 edges of every arc. The inputs of a pair switch together, with complementary
@@ -577,6 +599,9 @@ Read the library's figures there.
        at that threshold.
    * - ``tap.sp``
      - The supply current through ``ipv_tap``, which must be none.
+   * - ``fill_1.sp``, ``fill_2.sp``
+     - The supply current through ``ipv_fill_1`` and ``ipv_fill_2``, which
+       must be none.
 
 .. list-table::
    :header-rows: 1
@@ -1236,7 +1261,10 @@ It does not check these. With only the typical Liberty loaded, the slow width
 is read at the typical slew. Clock uncertainty, and a latency set apart for
 the rising and falling edge of an ideal clock, are not taken off the phases.
 The check runs when the SDC is read, so a clock propagated later needs another
-call.
+call. With several corners in one OpenSTA run, the phases and the hold mix
+the corners, the slow corner's falling arrival with the typical corner's
+rising one, which errs on the safe side by the difference of their latencies.
+The routed block therefore times each corner in a run of its own.
 
 ``tests/test_sta.py`` feeds one ``ipv_dxor4_1`` from flops of the kit on the
 rising edge of PC and another from flops on the falling edge, with a high

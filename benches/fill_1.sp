@@ -1,0 +1,13 @@
+ipv_fill_1 supply current
+
+xfill VDD VSS ipv_fill_1
+vdd VDD 0 {vdd}
+vss VSS 0 0
+
+.control
+op
+let fill_current = abs(i(vdd)) * 1e9
+echo "fill_current_na = $&fill_current"
+.endc
+
+.end

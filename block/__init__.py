@@ -1,0 +1,1 @@
+"""Ipvane block flow."""

@@ -1,0 +1,34 @@
+# Written by python -m cells.lef from build/gds/ipv_fill_1.gds; do not edit.
+
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO ipv_fill_1
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN ipv_fill_1 0 0 ;
+  SIZE 0.48 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE IpvaneSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 0.48 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.48 0.22 ;
+    END
+  END VSS
+END ipv_fill_1
+
+END LIBRARY
