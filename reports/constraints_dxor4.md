@@ -1,6 +1,6 @@
 # Constraints of ipv_dxor4_1
 
-This file is generated. At commit bf4cf39, `$PYTHON_EXE benches/constraints_dxor4.py --liberty-step 0.012 --report reports/constraints_dxor4.md --jobs 6` wrote it from its own ngspice runs on the extracted netlist of ipv_dxor4_1, one run folder per worker and one thread per run.
+This file is generated. At commit 2841fe3, `$PYTHON_EXE benches/constraints_dxor4.py --liberty-step 0.012 --jobs 6 --report reports/constraints_dxor4.md` wrote it from its own ngspice runs on the extracted netlist of ipv_dxor4_1, one run folder per worker and one thread per run.
 
 ## Method
 
