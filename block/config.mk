@@ -64,8 +64,9 @@ export NUM_CORES = 2
 
 # Flow settings for a netlist of our cells
 #
-# No tie cell exists yet. Timing-driven placement removed the clock buffers,
-# and port buffering split each differential pair into two buffers.
+# No tie cell exists yet. Timing-driven placement calls remove_buffers, which
+# took both ipv_buf_16 of the netlist, and port buffering put a buffer on
+# each rail of every pair.
 export SKIP_REPAIR_TIE_FANOUT = 1
 export GPL_TIMING_DRIVEN = 0
 export DONT_BUFFER_PORTS = 1

@@ -140,9 +140,15 @@ choices.
        design's file is read.
    * - ``SKIP_REPAIR_TIE_FANOUT = 1``
      - No tie cell exists yet, and floorplanning would look up the kit's.
-   * - ``GPL_TIMING_DRIVEN = 0``, ``DONT_BUFFER_PORTS = 1``
-     - Timing-driven placement removed the netlist's buffers, and port
-       buffering split each differential pair into two buffers.
+   * - ``GPL_TIMING_DRIVEN = 0``
+     - Timing-driven placement calls ``remove_buffers``. In a run with it,
+       both ``ipv_buf_16`` of the netlist went, and clock tree synthesis then
+       found no net ``pc_root``.
+   * - ``DONT_BUFFER_PORTS = 1``
+     - In a run with port buffering, the flow put an ``ipv_buf_16`` on each
+       rail of every pair and on every other port, 30 in all, so each pair
+       reached its cell through two separate buffers, and detailed placement
+       then failed for want of room.
    * - ``CTS_ARGS`` with ``-clk_nets pc_root``
      - From the PC port, ``clock_tree_synthesis`` follows the clock through
        the clock buffer into ``ipv_dxor4_1``, whose PC to Q arc is
