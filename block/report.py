@@ -9,7 +9,8 @@ from collections import Counter
 from pathlib import Path
 
 from benches.tree import REPORT_HELP, TreeError, report_commit
-from block.taps import TapError, read_def
+from block.taps import TapError, read_design
+from ipvane.template import DBU_PER_UM
 from cells import manifest
 
 COMMAND = "$PYTHON_EXE -m block.report"
@@ -36,51 +37,32 @@ def read_text(path):
         raise BlockError(f"can't read {path}: {error.strerror}") from None
 
 
-def def_statements(text, path):
-    """The DEF's units, die area, rows and the count of each component master."""
-    units = re.search(r"^\s*UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
-    die = re.search(r"^\s*DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.M)
-    if not units or not die:
-        raise BlockError(f"{path}: no UNITS or DIEAREA statement")
-    scale = int(units.group(1))
-
-    # Rows
-    rows = []
-    for match in re.finditer(r"^\s*ROW (\S+) (\S+) (-?\d+) (-?\d+) (\S+) DO (\d+) BY (\d+) STEP (\d+) (\d+)", text, re.M):
-        x, y, count_x, count_y, step_x = (int(match.group(k)) for k in (3, 4, 6, 7, 8))
-        rows.append((match.group(2), x, y, count_x, count_y, step_x))
-    if not rows:
-        raise BlockError(f"{path}: no ROW statement")
-
-    # Components, read as the tap measurement reads them
+def read_block(path):
+    """The DEF's die box and rows, in nm, and the count of each component master."""
     try:
-        masters = Counter(component.master for component in read_def(path))
+        design = read_design(path)
     except TapError as error:
         raise BlockError(str(error)) from None
-    return scale, [int(die.group(k)) for k in range(1, 5)], rows, masters
+    if not design.rows:
+        raise BlockError(f"{path}: no ROW statement")
+    return design.die, design.rows, Counter(component.master for component in design.components)
 
 
-def core_of(rows, site_width, scale):
+def core_of(rows):
     """Core box in microns from the rows, and the counts of sites and rows."""
-    lefts = {x for _, x, _, _, _, _ in rows}
-    widths = {count_x for _, _, _, count_x, _, _ in rows}
-    if len(lefts) != 1 or len(widths) != 1:
-        raise BlockError("rows of unequal start or length; the report expects the floorplan's full rows")
-    steps = {step for *_, step in rows}
-    if steps != {site_width}:
-        raise BlockError(f"rows step {sorted(steps)} DEF units, not the site width of {site_width}")
-    bottoms = sorted(y for _, _, y, _, _, _ in rows)
+    lefts = {row.x for row in rows}
+    widths = {row.count_x for row in rows}
+    steps = {row.step_x for row in rows}
+    if len(lefts) != 1 or len(widths) != 1 or len(steps) != 1 or any(row.count_y != 1 for row in rows):
+        raise BlockError("rows of unequal start, length or step; the report expects the floorplan's full rows")
+    bottoms = sorted(row.y for row in rows)
     pitch = {b - a for a, b in zip(bottoms, bottoms[1:])}
-    if len(pitch) > 1:
-        raise BlockError("rows are not evenly spaced")
-    height = pitch.pop() if pitch else None
-    if height is None:
-        raise BlockError("a single row gives no row height")
-    left = lefts.pop()
-    sites = widths.pop()
+    if len(pitch) != 1:
+        raise BlockError("the rows are not evenly spaced, or a single row gives no row height")
+    height, sites, step = pitch.pop(), widths.pop(), steps.pop()
     return {
-        "left_um": left / scale, "bottom_um": bottoms[0] / scale,
-        "width_um": sites * site_width / scale, "height_um": len(rows) * height / scale,
+        "left_um": lefts.pop() / DBU_PER_UM, "bottom_um": bottoms[0] / DBU_PER_UM,
+        "width_um": sites * step / DBU_PER_UM, "height_um": len(rows) * height / DBU_PER_UM,
         "sites": sites, "rows": len(rows),
     }
 
@@ -194,12 +176,11 @@ def gather(build, manifest_path):
     build = Path(build)
     entries = manifest.built(manifest_path)
     row_cells = [entry.name for entry in entries if entry.cell_class in ROW_CLASSES]
-    scale, die, rows, masters = def_statements(read_text(build / "6_final.def"), build / "6_final.def")
-    site_widths = {step for *_, step in rows}
-    core = core_of(rows, min(site_widths), scale)
+    die, rows, masters = read_block(build / "6_final.def")
+    core = core_of(rows)
     seconds, steps, threads = flow_time(build)
     return {
-        "die_um": ((die[2] - die[0]) / scale, (die[3] - die[1]) / scale),
+        "die_um": ((die[2] - die[0]) / DBU_PER_UM, (die[3] - die[1]) / DBU_PER_UM),
         "core": core,
         "masters": masters,
         "row_cells": row_cells,

@@ -53,6 +53,29 @@ class Component:
 
 
 @dataclass(frozen=True)
+class Row:
+    """One ROW statement of the DEF, its origin and step in nm."""
+
+    name: str
+    site: str
+    x: int
+    y: int
+    count_x: int
+    count_y: int
+    step_x: int
+    step_y: int
+
+
+@dataclass(frozen=True)
+class Design:
+    """What the DEF gives the measurement and the block report, lengths in nm."""
+
+    die: tuple
+    rows: list
+    components: list
+
+
+@dataclass(frozen=True)
 class Master:
     """One cell master's box and layers, in nm."""
 
@@ -223,8 +246,29 @@ def _component(path, units, words, line):
                      orientation, line)
 
 
+def _row(path, units, words, line):
+    """One ROW statement: ROW name site x y orient DO n BY m STEP sx sy."""
+    if len(words) != 13 or words[6] != "DO" or words[8] != "BY" or words[10] != "STEP":
+        raise TapError(f"{path}: line {line}: unparsed ROW '{' '.join(words)}'")
+    x, y, step_x, step_y = (_nm(path, line, words[k], units) for k in (3, 4, 11, 12))
+    count_x, count_y = (_whole(path, line, words[k], "row count") for k in (7, 9))
+    return Row(words[1], words[2], x, y, count_x, count_y, step_x, step_y)
+
+
+def _die(path, units, words, line):
+    """The DIEAREA statement as a box: DIEAREA ( x y ) ( x y )."""
+    if len(words) != 9 or [words[k] for k in (1, 4, 5, 8)] != ["(", ")", "(", ")"]:
+        raise TapError(f"{path}: line {line}: unparsed DIEAREA '{' '.join(words)}'; only a box is read")
+    return tuple(_nm(path, line, words[k], units) for k in (2, 3, 6, 7))
+
+
 def read_def(path):
     """The placed components of a DEF file."""
+    return read_design(path).components
+
+
+def read_design(path):
+    """The die box, rows and placed components of a DEF file."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -235,6 +279,7 @@ def read_def(path):
     tokens = _Tokens(path, text)
     units = None
     components = None
+    dies, rows = [], []
 
     # Top-level statements and sections up to END DESIGN
     while True:
@@ -280,6 +325,10 @@ def read_def(path):
             units = _whole(path, line, words[3], "units")
             if units <= 0:
                 raise TapError(f"{path}: line {line}: UNITS DISTANCE MICRONS {units} is not positive")
+        elif words[:1] == ["DIEAREA"]:
+            dies.append((words, line))
+        elif words[:1] == ["ROW"]:
+            rows.append((words, line))
 
     if components is None:
         raise TapError(f"{path}: no COMPONENTS section")
@@ -288,7 +337,12 @@ def read_def(path):
         if component.name in names:
             raise TapError(f"{path}: line {component.line}: component {component.name} listed twice")
         names.add(component.name)
-    return components
+
+    # Die and rows, once the units are known
+    if len(dies) != 1:
+        raise TapError(f"{path}: {len(dies)} DIEAREA statements, expected 1")
+    die = _die(path, units, *dies[0])
+    return Design(die, [_row(path, units, words, line) for words, line in rows], components)
 
 
 def read_master(folder, name):

@@ -159,6 +159,21 @@ def test_garbled_component_fails(tmp_path):
     assert run(make_build(tmp_path, component_line="    u_0 ipv_inv_8 PLACED ;")) == 2
 
 
+@pytest.mark.parametrize("old, new", [
+    ("DIEAREA ( 0 0 ) ( 100800 95760 ) ;", "DIEAREA ( 0 0 ) 100800 95760 ;"),
+    ("DIEAREA ( 0 0 ) ( 100800 95760 ) ;", ""),
+    ("ROW ROW_1 IpvaneSite 19200 25200 FS DO 130 BY 1 STEP 480 0 ;", "ROW ROW_1 IpvaneSite 19200 25200 FS DO 130 ;"),
+    ("ROW ROW_1 IpvaneSite 19200 25200 FS DO 130 BY 1 STEP 480 0 ;", ""),
+    ("ROW ROW_1 IpvaneSite 19200 25200 FS DO 130 BY 1 STEP 480 0 ;",
+     "ROW ROW_1 IpvaneSite 19200 25200 FS DO 129 BY 1 STEP 480 0 ;"),
+])
+def test_garbled_or_uneven_floorplan_fails(tmp_path, old, new):
+    build = make_build(tmp_path)
+    path = build / "6_final.def"
+    path.write_text(path.read_text().replace(old, new))
+    assert run(build) == 2
+
+
 def test_missing_tap_result_fails(tmp_path):
     build = make_build(tmp_path)
     (build / "taps.json").unlink()
