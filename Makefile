@@ -39,8 +39,8 @@ views: lef lib
 
 # Measure setup, pulse widths and the swap of ipv_dxor4_1 on its extracted netlist, against the committed Liberty.
 # The characteriser's largest bisection step at the middle table point is that of the low phase of PC, a
-# geometric search from 1 ps to 8.94 ns in seven rounds, whose answer lies within 6.9% above the boundary:
-# 11.5 ps at the slow corner's 0.167 ns. The bench takes 12 ps.
+# geometric search from 1 ps to 8.95 ns in eight rounds, whose answer lies within 3.5% above the boundary:
+# 9.6 ps at the slow corner's 0.275 ns. The bench takes 12 ps.
 CONSTRAINTS = $(PYTHON) benches/constraints_dxor4.py --liberty-step 0.012 $(if $(JOBS),--jobs $(JOBS))
 constraints: lib
 	$(call timed,$(CONSTRAINTS) --report build/constraints_dxor4/constraints_dxor4.md,constraints)

@@ -70,6 +70,10 @@ LEAD_NS = 0.2
 SETTLE_NS = 2.0
 STEP_NS = 0.005
 
+# The settling of an evaluation with each output at its max_capacitance. At the slow corner the output
+# passes 90% of VDD about 2 ns after PC rises.
+LOADED_SETTLE_NS = 4.0
+
 # The swap: PC stays high this long, and A/AB move this long after PC rises, each case with the corners
 # where it is a listed miss. At 1.0 ns the first evaluation has finished at both corners. At typ_1p20V_25C
 # on the layout in which N2 runs apart from PC, that swap leaves QB at 0.899 of VDD, just under the 90% that
@@ -165,15 +169,18 @@ def pwl(points):
 
 @dataclass(frozen=True)
 class Setting:
-    """One Liberty corner with its FO1 load in pF, the load of every run."""
+    """One Liberty corner with its FO1 load in pF, the load of every run but the loaded low width, and each
+    output's max_capacitance in pF, or the reason it is missing, which that run takes."""
 
     corner: views.Corner
     fanout_one: float
     load_from: str
+    max_loads: object = "not read"
 
 
-def deck_text(setting, netlist, waves, load_pf, stop_ns, step_ns, pdk_root, spice):
-    """A run of the extracted cell with every input driven, both outputs loaded, and its waveforms written."""
+def deck_text(setting, netlist, waves, loads_pf, stop_ns, step_ns, pdk_root, spice):
+    """A run of the extracted cell with every input driven, each output loaded as loads_pf gives, and its
+    waveforms written."""
     vdd = setting.corner.vdd
     options = " ".join(["method=gear"] + ([spice["options"]] if spice.get("options") else []))
     lines = [f"* {CELL} constraint run at {setting.corner.name}",
@@ -186,7 +193,7 @@ def deck_text(setting, netlist, waves, load_pf, stop_ns, step_ns, pdk_root, spic
               "vground vss 0 0"]
     for pin in PAIRS + tuple(f"{pair}B" for pair in PAIRS) + ("PC",):
         lines.append(f"vin_{pin.lower()} {pin.lower()} 0 {pwl(waves[pin].points(vdd))}")
-    lines += [f"cload_{output.lower()} {output.lower()} 0 {load_pf:.6g}p" for output in OUTPUTS]
+    lines += [f"cload_{output.lower()} {output.lower()} 0 {loads_pf[output]:.6g}p" for output in OUTPUTS]
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -411,10 +418,12 @@ class LibertyCell:
     setups: dict
     widths: dict
     fanout_one: object
+    max_loads: object = "not read"
 
 
 def read_liberty(path):
-    """Setup and width values at the middle index point, and the FO1 load, of the cell in a Liberty file.
+    """Setup and width values at the middle index point, the FO1 load and each output's max_capacitance, of
+    the cell in a Liberty file.
 
     A file that can't be read or parsed raises; a cell or table that is missing gives its reason in place of
     the value.
@@ -430,7 +439,7 @@ def read_liberty(path):
     setups = {(pin, way): missing for pair in PAIRS for pin in (pair, f"{pair}B") for way in ("rise", "fall")}
     widths = {way: missing for way in ("high", "low")}
     if not cells:
-        return LibertyCell(setups, widths, missing)
+        return LibertyCell(setups, widths, missing, missing)
     if len(cells) > 1:
         raise ConstraintError(f"{path}: {len(cells)} cells named {CELL}")
     pins = {pin.args[0]: pin for pin in cells[0].get_groups("pin")}
@@ -440,7 +449,7 @@ def read_liberty(path):
         setups[(pin, way)] = constraint(pins, pin, "setup_rising", f"{way}_constraint", 2, path)
     for way, key in (("high", "rise_constraint"), ("low", "fall_constraint")):
         widths[way] = constraint(pins, "PC", "min_pulse_width", key, 1, path)
-    return LibertyCell(setups, widths, liberty_loads(pins, path))
+    return LibertyCell(setups, widths, liberty_loads(pins, path), max_loads(pins, path))
 
 
 def constraint(pins, pin, kind, key, dimensions, path):
@@ -481,6 +490,25 @@ def liberty_loads(pins, path):
     return min(least)
 
 
+def max_loads(pins, path):
+    """Each output's max_capacitance in pF, or the reason one is missing."""
+    loads = {}
+    for output in OUTPUTS:
+        pin = pins.get(output)
+        if pin is None:
+            return f"no pin {output}"
+        value = pin.get("max_capacitance")
+        if value is None:
+            return f"no max_capacitance on {output}"
+        try:
+            loads[output] = float(unquoted(value))
+        except (TypeError, ValueError):
+            raise ConstraintError(f"{path}: {CELL} pin {output}: max_capacitance {value} is not a number") from None
+        if loads[output] <= 0:
+            raise ConstraintError(f"{path}: {CELL} pin {output}: max_capacitance {value} is not positive")
+    return loads
+
+
 # Measurements
 
 @dataclass
@@ -493,10 +521,10 @@ class Bench:
     spice: dict
     workers: Workers
 
-    def simulate(self, waves, stop_ns):
-        """One run with both outputs loaded with FO1."""
-        text = deck_text(self.setting, self.netlist, waves, self.setting.fanout_one, stop_ns, STEP_NS,
-                         self.pdk_root, self.spice)
+    def simulate(self, waves, stop_ns, loads_pf=None):
+        """One run with each output loaded as loads_pf gives, FO1 where it is None."""
+        loads_pf = loads_pf or {output: self.setting.fanout_one for output in OUTPUTS}
+        text = deck_text(self.setting, self.netlist, waves, loads_pf, stop_ns, STEP_NS, self.pdk_root, self.spice)
         return self.workers.simulate(text, stop_ns)
 
     @property
@@ -532,16 +560,17 @@ def setup_run(bench, pair, rising, side):
     return attempt
 
 
-def low_run(bench, first):
-    """A run with A/AB flipping fast as PC falls and PC rising again after a low width (ns)."""
+def low_run(bench, first, loads_pf=None, settle_ns=SETTLE_NS):
+    """A run with A/AB flipping fast as PC falls and PC rising again after a low width (ns); each phase of PC
+    around the low one lasts settle_ns."""
     second = {**first, "A": 1 - first["A"]}
     rises = LEAD_NS + ramp_of(SLEW_NS)
-    falls = rises + SETTLE_NS
+    falls = rises + settle_ns
 
     def attempt(width):
         again = falls + width
         waves = {**data_waves(first, {"A": [falls]}, FAST_SLEW_NS), "PC": clock([rises, falls, again])}
-        trace = bench.simulate(waves, again + SETTLE_NS)
+        trace = bench.simulate(waves, again + settle_ns, loads_pf)
         return evaluation(trace, bench.vdd, selected(second), again)
     return attempt
 
@@ -561,6 +590,15 @@ def setup_value(bench, pair, rising, side):
 
 def low_value(bench, first):
     return settled_bisection(low_run(bench, first), LONG_LOW_NS, LOW_BRACKET, f"a low phase of {LONG_LOW_NS:g} ns")
+
+
+def loaded_low_value(bench, first):
+    """The low width with each output at its max_capacitance."""
+    loads = bench.setting.max_loads
+    if isinstance(loads, str):
+        raise ConstraintError(loads)
+    return settled_bisection(low_run(bench, first, loads, LOADED_SETTLE_NS), LONG_LOW_NS, LOW_BRACKET,
+                             f"a low phase of {LONG_LOW_NS:g} ns at max_capacitance")
 
 
 def high_run(bench, state):
@@ -680,6 +718,11 @@ def measure(benches, workers, jobs):
                 f"{selected(state)} first from {state_text(state)}": submit(
                     f"{name} width low, {selected(state)} first from {state_text(state)}", low_value, bench, state)
                 for state in states()}
+            runs[(name, "low loaded")] = {
+                f"{selected(state)} first from {state_text(state)}": submit(
+                    f"{name} width low at max_capacitance, {selected(state)} first from {state_text(state)}",
+                    loaded_low_value, bench, state)
+                for state in states()}
         results = {key: {state: value if isinstance(value, str) else value.result() for state, value in found.items()}
                    for key, found in runs.items()}
         figures = {name: {"swap": {after: future.result() for after, future in swaps[name].items()}}
@@ -707,12 +750,28 @@ def compare(figures, liberty, liberty_step):
             rising = (way == "rise") == (pin == pair)
             rows.append(row(f"setup {pin} {way}", figures.get((pair, rising)), liberty.setups[(pin, way)],
                             liberty_step))
-    for kind in ("high", "low"):
-        rows.append(row(f"min pulse width {kind}", figures.get(kind), liberty.widths[kind], liberty_step))
-    return rows
+    rows.append(row("min pulse width high", figures.get("high"), liberty.widths["high"], liberty_step))
+    return rows + low_rows(figures, liberty.widths["low"], liberty_step)
 
 
-def row(name, figure, liberty, liberty_step):
+def low_rows(figures, liberty, liberty_step):
+    """Rows of the low width at FO1 and at max_capacitance.
+
+    The Liberty gives one low width for every load. Each load's width may therefore lie below it, but no more
+    than the allowance above it, and the greater of the two must agree with it. Where either was not measured,
+    both rows must agree.
+    """
+    loads = {"FO1": figures.get("low"), "max_capacitance": figures.get("low loaded")}
+    measured = {load: figure.value for load, figure in loads.items()
+                if figure is not None and not isinstance(figure.value, str)}
+    greatest = worst(measured)[0] if len(measured) == len(loads) else None
+    return [row(f"min pulse width low at {load}", figure, liberty, liberty_step,
+                bound=greatest is not None and load != greatest)
+            for load, figure in loads.items()]
+
+
+def row(name, figure, liberty, liberty_step, bound=False):
+    """One row; a bound row passes anywhere below the Liberty value, and its allowed column says so."""
     shown = liberty if isinstance(liberty, str) else f"{liberty:.4f}"
     if figure is None or isinstance(figure.value, str):
         return (name, "", f"failed: {figure.value}" if figure else "not measured", shown, "", "", False)
@@ -720,6 +779,9 @@ def row(name, figure, liberty, liberty_step):
     if isinstance(liberty, str):
         return (name, figure.state, measured, shown, "", "", False)
     allowed = limit(liberty, figure.step, liberty_step)
+    if bound:
+        return (name, figure.state, measured, shown, f"{figure.value - liberty:+.4f}", f"{allowed:.4f} above",
+                figure.value - liberty <= allowed)
     return (name, figure.state, measured, shown, f"{figure.value - liberty:+.4f}", f"{allowed:.4f}",
             agrees(figure.value, liberty, figure.step, liberty_step))
 
@@ -763,8 +825,10 @@ def report_lines(command, sections, liberty_step, tree):
              "## Method", "",
              f"Each setup is measured at a data slew and a PC slew of {SLEW_NS} ns, and each width at a PC slew of "
              f"{SLEW_NS} ns, the middle index point of each table. Every run loads Q and QB with FO1, the least load "
-             "of the delay tables from PC. Setup is measured for each pair in both directions at all eight states "
-             "of the other pairs, and the low width from all sixteen data states. The worst value stands.", "",
+             "of the delay tables from PC, but for the low width at max_capacitance, which loads each output with "
+             "its own max_capacitance. Setup is measured for each pair in both directions at all eight states "
+             "of the other pairs, and the low width at each load from all sixteen data states. The worst value "
+             "stands.", "",
              "The high width is the shortest high phase of PC, from its rising to its falling 50% crossing, after "
              "which the cell's own evaluation is complete. At the falling 50% crossing of PC the node that falls "
              f"(N1 where Q is selected, N2 where QB is) must be below {LOW_SHARE:.0%} of VDD and the selected output "
@@ -778,7 +842,9 @@ def report_lines(command, sections, liberty_step, tree):
              f"width and {step_ps(LOW_BRACKET)} ps for the low width, and the characteriser's step is taken as "
              f"{liberty_step * 1000:g} ps.", "",
              "A measured value agrees with the Liberty value where they differ by no more than the sum of both "
-             f"steps plus {MARGIN_NS * 1000:g} ps, or {SHARE:.0%} of the Liberty value, whichever is larger. A swap "
+             f"steps plus {MARGIN_NS * 1000:g} ps, or {SHARE:.0%} of the Liberty value, whichever is larger. The "
+             "Liberty gives one low width for every load, so the greater of the two low widths must agree with it, "
+             "and the other may lie anywhere below it, which its allowed column marks as the allowance above. A swap "
              "run that is a listed miss at a corner is shown but does not decide the verdict; where it passes, its "
              "row says so as an unexpected pass.", ""]
     for corner, text, rows, swap in sections:
@@ -896,18 +962,25 @@ def prepare(args):
     check_netlist(ROOT / args.netlist)
     liberty = {corner.name: read_liberty(ROOT / args.lib / f"ipvane_{corner.name}.lib") for corner in corners}
 
-    # FO1 from the Liberty, or from --load where it lacks it
+    # FO1 from the Liberty, or from --load where it lacks it, and max_capacitance from the Liberty
     settings = {}
     for corner in corners:
-        load = liberty[corner.name].fanout_one
+        load, max_loads = liberty[corner.name].fanout_one, liberty[corner.name].max_loads
         if not isinstance(load, str):
-            settings[corner.name] = Setting(corner, load, "the Liberty")
+            settings[corner.name] = Setting(corner, load, "the Liberty", max_loads)
         elif args.load:
-            settings[corner.name] = Setting(corner, args.load, "--load")
+            settings[corner.name] = Setting(corner, args.load, "--load", max_loads)
         log(f"{corner.name}: " + (f"FO1 {settings[corner.name].fanout_one:g} pF from "
-                                  f"{settings[corner.name].load_from}" if corner.name in settings
-                                  else f"{load}; not measured without --load"))
+                                  f"{settings[corner.name].load_from}, max_capacitance {loads_text(max_loads)}"
+                                  if corner.name in settings else f"{load}; not measured without --load"))
     return library, corners, liberty, settings
+
+
+def loads_text(loads):
+    """Each output's load, or the reason there is none."""
+    if isinstance(loads, str):
+        return f"no output, since it has {loads}"
+    return " and ".join(f"{output} with {loads[output]:g} pF" for output in OUTPUTS)
 
 
 def section(corner, args, liberty, setting, figures):
@@ -916,7 +989,8 @@ def section(corner, args, liberty, setting, figures):
     if setting is None:
         return (corner.name, f"Not measured, because {source} gives no FO1 load: {liberty.fanout_one}.", [], [])
     text = (f"The Liberty values are read from {source}. Every run, for setup, both widths and the swap, loads Q and "
-            f"QB with {setting.fanout_one:g} pF (FO1) from {setting.load_from}.")
+            f"QB with {setting.fanout_one:g} pF (FO1) from {setting.load_from}. The low width at max_capacitance "
+            f"loads {loads_text(setting.max_loads)} from the Liberty.")
     if isinstance(liberty.fanout_one, str):
         text += f" The Liberty gives no FO1 load: {liberty.fanout_one}."
     return (corner.name, text, compare(figures, liberty, args.liberty_step), swap_rows(figures["swap"], corner.name))

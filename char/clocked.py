@@ -28,6 +28,11 @@ REFERENCE_GAP = 0.1e-9
 # 327 pA after 1 us, 181 pA after 10 us and 176 pA after 100 us and after 1 ms.
 LEAKAGE_HOLD = 100e-6
 
+# The low phase is searched in one round more than constraint.ROUNDS. Its geometric search spans 1 ps to
+# about 9 ns, so that seven rounds leave the answer up to 6.9% above the boundary, or 17 ps at a width of
+# 0.25 ns, and eight rounds 3.5%.
+LOW_ROUNDS = 8
+
 # The least low phase of the clock that a search tries. With a slow clock edge, a phase this short still
 # holds the clock near the middle for most of the edge, which can precharge the cell, so the search may
 # end at it.
@@ -121,9 +126,8 @@ def volts(port):
 
 def clock_group(context, levels, output):
     cell = context.cell
-    return views.Group(pins=[cell.clock], side=dict(levels),
-                       arcs=[views.Arc(related_pin=cell.clock, pin=output, sense=views.sense(cell, cell.clock, output))],
-                       creeping=True)
+    arc = views.Arc(related_pin=cell.clock, pin=output, sense=views.sense(cell, cell.clock, output))
+    return views.Group(pins=[cell.clock], side=dict(levels), arcs=[arc], creeping=True)
 
 
 def data_group(context, pair):
@@ -288,20 +292,25 @@ def setup_trial(context, name, case, side, slews, value, hold, reference=None):
                                                                  data_cross - data_ramp / 2, data_ramp)
     waves[cell.clock] = [(0.0, 0.0)] + constraint.ramp(0.0, vdd, clock_cross - clock_ramp / 2, clock_ramp)
     stop = max(clock_cross + clock_ramp / 2, data_cross + data_ramp / 2) + hold
-    trial = judged(name, waves, context.fanout_one, context, high, low, clock_cross, stop, reference)
+    trial = judged(name, waves, fanout_one(context), context, high, low, clock_cross, stop, reference)
     trial.clock_cross = clock_cross
     return trial
 
 
-def judged(name, waves, load, context, high, low, edge, stop, reference):
+def fanout_one(context):
+    """FO1 on every output, in farads."""
+    return {output: context.fanout_one for output in context.cell.outputs}
+
+
+def judged(name, waves, loads, context, high, low, edge, stop, reference):
     """A trial that works() judges: the end levels, then the delay from edge, or the late probes after it.
 
     The late probes read both outputs, because an output that the earlier data selected can stay high long
     after the new one has risen, where a short low phase left its node without precharge.
     """
     vdd = context.vdd
-    trial = constraint.Trial(name=name, waves=waves, loads={output: load for output in context.cell.outputs},
-                             stop=stop, probes=[("end", volts(high), stop), ("other", volts(low), stop)])
+    trial = constraint.Trial(name=name, waves=waves, loads=dict(loads), stop=stop,
+                             probes=[("end", volts(high), stop), ("other", volts(low), stop)])
     if reference is None:
         trial.crossings.append(("delay", volts(high), vdd / 2, "rise"))
     else:
@@ -435,8 +444,11 @@ def evaluation_time(trial, figures):
     return max(figures["output"], figures["node"]) - trial.first
 
 
-def low_trial(context, name, first_levels, clock_slew, width, evaluation, hold, reference=None):
-    """A low pulse of the clock between two evaluations, the data flipping as the clock falls."""
+def low_trial(context, name, first_levels, clock_slew, width, evaluation, hold, reference=None, loads=None):
+    """A low pulse of the clock between two evaluations, the data flipping as the clock falls.
+
+    loads maps each output to its load in farads, FO1 where it is None.
+    """
     cell, vdd = context.cell, context.vdd
     clock_ramp, data_ramp = clock_slew / deck.SLEW_SHARE, context.fast_slew / deck.SLEW_SHARE
     (pin, partner) = context.pairs[0]
@@ -454,16 +466,18 @@ def low_trial(context, name, first_levels, clock_slew, width, evaluation, hold, 
     waves[cell.clock] += constraint.pulse(vdd, 0.0, fall, width, clock_ramp)
     waves[cell.clock].append((again + clock_ramp / 2 + hold, vdd))
     stop = again + clock_ramp / 2 + hold
-    trial = judged(name, waves, context.fanout_one, context, later, earlier, again, stop, reference)
-    trial.again = again
+    trial = judged(name, waves, loads or fanout_one(context), context, later, earlier, again, stop, reference)
+    trial.again, trial.width = again, width
     return trial
 
 
 def widths(context, slews, slowest):
     """The shortest high and low phase of the clock at each clock slew of the constraint axis.
 
-    Both are the cell's own: the outputs drive the least load of the tables, and what the output then
-    reaches through a larger load is a path that STA times through the clock's arcs.
+    The high phase is the cell's own evaluation with the outputs at the least load of the tables. What the
+    output then reaches through a larger load is a path that STA times through the clock's arcs. The low
+    phase is the greater of its widths at FO1 and with each output at its max_capacitance, because one
+    Liberty width must hold at every load.
     """
     points = [slews[number] / 1e9 for number in CONSTRAINT_POINTS]
     middle = len(points) // 2
@@ -505,22 +519,24 @@ def widths(context, slews, slowest):
         lambda trials: context.run(trials, "high"))
     high_values = per_point(high, by_name, len(points))
 
-    # Low phase: references with a long low phase give the second evaluation's delay
-    trials, evaluation = {}, {}
-    for output in outputs:
-        for number, clock_slew in enumerate(points):
-            evaluation[(output, number)] = 2 * done[(output, number)] + clock_slew / deck.SLEW_SHARE
-            long_width = context.settle + clock_slew / deck.SLEW_SHARE
-            trials[(output, number)] = low_trial(context, f"l{len(trials)}", slowest[(output, "rise")], clock_slew,
-                                                 long_width, evaluation[(output, number)], context.settle)
-            trials[(output, number)].width = long_width
+    # Low phase: references with a long low phase give the second evaluation's delay, at each load
+    trials, evaluation, loads = {}, {}, low_loads(context)
+    for load in loads:
+        for output in outputs:
+            for number, clock_slew in enumerate(points):
+                key = (output, load, number)
+                ramp_time = clock_slew / deck.SLEW_SHARE
+                evaluation[key] = (2 * done[(output, number)] if load == "FO1" else context.settle) + ramp_time
+                long_width = context.settle + ramp_time
+                trials[key] = low_trial(context, f"l{len(trials)}", slowest[(output, "rise")], clock_slew, long_width,
+                                        evaluation[key], context.settle, loads=loads[load])
     figures = context.run(list(trials.values()), "low_reference")
     delays = {}
     for key, trial in trials.items():
         found = figures[trial.name]
         if not works(context, found):
             raise runner.CharError(f"{context.cell.name} at {context.corner.name}: the evaluation after a long "
-                                   f"low phase fails ({key[0]} first)")
+                                   f"low phase fails ({key[0]} first) with the outputs at {key[1]}")
         delays[key] = found["delay"] - trial.again
 
     searches, by_name = [], {}
@@ -531,24 +547,43 @@ def widths(context, slews, slowest):
         by_name[search.key] = key
 
     def make(search, value):
-        output, number = by_name[search.key]
-        hold = HOLD_DELAYS * delays[(output, number)] + points[number] / deck.SLEW_SHARE / 2 + HOLD_EXTRA
+        output, load, number = key = by_name[search.key]
+        hold = HOLD_DELAYS * delays[key] + points[number] / deck.SLEW_SHARE / 2 + HOLD_EXTRA
         return low_trial(context, f"{search.key}t{search.trials}", slowest[(output, "rise")], points[number], value,
-                         evaluation[(output, number)], hold, reference=delays[(output, number)])
+                         evaluation[key], hold, reference=delays[key], loads=loads[load])
 
     low = constraint.bisect(searches, make, lambda search, figures: works(context, figures),
-                            lambda trials: context.run(trials, "low"))
-    low_values = per_point(low, by_name, len(points))
+                            lambda trials: context.run(trials, "low"), LOW_ROUNDS)
+    members = {name: ((output, load), number) for name, (output, load, number) in by_name.items()}
+    low_values = []
+    for number, (value, (output, load)) in enumerate(greatest_per_point(low, members, len(points))):
+        runner.log(f"{context.cell.name} at {context.corner.name}: low phase {value * 1e3:.1f} ps at PC slew "
+                   f"{points[number] * 1e9:g} ns, set by {output} first at {load}")
+        low_values.append(value)
     return {"pin": context.clock, "related_pin": context.clock, "type": "min_pulse_width",
             "index_1": [slews[number] for number in CONSTRAINT_POINTS],
             "rise_constraint": high_values, "fall_constraint": low_values}
 
 
+def low_loads(context):
+    """The loads of the low-phase trials: FO1 on both outputs, and each output at its max_capacitance.
+
+    A short low phase leaves the node of the output that must fall short of its precharge, and through a
+    large load that output falls late and holds its feedback PMOS off, so the width needed grows with the load.
+    """
+    return {"FO1": fanout_one(context), "max_capacitance": dict(context.max_loads)}
+
+
 def per_point(found, by_name, count):
-    """The greatest width in ns at each clock slew, over the outputs; by_name maps a search to (output, point)."""
+    """The greatest width in ns at each clock slew; by_name maps a search to (member, point)."""
+    return [value for value, _ in greatest_per_point(found, by_name, count)]
+
+
+def greatest_per_point(found, by_name, count):
+    """At each clock slew, the greatest width in ns and the member that set it; the first on a tie."""
     values = {(by_name[name][1], by_name[name][0]): value for name, value in found.items()}
     best = greatest(values)
-    return [values[(number, best[number])] * 1e9 for number in range(count)]
+    return [(values[(number, best[number])] * 1e9, best[number]) for number in range(count)]
 
 
 # The cell
@@ -607,6 +642,7 @@ def characterise(task, data):
             entry[key] = runner.tidy_table(arcs[output][key])
         data["arcs"].append(entry)
     runner.limit_capacitance(data, slews[-1])
+    context.max_loads = {output: data["pins"][output]["max_capacitance"] / 1e12 for output in cell.outputs}
 
     # Setup and pulse widths
     runner.log(f"{cell.name} at {corner.name}: setup and pulse widths")

@@ -477,10 +477,12 @@ are complementary pairs. The characteriser times it in these steps.
        reference run and seven trials. The worst state of the other pairs is
        found first, at the middle point, with six trials each.
    * - Pulse widths
-     - ``min_pulse_width`` on PC at the same three PC slews, with both
-       outputs at the least load of the tables. The high width takes each
-       output's data state with the latest evaluation at the middle slew, and
-       the low width each output's state with the slowest rise.
+     - ``min_pulse_width`` on PC at the same three PC slews. The high width
+       takes both outputs at the least load of the tables and each output's
+       data state with the latest evaluation at the middle slew. The low
+       width takes each output's state with the slowest rise, once with both
+       outputs at the least load and once with each output at its
+       ``max_capacitance``, and the greater width stands.
 
 A trial works when the output that the new data selects ends above 90% of
 the supply and the other below 10%, and when, 10% later than the delay from
@@ -509,9 +511,14 @@ that stays high beside the new one after a short low phase.
      - After a full evaluation PC falls, pair A switches at that 50% crossing
        with the fastest slew, and PC rises again after the trial width. The
        second evaluation must work. The search is geometric, since the width
-       spans decades. Its floor is 1 ps, and where a phase that short still
-       works, as it can at the slowest PC slew, whose edge holds PC near the
-       middle for most of its length, 1 ps stands.
+       spans decades, and takes eight rounds. Its floor is 1 ps, and where a
+       phase that short still works, as it can at the slowest PC slew, whose
+       edge holds PC near the middle for most of its length, 1 ps stands.
+       The load matters here. Through a large load the output of the earlier
+       evaluation falls late, so its feedback PMOS stays off and the node
+       that it inverts charges through the precharge PMOS alone. A phase
+       that ends too soon leaves that node floating below the supply, where
+       it shares its charge with the tree and holds the output partly high.
 
 The supply current of a clocked cell never settles within a run. After PC
 falls, the tree's internal nodes charge again through devices that barely
@@ -1090,12 +1097,15 @@ PC.
        arcs all start at PC, so the Liberty holds no hold check.
    * - Liberty, PC
      - ``min_pulse_width`` for the high and the low phase of PC, measured at
-       both corners with the worst data state and both outputs at the least
-       load of the tables. A high phase shorter than its width ends before
-       the evaluation has finished, and a low phase shorter than its width
-       leaves the nodes short of their precharge, so that the next evaluation
-       is late or wrong. In each bisection, the trials under the width failed
-       these judges.
+       both corners with the worst data state. The high width is taken with
+       both outputs at the least load of the tables, and a high phase shorter
+       than it ends before the evaluation has finished. The low width is
+       taken at the least load and with each output at its
+       ``max_capacitance``, whichever needs the longer phase, so that a low
+       phase of at least this width precharges the cell at every load up to
+       ``max_capacitance``. A shorter one can leave a node short of its
+       precharge, so that the next evaluation is late or wrong. In each
+       bisection, the trials under the width failed these judges.
    * - Block constraints
      - The data must stay unchanged from PC rising to PC falling, and both
        phases of the clock on PC must be at least their widths at both
@@ -1124,10 +1134,10 @@ them, are these.
      - Low phase (ns)
    * - ``typ_1p20V_25C``
      - 0.429
-     - 0.126
+     - 0.196
    * - ``slow_1p08V_125C``
      - 0.638
-     - 0.167
+     - 0.275
 
 The first Liberty of the cell took the high width with both outputs at
 ``max_capacitance``. That gave 2.09 ns at the typical corner, seven times the
@@ -1154,7 +1164,8 @@ tracked files outside ``reports/`` equal their commit, which the report names
 with the command.
 
 Every run loads Q and QB with FO1, the least load of the Liberty's delay
-tables from PC.
+tables from PC, except the low phase at ``max_capacitance``, which loads each
+output with its own ``max_capacitance`` from the Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -1170,9 +1181,10 @@ tables from PC.
        PC held high. As PC falls through 50%, the selected output must be
        past 50% and its node below 10% of the supply.
    * - Low phase
-     - From all sixteen data states. The second evaluation must end right,
-       and within 10% more than its delay after a long low phase the new
-       output must be past 50% and the old one below 10% of the supply.
+     - From all sixteen data states, once at FO1 and once at
+       ``max_capacitance``. The second evaluation must end right, and within
+       10% more than its delay after a long low phase at the same load the
+       new output must be past 50% and the old one below 10% of the supply.
    * - Swap
      - A/AB swapped 1.0 ns after PC rises, when the first evaluation has
        finished at both corners, must leave Q and QB both above 90% of the
@@ -1180,7 +1192,9 @@ tables from PC.
        output high and the other low.
 
 A figure agrees where it lies within the sum of both bisection steps plus
-2 ps, or within 5% of the Liberty value, whichever is larger. The bench's
+2 ps, or within 5% of the Liberty value, whichever is larger. The Liberty
+gives one low width for every load, so the greater of the two low widths
+must agree with it, and the other may lie anywhere below it. The bench's
 bisection never runs the ends of its bracket, so each agreement also shows a
 trial just below the width or setup that failed. The report's last line
 counts the figures that agree, the counted swap runs that pass, the listed

@@ -7,14 +7,14 @@ covers it, and its state. A row whose part is not built says what will cover
 it. Nothing on this page was simulated for the page itself: a figure comes
 from the run that the row names.
 
-The plan was reviewed before any design work, in three passes that each
-hunted one kind of failure (ordinary operation, limits and mode changes, and
+The plan was reviewed before any design work, in three passes that each hunted
+one kind of failure (ordinary operation, limits and mode changes, and
 budgets), and a second reading added findings 12 to 16. A review of the
-repaired plan added findings 17 to 20. A review of the built library found
-the faults L1 to L8. A read of the views of ``ipv_dxor4_1`` with the tools
-that a user of the library runs added findings 22, 23 and 25. Findings 21
-and 24 to 29 of that review belong to later steps and are not on this page
-yet.
+repaired plan added findings 17 to 20. A review of the built library found the
+faults L1 to L8, and low-phase runs with the outputs loaded found L9. A read
+of the views of ``ipv_dxor4_1`` with the tools that a user of the library runs
+added findings 22, 23 and 25. Findings 21 and 24 to 29 of that review belong
+to later steps and are not on this page yet.
 
 First review
 ------------
@@ -523,4 +523,12 @@ Review of the built library
        library as it stands.
      - ``tests/test_report.py`` checks the tables of a small run and refuses
        each missing or garbled input.
+     - Built.
+   * - L9
+     - The low width of PC failed at ``max_capacitance``.
+     - high
+     - The width, taken at FO1, left N2 short of its precharge through
+       0.148 pF.
+     - The greater width at FO1 and ``max_capacitance`` stands.
+     - The constraint bench's row at ``max_capacitance``.
      - Built.

@@ -48,6 +48,7 @@ class FakeContext:
         self.step, self.settle = 1e-12, 1e-9
         self.lead = 10 * self.step
         self.fanout_one, self.fast_slew = 1e-15, 10e-12
+        self.max_loads = {"Q": 8e-15, "QB": 9e-15}
         self.answer = answer
         self.stages = []
 
@@ -103,7 +104,7 @@ def test_trial_without_an_end_level_fails(label):
 
 
 def test_late_probe_lies_late_share_after_the_edge():
-    trial = clocked.judged("t0", {}, 1e-15, FakeContext(), "Q", "QB", 1e-9, 2e-9, reference=0.1e-9)
+    trial = clocked.judged("t0", {}, {"Q": 1e-15, "QB": 1e-15}, FakeContext(), "Q", "QB", 1e-9, 2e-9, reference=0.1e-9)
     print(trial.probes, trial.crossings)
     assert trial.probes[:2] == [("end", "v(q)", 2e-9), ("other", "v(qb)", 2e-9)]
     (label, vector, time), (other_label, other_vector, other_time) = trial.probes[2:]
@@ -113,7 +114,7 @@ def test_late_probe_lies_late_share_after_the_edge():
 
 
 def test_trial_whose_late_probe_is_missing_fails():
-    trial = clocked.judged("t0", {}, 1e-15, FakeContext(), "Q", "QB", 1e-9, 2e-9, reference=0.1e-9)
+    trial = clocked.judged("t0", {}, {"Q": 1e-15, "QB": 1e-15}, FakeContext(), "Q", "QB", 1e-9, 2e-9, reference=0.1e-9)
     with pytest.raises(measure.MeasureError, match="no late"):
         constraint.parse("trial: t0 end 1.19\ntrial: t0 other 0.01\n", [trial])
     with pytest.raises(measure.MeasureError, match="no late_other"):
@@ -284,6 +285,66 @@ def test_low_phase_reference_that_fails_stops_the_widths(failing, change, first)
             clocked.widths(context, SLEWS, slowest)
     print(context.stages)
     assert context.stages[-1] == ("low_reference" if failing else "low")
+
+
+def reference_answer(stage, trials):
+    """Stops at the low phase's references, with their trials."""
+    if stage.startswith("high"):
+        return high_answer(stage, trials)
+    raise Stop(trials)
+
+
+def test_low_phase_references_run_at_fanout_one_and_at_max_capacitance():
+    context = FakeContext(reference_answer)
+    slowest = {(output, "rise"): context.candidates[output][0] for output in context.cell.outputs}
+    with pytest.raises(Stop) as stop:
+        clocked.widths(context, SLEWS, slowest)
+    trials = stop.value.args[0]
+    fanout_one = {"Q": context.fanout_one, "QB": context.fanout_one}
+    print([(trial.name, trial.loads) for trial in trials])
+    assert [trial.loads for trial in trials] == [fanout_one] * 6 + [context.max_loads] * 6
+
+    # Each high phase before the low one: twice the evaluation of 0.1 ns at FO1, the settling time loaded
+    for number, trial in enumerate(trials):
+        ramp = SLEWS[clocked.CONSTRAINT_POINTS[number % 3]] * 1e-9 / 0.6
+        high = trial.again - trial.width - (context.lead + ramp / 2)
+        expected = (2 * 0.1e-9 if number < 6 else context.settle) + ramp
+        assert high == pytest.approx(expected, abs=1e-15)
+
+
+def needed_answer(needed):
+    """Every run works, but a low phase works only from the width that its load needs."""
+    def answer(stage, trials):
+        if stage.startswith("high"):
+            return high_answer(stage, trials)
+        figures = {}
+        for trial in trials:
+            load = "max_capacitance" if trial.loads == FakeContext().max_loads else "FO1"
+            works = stage == "low_reference" or trial.width >= needed[load]
+            figures[trial.name] = {"end": 1.19 if works else 0.6, "other": 0.01, "late": 1.19, "late_other": 0.0,
+                                   "delay": trial.again + 50e-12}
+        return figures
+    return answer
+
+
+@pytest.mark.parametrize("needed", [{"FO1": 0.2e-9, "max_capacitance": 0.3e-9},
+                                    {"FO1": 0.3e-9, "max_capacitance": 0.2e-9}], ids=["loaded_greater", "fo1_greater"])
+def test_low_width_is_the_greater_of_the_two_loads(needed):
+    context = FakeContext(needed_answer(needed))
+    slowest = {(output, "rise"): context.candidates[output][0] for output in context.cell.outputs}
+    low = clocked.widths(context, SLEWS, slowest)["fall_constraint"]
+    print(f"needed {needed}: low widths {low} ns")
+
+    # The geometric search from 1 ps to about 1 ns in eight rounds ends within 3% above the boundary
+    assert all(0.3 <= value <= 0.3 * 1.03 for value in low)
+
+
+@pytest.mark.parametrize("order", [(0.2e-9, 0.3e-9), (0.3e-9, 0.2e-9)])
+def test_greatest_per_point_names_the_load_that_set_it(order):
+    by_name = {"l0": (("Q", "FO1"), 0), "l1": (("Q", "max_capacitance"), 0)}
+    found = clocked.greatest_per_point({"l0": order[0], "l1": order[1]}, by_name, 1)
+    print(order, found)
+    assert found == [(pytest.approx(0.3), ("Q", "FO1" if order[0] > order[1] else "max_capacitance"))]
 
 
 def setup_answer(change):

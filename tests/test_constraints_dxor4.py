@@ -300,6 +300,7 @@ def test_case_liberty_gives_the_middle_values_and_fanout_one():
     assert cell.setups[("AB", "rise")] == -0.052 and cell.setups[("DB", "fall")] == -0.047
     assert cell.widths == {"high": 0.44, "low": 0.26}
     assert cell.fanout_one == 0.0047
+    assert cell.max_loads == {"Q": 0.15, "QB": 0.16}
 
 
 @pytest.mark.parametrize("least", ["Q", "QB"])
@@ -331,13 +332,14 @@ def figures_of(cell):
                                                          "side BCD=000")
     for kind in ("high", "low"):
         figures[kind] = constraints.Figure(cell.widths[kind], 0.005, "Q")
+    figures["low loaded"] = constraints.Figure(cell.widths["low"], 0.005, "QB")
     return figures
 
 
 def test_matching_figures_pass_every_row():
     cell = constraints.read_liberty(CASE)
     rows = constraints.compare(figures_of(cell), cell, 0.005)
-    assert len(rows) == 18
+    assert len(rows) == 19
     assert all(passed for *_, passed in rows)
 
 
@@ -355,7 +357,57 @@ def test_doubled_width_fails():
     figures = figures_of(cell)
     figures["low"] = constraints.Figure(2 * cell.widths["low"], 0.005, "Q")
     failed = [name for name, *_, passed in constraints.compare(figures, cell, 0.005) if not passed]
-    assert failed == ["min pulse width low"]
+    assert failed == ["min pulse width low at FO1"]
+
+
+def low_outcome(fanout_one, loaded, liberty=0.26):
+    """The low rows at FO1 and max_capacitance: (pass, allowed column) of each, against a Liberty width."""
+    rows = constraints.low_rows({"low": constraints.Figure(fanout_one, 0.005, "Q first"),
+                                 "low loaded": constraints.Figure(loaded, 0.005, "QB first")}, liberty, 0.005)
+    print(f"FO1 {fanout_one}, max_capacitance {loaded} against {liberty}: {rows}")
+    assert [row[0] for row in rows] == ["min pulse width low at FO1", "min pulse width low at max_capacitance"]
+    return [(row[-1], row[-2]) for row in rows]
+
+
+@pytest.mark.parametrize("order", ["fo1_less", "fo1_greater"])
+def test_greater_low_width_must_agree_and_the_other_lies_below(order):
+    # At 0.26 ns the allowance is 0.013 ns; the lesser width lies far below and passes as a bound
+    lesser, greater = 0.13, 0.26
+    widths = (lesser, greater) if order == "fo1_less" else (greater, lesser)
+    outcome = low_outcome(*widths)
+    bound = 0 if order == "fo1_less" else 1
+    assert outcome[bound] == (True, "0.0130 above")
+    assert outcome[1 - bound] == (True, "0.0130")
+
+
+@pytest.mark.parametrize("order", ["fo1_less", "fo1_greater"])
+def test_greater_low_width_far_below_the_liberty_fails(order):
+    widths = (0.10, 0.13) if order == "fo1_less" else (0.13, 0.10)
+    outcome = low_outcome(*widths)
+    greater = 1 if order == "fo1_less" else 0
+    assert not outcome[greater][0] and outcome[1 - greater][0]
+
+
+@pytest.mark.parametrize("loaded, expected", [(0.2729, True), (0.2731, False)], ids=["just_inside", "just_past"])
+def test_loaded_low_width_above_the_liberty_fails_just_past_its_allowance(loaded, expected):
+    # Liberty 0.26 ns with an allowance of 0.013 ns: the loaded width is the greater, so it must agree
+    assert low_outcome(0.13, loaded)[1][0] is expected
+
+
+def test_today_fault_of_the_loaded_low_width_fails():
+    # The typical corner's figures of the fault: 0.1885 ns needed at max_capacitance, 0.126 ns in the Liberty
+    outcome = low_outcome(0.1262, 0.1885, liberty=0.1262)
+    assert outcome[0][0] and not outcome[1][0]
+
+
+def test_unmeasured_low_width_fails_and_the_other_must_agree():
+    rows = constraints.low_rows({"low": constraints.Figure(0.13, 0.005, "Q first"),
+                                 "low loaded": constraints.Figure("no max_capacitance on Q")}, 0.26, 0.005)
+    print(rows)
+    assert [row[-1] for row in rows] == [False, False]
+    assert rows[1][2] == "failed: no max_capacitance on Q"
+    rows = constraints.low_rows({"low": constraints.Figure(0.26, 0.005, "Q first")}, 0.26, 0.005)
+    assert [(row[2], row[-1]) for row in rows] == [("0.2600", True), ("not measured", False)]
 
 
 def edited(tmp_path, old, new, count=1):
@@ -391,6 +443,18 @@ def test_missing_width_timing_fails_both_rows(tmp_path):
 WITHOUT_CELL = "library (ipvane_case) {\n  cell (ipv_inv_8) {\n    area : 1;\n  }\n}\n"
 
 
+def test_liberty_without_max_capacitance_fails_the_loaded_width(tmp_path):
+    cell = constraints.read_liberty(edited(tmp_path, "max_capacitance : 0.16;", ""))
+    print(f"max_capacitance: {cell.max_loads}")
+    assert cell.max_loads == "no max_capacitance on QB"
+    library = views.read_library("signoff/ipvane.toml", ROOT)
+    corner = views.liberty_corners(library, [CORNER])[0]
+    bench = constraints.Bench(constraints.Setting(corner, 0.0047, "the case Liberty", cell.max_loads), NETLIST,
+                              pdk_root(), library.spice, None)
+    with pytest.raises(constraints.ConstraintError, match="no max_capacitance on QB"):
+        constraints.loaded_low_value(bench, {pair: 0 for pair in constraints.PAIRS})
+
+
 def test_liberty_without_the_cell_gives_no_values_or_load(tmp_path):
     path = tmp_path / f"ipvane_{CORNER}.lib"
     path.write_text(WITHOUT_CELL)
@@ -409,6 +473,9 @@ GARBLED = {
     "width_values_long": ('values ("0.21, 0.26, 0.33");', 'values ("0.21, 0.26, 0.33, 0.4");',
                           "values are 1 x 4, expected 1 x 3"),
     "load_not_a_number": ('index_2 ("0.0047, 0.15");', 'index_2 ("0.0047, big");', "unreadable load"),
+    "max_capacitance_not_a_number": ("max_capacitance : 0.15;", "max_capacitance : big;",
+                                     "max_capacitance big is not a number"),
+    "max_capacitance_zero": ("max_capacitance : 0.16;", "max_capacitance : 0;", "max_capacitance 0 is not positive"),
     "unclosed_group": ("pin (PC) {", "pin (PC) { timing () {", "not a Liberty file"),
 }
 
@@ -598,11 +665,14 @@ def test_deck_probes_the_falling_nodes_inside_the_instance():
     corner = views.liberty_corners(library, [CORNER])[0]
     setting = constraints.Setting(corner, 0.0047, "the case Liberty")
     waves = {**constraints.data_waves({pair: 0 for pair in constraints.PAIRS}), "PC": constraints.clock([1.0])}
-    text = constraints.deck_text(setting, NETLIST, waves, 0.0047, 2.0, 0.005, pdk_root(), library.spice)
+    text = constraints.deck_text(setting, NETLIST, waves, {"Q": 0.15, "QB": 0.16}, 2.0, 0.005, pdk_root(),
+                                 library.spice)
     probes = [line for line in text.splitlines() if line.startswith("wrdata")]
-    print(probes)
+    loads = [line for line in text.splitlines() if line.startswith("cload")]
+    print(probes, loads)
     assert any(line.startswith("xdut ") for line in text.splitlines())
     assert probes == ["wrdata run.data v(pc) v(q) v(qb) v(xdut.n1) v(xdut.n2)"]
+    assert loads == ["cload_q q 0 0.15p", "cload_qb qb 0 0.16p"]
 
 
 # Verdict and report
@@ -675,16 +745,17 @@ def test_report_says_the_load_of_the_widths(tmp_path):
     corner = views.liberty_corners(library, [CORNER])[0]
     cell = constraints.read_liberty(CASE)
     args = constraints.arguments(["--lib", "tests/cases/constraints_dxor4"])
-    setting = constraints.Setting(corner, cell.fanout_one, "the Liberty")
+    setting = constraints.Setting(corner, cell.fanout_one, "the Liberty", cell.max_loads)
     _, text, rows, _ = constraints.section(corner, args, cell, setting, {**figures_of(cell), "swap": SWAP_LEVELS})
     print(text)
     assert "for setup, both widths and the swap, loads Q and QB with 0.0047 pF (FO1)" in text
-    assert len(rows) == 18
+    assert "The low width at max_capacitance loads Q with 0.15 pF and QB with 0.16 pF from the Liberty." in text
+    assert len(rows) == 19
 
 
 # The extracted netlist at typ
 
-def typical_bench(tmp_path):
+def typical_bench(tmp_path, max_loads="not read"):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     if not NETLIST.is_file():
@@ -692,8 +763,21 @@ def typical_bench(tmp_path):
     library = views.read_library("signoff/ipvane.toml", ROOT)
     corner = views.liberty_corners(library, [CORNER])[0]
     workers = constraints.Workers(tmp_path, 1, pdk_root(), library.spice)
-    setting = constraints.Setting(corner, constraints.read_liberty(CASE).fanout_one, "the case Liberty")
+    setting = constraints.Setting(corner, constraints.read_liberty(CASE).fanout_one, "the case Liberty", max_loads)
     return constraints.Bench(setting, NETLIST, pdk_root(), library.spice, workers)
+
+
+@pytest.mark.slow
+def test_low_phase_at_fo1_width_fails_at_max_capacitance(tmp_path):
+    # ABCD 1001 then 0001 at typ with 0.148 pF on Q and QB: a low phase of 0.126 ns, the width that FO1 needs,
+    # leaves QB partly high, while 0.25 ns works
+    bench = typical_bench(tmp_path, {"Q": 0.148, "QB": 0.148})
+    attempt = constraints.low_run(bench, {"A": 1, "B": 0, "C": 0, "D": 1}, bench.setting.max_loads,
+                                  constraints.LOADED_SETTLE_NS)
+    _, reference = attempt(constraints.LONG_LOW_NS)
+    short, long = (constraints.works(*attempt(width), reference) for width in (0.126, 0.25))
+    print(f"reference delay {reference:.4f} ns; low phase of 0.126 ns works: {short}, of 0.25 ns: {long}")
+    assert not short and long
 
 
 @pytest.mark.slow

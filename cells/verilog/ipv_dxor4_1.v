@@ -55,7 +55,7 @@ module ipv_dxor4_1 (A, AB, B, BB, C, CB, D, DB, PC, Q, QB);
         $setuphold(posedge PC, D, -0.037336, 0.428707);  // fall_constraint, data slew 0.113 ns, PC slew 0.113 ns
         $setuphold(posedge PC, DB, -0.037336, 0.428707);  // rise_constraint, data slew 0.113 ns, PC slew 0.113 ns
         $width(posedge PC, 0.428707);  // rise_constraint, PC slew 0.113 ns
-        $width(negedge PC, 0.126175);  // fall_constraint, PC slew 0.113 ns
+        $width(negedge PC, 0.196478);  // fall_constraint, PC slew 0.113 ns
     endspecify
     // End of the specify block written by python -m char.specify; do not edit.
 endmodule
