@@ -1,6 +1,6 @@
 # Cell areas beside the kit peers
 
-This file is generated. At commit 2841fe3, `$PYTHON_EXE benches/report.py --run build/signoff/ipvane --out reports` wrote it from the run folder of `signoff run signoff/ipvane.toml`. The run ended with `SIGNOFF OPEN`. Of the 49 input files that the run lists, the 30 that git tracks equal this tree's files, and the other 19 were not compared.
+This file is generated. At commit 5a680c3, `$PYTHON_EXE benches/report.py --run build/signoff/ipvane --out reports` wrote it from the run folder of `signoff run signoff/ipvane.toml`. The run ended with `SIGNOFF OPEN`. Of the 49 input files that the run lists, the 30 that git tracks equal this tree's files, and the other 19 were not compared.
 
 A cell's width is its area in the run over the row height of 5.04 um in the row template, and its sites are that width over the 0.48 um site. The kit peers' areas come from the kit's standard-cell LEF.
 

@@ -1,12 +1,12 @@
 # Routed block
 
-This file is generated. At commit 2841fe3, `make block` ran OpenROAD-flow-scripts on `block/` into `build/block/`, timed the routed block in OpenSTA at each Liberty corner with its extracted parasitics, and measured its tap distance. `$PYTHON_EXE -m block.report --build build/block` wrote this file from those results.
+This file is generated. At commit 5a680c3, `make block` ran OpenROAD-flow-scripts on `block/` into `build/block/`, timed the routed block in OpenSTA at each Liberty corner with its extracted parasitics, and measured its tap distance. `$PYTHON_EXE -m block.report --build build/block` wrote this file from those results.
 
 | Figure | Value |
 |---|---|
 | Core | 62.40 x 55.44 um, 130 sites by 11 rows |
 | Die | 100.80 x 95.76 um |
-| Flow run time | 77 s, 32 s of it in the 19 steps on 2 threads |
+| Flow run time | 75 s, 31 s of it in the 19 steps on 2 threads |
 | Largest tap distance | 9.760 um at u_in0 (ipv_dbuf_2), limit 20.000 um |
 | Antenna violations after routing | 0 nets, 0 pins |
 

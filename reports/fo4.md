@@ -1,6 +1,6 @@
 # FO4 delay and energy beside the kit peers
 
-This file is generated. At commit 2841fe3, `$PYTHON_EXE benches/report.py --run build/signoff/ipvane --out reports` wrote it from the run folder of `signoff run signoff/ipvane.toml`. The run ended with `SIGNOFF OPEN`. Of the 49 input files that the run lists, the 30 that git tracks equal this tree's files, and the other 19 were not compared.
+This file is generated. At commit 5a680c3, `$PYTHON_EXE benches/report.py --run build/signoff/ipvane --out reports` wrote it from the run folder of `signoff run signoff/ipvane.toml`. The run ended with `SIGNOFF OPEN`. Of the 49 input files that the run lists, the 30 that git tracks equal this tree's files, and the other 19 were not compared.
 
 Every figure comes from the sign-off benches at a fanout of 4, at both Liberty corners. The load is the charge into the four load inputs in the output's rise, over VDD. A delay runs from the input's 50% point, or the crossing of the two input rails of a differential cell, to the output's 50% point. Total energy is the energy drawn from the cell's VDD per input event, less leakage. Internal energy also leaves out the C V^2 of each output's load in the event where that output rises.
 

@@ -1,6 +1,6 @@
 # Feedback PMOS share of the energy of ipv_dxor4_1
 
-This file is generated. At commit 2841fe3, `$PYTHON_EXE benches/keeper_dxor4.py --signoff build/keeper_dxor4/signoff --out build/keeper_dxor4 --report reports/keeper_dxor4.md --jobs 6` wrote it from its own ngspice runs of the sign-off bench `benches/fo4_dxor4_1.sp`, one run per corner and one thread per run, on a copy of the extracted netlist `build/extracted/ipv_dxor4_1.spice`.
+This file is generated. At commit 5a680c3, `$PYTHON_EXE benches/keeper_dxor4.py --signoff build/keeper_dxor4/signoff --out build/keeper_dxor4 --report reports/keeper_dxor4.md --jobs 6` wrote it from its own ngspice runs of the sign-off bench `benches/fo4_dxor4_1.sp`, one run per corner and one thread per run, on a copy of the extracted netlist `build/extracted/ipv_dxor4_1.spice`.
 
 ## Method
 
