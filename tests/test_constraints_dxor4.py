@@ -395,8 +395,9 @@ def test_loaded_low_width_above_the_liberty_fails_just_past_its_allowance(loaded
 
 
 def test_today_fault_of_the_loaded_low_width_fails():
-    # The typical corner's figures of the fault: 0.1885 ns needed at max_capacitance, 0.126 ns in the Liberty
-    outcome = low_outcome(0.1262, 0.1885, liberty=0.1262)
+    # The bench's typical figures against the Liberty of cb14c47: 0.125 ns at FO1 and 0.195 ns at
+    # max_capacitance, against 0.1262 ns
+    outcome = low_outcome(0.125, 0.195, liberty=0.1262)
     assert outcome[0][0] and not outcome[1][0]
 
 
