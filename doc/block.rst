@@ -65,10 +65,13 @@ the fill cells.
      - Single-ended input
    * - P0/P0B to P3/P3B
      - Output
-     - Parity pairs, valid from evaluation until PC falls
+     - Parity pairs, valid only from evaluation until PC falls. With both
+       rails low, ``ipv_dbuf_2`` keeps its outputs on the circuit, while its
+       Verilog model and Liberty function give both high. The output buffers
+       are in that state in every precharge.
    * - E0 to E3
      - Output
-     - Inverted parity
+     - Inverted parity, valid from evaluation until PC falls
    * - Y
      - Output
      - S, buffered

@@ -152,11 +152,14 @@ CDL (``*.DIFFPAIR``), the LEF (``PROPERTY DIFFPAIR``) and the Liberty view
      - Not built yet
 
 Drive both rails of every input pair of a CVSL cell, switching together with
-complementary levels. An input state with both rails low is not legal. With
-both rails high, both trees of ``ipv_dbuf_2`` conduct and both outputs are
-high, which its Liberty functions ``Q = A | !AB`` and ``QB = AB | !A`` state.
-The data of ``ipv_dxor4_1`` must also stay unchanged while PC is high, as its
-timing contract below states.
+complementary levels. With both rails high, both trees of ``ipv_dbuf_2``
+conduct and both outputs are high, which its Liberty functions
+``Q = A | !AB`` and ``QB = AB | !A`` state. With both rails low,
+``ipv_dbuf_2`` keeps its outputs on the circuit, while its Verilog model and
+Liberty functions give both high. A buffer fed by ``ipv_dxor4_1`` sees both
+rails low in every precharge, so its outputs are valid only from evaluation
+until PC falls. The data of ``ipv_dxor4_1`` must also stay unchanged while PC
+is high, as its timing contract below states.
 
 Drawing the cells
 -----------------
@@ -461,7 +464,10 @@ are complementary pairs. The characteriser times it in these steps.
    * - Arcs from the clock
      - PC rises and falls at every table point. The rise gives ``cell_rise``
        and the evaluation energy, the fall ``cell_fall`` and the precharge
-       energy.
+       energy. Each run starts from the operating point with PC low, so the
+       tables give the first evaluation after a settled precharge, the
+       slowest. With data moving in every precharge the cell evaluates
+       faster, so the tables are a late bound.
    * - Data pin capacitance
      - Each pair switches while PC holds the cell in precharge, at every
        input slew.
@@ -1053,7 +1059,8 @@ levels and the PC wire on the highest pin track, and drops to the high row
 only at T2. N2 and PC keep about 0.6 um apart over the tree. The extraction of
 this layout by ``signoff extract signoff/ipvane.toml ipv_dxor4_1`` puts
 2.82 fF of wiring on N2, 0.52 fF of it to PC, against 1.36 fF on N1, so QB
-evaluates later than Q.
+evaluates later than Q. The cell as drawn therefore misses the mirror
+tolerance, and it will report a ``cvsl.mirror`` finding until it is redrawn.
 
 The generator refuses a finger past the row's limits and tests draw each
 limit. At its chosen sizes the cell passes ``signoff run signoff/ipvane.toml
@@ -1065,10 +1072,13 @@ Timing rules
 
 The views of ``ipv_dxor4_1`` follow these timing rules.
 
-While PC is low, the cell precharges and both outputs are low. When PC rises,
-the cell evaluates and one output rises. The Liberty function is
-``Q = PC & (A ^ B ^ C ^ D)`` and ``QB = PC & !(A ^ B ^ C ^ D)``, and every
-delay arc starts at PC.
+While PC is low, the cell precharges and each output falls within its fall
+delay from PC. That delay is longer than the low width in the Liberty, so a
+low phase near the width can end before the earlier output is low. When the
+new data selects the other output, both outputs can then be high together in
+the next evaluation. When PC rises, the cell evaluates and one output rises.
+The Liberty function is ``Q = PC & (A ^ B ^ C ^ D)`` and
+``QB = PC & !(A ^ B ^ C ^ D)``, and every delay arc starts at PC.
 
 Data must be valid and complementary before PC rises and must stay unchanged
 until PC falls. A data change while PC is high discharges the second node as

@@ -11,10 +11,11 @@ The plan was reviewed before any design work, in three passes that each hunted
 one kind of failure (ordinary operation, limits and mode changes, and
 budgets), and a second reading added findings 12 to 16. A review of the
 repaired plan added findings 17 to 20. A review of the built library found the
-faults L1 to L8, and low-phase runs with the outputs loaded found L9. A read
-of the views of ``ipv_dxor4_1`` with the tools that a user of the library runs
-added findings 22, 23 and 25. Findings 21 and 24 to 29 of that review belong
-to later steps and are not on this page yet.
+faults L1 to L8, low-phase runs with the outputs loaded found L9, and a read of
+the user guides against the circuits found L10. A read of the views of
+``ipv_dxor4_1`` with the tools that a user of the library runs added findings
+22, 23 and 25. Findings 21 and 24 to 29 of that review belong to later steps
+and are not on this page yet.
 
 First review
 ------------
@@ -526,9 +527,15 @@ Review of the built library
      - Built.
    * - L9
      - The low width of PC failed at ``max_capacitance``.
-     - high
      - The width, taken at FO1, left N2 short of its precharge through
        0.148 pF.
      - The greater width at FO1 and ``max_capacitance`` stands.
      - The constraint bench's row at ``max_capacitance``.
+     - Built.
+   * - L10
+     - Four guide statements misled a user.
+     - Both outputs low through precharge, ``ipv_dbuf_2`` with both rails
+       low, the history of the arcs, and the mirror miss.
+     - The cell and block guides and ``signoff/pending`` state each.
+     - None, documents only.
      - Built.

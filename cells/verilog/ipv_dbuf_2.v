@@ -12,7 +12,8 @@ module ipv_dbuf_2 (A, AB, Q, QB);
     wire AB_low;
 
     // Each output names both rails. With both rails high both trees conduct
-    // and both outputs are high; both rails low is not a legal input.
+    // and both outputs are high. With both rails low the circuit keeps its
+    // outputs, while this model gives both high.
     not (A_low, A);
     not (AB_low, AB);
     or (Q, A, AB_low);
