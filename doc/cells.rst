@@ -1113,9 +1113,11 @@ PC.
        taken at the least load and with each output at its
        ``max_capacitance``, whichever needs the longer phase, so that a low
        phase of at least this width precharges the cell at every load up to
-       ``max_capacitance``. A shorter one can leave a node short of its
-       precharge, so that the next evaluation is late or wrong. In each
-       bisection, the trials under the width failed these judges.
+       ``max_capacitance`` when the data switches as PC falls. A shorter one
+       can leave a node short of its precharge, so that the next evaluation
+       is late or wrong. In each bisection, the trials under the width failed
+       these judges. Data that switches late in a phase this short is not
+       covered yet, and ``signoff/pending`` holds it.
    * - Block constraints
      - The data must stay unchanged from PC rising to PC falling, and both
        phases of the clock on PC must be at least their widths at both
